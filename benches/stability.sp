@@ -33,6 +33,8 @@ iprobe 0 guard dc 0 ac {inj}
 xreadout int sel col 0 readout
 xcolumn col vbp vdd column
 cwguard guard 0 2f
+cwguardwell guard vnw 19f
+cwvrstwell vrst vnw 5f
 cwint int 0 2f
 cwcol col 0 300f
 

@@ -55,17 +55,4 @@ xr8 int vss mim_row14
 xr9 int vss mim_row14
 xr10 int vss mim_row14
 
-* WIRE LOAD ESTIMATES
-* Well junctions of the deep n-well as capacitors: the guarded p-well (about 8 x 6 um) and the vrst
-* p-well (3 x 3 um) to the deep n-well, at the kit's pw2dn junction capacitance with 1.6 V across.
-* The kit's diode subcircuits are not used because, next to a MOS with its body on the same well,
-* they make ngspice lose about 0.1 uA at that node.
-cwguardwell guard vnw 19f
-cwvrstwell vrst vnw 5f
-cwpkt pkt vss 1.5f
-cwpktc pktc vss 1f
-cwsw sw vss 2f
-cwint int vss 3f
-cwguard guard vss 4f
-cwmid mid vss 0.5f
 .ends
