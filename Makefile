@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test unit signoff arrivals clean
+.PHONY: all setup sim test unit signoff arrivals tradeoff clean
 
 all: sim
 
@@ -25,6 +25,10 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# follower sizings side by side at the extreme corners, recorded in the design review
+tradeoff:
+	$(PYTHON) benches/tradeoff.py ss_cold ff_hot | tee build/tradeoff.md
 
 arrivals:
 	$(PYTHON) benches/arrivals.py

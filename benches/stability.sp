@@ -4,7 +4,7 @@
 
 * The loop is opened between the OTA output and the guard net by a double injection
 * (voltage then current), so both sides keep their real loads.
-.param inj=0 coarse=0
+.param inj=0 coarse=0 mirror=0
 
 * SUPPLIES AND BIAS
 vsupply vdd 0 {vdd}
@@ -28,8 +28,8 @@ vsel sel 0 {vdd}
 * FOLLOWER WITH ITS LOAD
 xcell hold xfer swh swl clear range vrst vrefl vrefh int guard vnw vdd 0 counter_cell
 xota int guard out vbp vnw vdd 0 ota
-vprobe guard out dc 0 ac {1-inj}
-iprobe 0 guard dc 0 ac {inj}
+vprobe guard out dc 0 ac {(1-mirror)*(1-inj)}
+iprobe 0 guard dc 0 ac {(1-mirror)*inj}
 xreadout int sel col 0 readout
 xcolumn col vbp vdd column
 cwguard guard 0 2f
@@ -37,6 +37,15 @@ cwguardwell guard vnw 19f
 cwvrstwell vrst vnw 5f
 cwint int 0 2f
 cwcol col 0 300f
+
+* MIRROR COPY
+* A second OTA with its output held at a mid-staircase level. Its short-circuit output current
+* falls from gm to 0.79 gm at the mirror pole, where the mirror half of the signal lags.
+vlevel level 0 0.35
+vmirrorp inpm level dc 0 ac {0.5*mirror}
+vmirrorn innm level dc 0 ac {0.5*mirror} 180
+vmirrorout outm level dc 0
+xotamirror inpm innm outm vbp vnw vdd 0 ota
 
 .control
 * FINE RANGE
@@ -69,9 +78,19 @@ let tphase = 180/pi*cph(t)
 meas ac ugf_coarse_hz when tdb=0
 meas ac phase_coarse find tphase when tdb=0
 
-* FOLLOWER ERROR OVER THE STAIRCASE
+* MIRROR POLE
 alterparam inj = 0
 alterparam coarse = 0
+alterparam mirror = 1
+reset
+ac dec 40 1k 1g
+let gm_db = db(i(vmirrorout))
+meas ac gm_low_db find gm_db at=1k
+let gm_pole_db = gm_low_db + 20*log10(0.7906)
+meas ac mirror_pole_hz when gm_db=$&gm_pole_db fall=1
+
+* FOLLOWER ERROR OVER THE STAIRCASE
+alterparam mirror = 0
 reset
 dc vrstsrc 0.15 0.56 0.01
 let error = 1000*abs(v(guard) - v(int))
@@ -86,6 +105,7 @@ let pm_coarse = 180 + ac4.phase_coarse
 let phase_margin_deg = min(pm_fine, pm_coarse)
 let ugf_mhz = min(ac2.ugf_fine_hz, ac4.ugf_coarse_hz)/1e6
 let gain_db = ac2.gain_fine_db
-print pm_fine pm_coarse phase_margin_deg ugf_mhz gain_db
+let mirror_pole_mhz = ac5.mirror_pole_hz/1e6
+print pm_fine pm_coarse phase_margin_deg ugf_mhz gain_db mirror_pole_mhz
 .endc
 .end

@@ -1,18 +1,24 @@
 .subckt ota inp inn out vbp vnw vdd vss
 
 * TAIL
-xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; unit finger of the bias master, 1 uA
-xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; one 8 um device sits in another model bin
+* Five unit fingers of the bias master, 2.5 uA. The tail sets how fast guard recovers from the
+* coarse swing return, and the pixel supply budget allows no more.
+xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdecap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; about 130 fF, holds the tail current through a VDD edge
 
 * INPUT PAIR
-* 60 um2 each for 2 mV offset sigma. Wells on vnw: the body effect raises |Vgs| so that the
+* 30 um2 each. The gate-to-well capacitance of the guard-side device is most of the guard load,
+* and that of the int-side device is most of Ci, so the pair is the smallest that keeps the
+* step nonuniformity inside its limit. Wells on vnw: the body effect raises |Vgs| so that the
 * int-side device stays saturated at int = 0.15 V with a fast hot pfet.
-xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * MIRROR
-xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 64 um2, offset well under the pair's
+xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 16 um2, mirror pole near 1.5 times the loop's unity gain
 xmo out diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 .ends
