@@ -28,6 +28,7 @@ signoff:
 
 # follower sizings side by side at the extreme corners, recorded in the design review
 tradeoff:
+	mkdir -p build
 	$(PYTHON) benches/tradeoff.py ss_cold ff_hot | tee build/tradeoff.md
 
 arrivals:
