@@ -18,10 +18,18 @@ let guard_error = v(xchan.xpix.guard) - v(xchan.xpix.int)
 meas tran guard_fine find guard_error when v(xchan.xpix.hold)=0.8 fall=16
 meas tran guard_coarse_first find guard_error when v(xchan.xpix.hold)=0.8 fall=18
 meas tran guard_coarse_last find guard_error when v(xchan.xpix.hold)=0.8 fall=last
+let fall = 19
+let guard_sum = 0
+while fall <= 144
+  meas tran guard_at find guard_error when v(xchan.xpix.hold)=0.8 fall=$&fall
+  let guard_sum = guard_sum + guard_at
+  let fall = fall + 1
+end
+let guard_coarse_mean_mv = 1000*abs(guard_sum/126)
 let guard_fine_mv = 1000*abs(guard_fine)
 let guard_coarse_first_mv = 1000*abs(guard_coarse_first)
 let guard_coarse_last_mv = 1000*abs(guard_coarse_last)
-print guard_fine_mv guard_coarse_first_mv guard_coarse_last_mv
+print guard_fine_mv guard_coarse_first_mv guard_coarse_last_mv guard_coarse_mean_mv
 
 set wr_singlescale
 set wr_vecnames
