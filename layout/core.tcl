@@ -1,0 +1,609 @@
+# DEVICE SIZES
+# The OTA sizes follow spice/ota.sp; a resize is a change here.
+set pair_w 30                 ;# per device, um
+set pair_l 2
+set pair_nf 2                 ;# fingers of each of the two units per device
+set pair_well vnw             ;# tie net of the pair's n-well: vnw or tail
+set mirror_w 8                ;# per device, split into two units
+set mirror_l 2
+set tail_w 4
+set tail_l 2
+set decap_w 4
+set decap_l 4
+set switch_w 0.42
+set swing_w 1
+set unit_side 2.1
+
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+
+drc off
+units microns
+
+# DRAWING HELPERS
+# The kit's well and tap procedures read the box in internal units.
+proc kit {procname} {
+    units internal
+    $procname
+    units microns
+}
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width/2.}] [expr {$y - $height/2.}] \
+        [expr {$x + $width/2.}] [expr {$y + $height/2.}]
+}
+
+proc hwire {layer y x1 x2 {width 0.2}} {
+    rect $layer [expr {min($x1,$x2) - $width/2.}] [expr {$y - $width/2.}] \
+        [expr {max($x1,$x2) + $width/2.}] [expr {$y + $width/2.}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    rect $layer [expr {$x - $width/2.}] [expr {min($y1,$y2) - $width/2.}] \
+        [expr {$x + $width/2.}] [expr {max($y1,$y2) + $width/2.}]
+}
+
+proc via1 {x y} {
+    pad m1 $x $y 0.26 0.32
+    pad m2 $x $y 0.26 0.32
+    pad via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    pad m2 $x $y 0.38 0.38
+    pad m3 $x $y 0.34 0.34
+    pad via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    pad m3 $x $y 0.38 0.38
+    pad m4 $x $y 0.34 0.34
+    pad via3 $x $y 0.32 0.32
+}
+
+proc mcon {x y} {
+    pad li $x $y 0.17 0.33
+    pad m1 $x $y 0.29 0.35
+    pad viali $x $y 0.17 0.17
+}
+
+proc tap {kind x y1 y2} {
+    # vertical tap strip: psc for a p-well or substrate, nsc for an n-well
+    box values [um [expr {$x - 0.085}]] [um $y1] [um [expr {$x + 0.085}]] [um $y2]
+    if {$kind eq "p"} {
+        kit sky130::subconn_draw
+    } else {
+        paint nsc
+        box grow n 0.08um
+        box grow s 0.08um
+        paint li
+        box grow n 0.04um
+        box grow s 0.04um
+        paint nsd
+    }
+    mcon $x [expr {($y1 + $y2)/2.}]
+}
+
+proc label_port {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port make
+}
+
+proc label_net {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+# DEVICE PLACEMENT
+# Each generated cell is made once and placed by its origin, which the generator puts at
+# the centre of the device when gate contacts are drawn on both ends.
+array set made {}
+proc makecell {type args} {
+    global made
+    set key [list $type {*}$args]
+    if {[info exists made($key)]} { return $made($key) }
+    set before [cellname list allcells]
+    box values -200um -200um -200um -200um
+    magic::gencell sky130::$type scratch {*}$args
+    select cell scratch
+    delete
+    foreach name [cellname list allcells] {
+        if {[lsearch -exact $before $name] < 0 && [string match ${type}_* $name]} { set made($key) $name }
+    }
+    return $made($key)
+}
+
+proc place {cell name x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0
+    identify $name
+}
+
+# Terminal positions of a generated MOS, relative to its centre
+array set gate_offset {nfet 0.275 pfet 0.32}
+proc mos {name type w l nf x y} {
+    global mosinfo gate_offset
+    set cell [makecell $type w $w l $l nf $nf guard 0 topc 1 botc 1]
+    place $cell $name $x $y
+    set kind [expr {[string match *nfet* $type] ? "nfet" : "pfet"}]
+    # widen the unused bottom gate contacts to the metal1 minimum area
+    set pitch [expr {$l + 0.29}]
+    set half [expr {max($l/2. - 0.02, 0.2)}]
+    set py [expr {$y - $w/2. - $gate_offset($kind)}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set fx [expr {$x + ($i + 0.5 - $nf/2.) * $pitch}]
+        rect m1 [expr {$fx - $half}] [expr {$py - 0.115}] [expr {$fx + $half}] [expr {$py + 0.115}]
+    }
+    set kind [expr {[string match *nfet* $type] ? "nfet" : "pfet"}]
+    set mosinfo($name) [list $x $y $w $l $nf $gate_offset($kind)]
+}
+
+proc strip_x {name k} {
+    global mosinfo
+    lassign $mosinfo($name) x y w l nf
+    return [expr {$x + ($k - $nf/2.) * ($l + 0.29)}]
+}
+
+# S/D strip k: a via to metal2 near the bottom of the strip, then metal2 down to a track
+proc sd {name k track_y} {
+    global mosinfo
+    lassign $mosinfo($name) x y w l nf
+    set sx [strip_x $name $k]
+    set vy [expr {$y - $w/2. + 0.16}]
+    via1 $sx $vy
+    vwire m2 $sx $vy $track_y
+    via1 $sx $track_y
+}
+
+# gate: the top poly contacts joined in metal1, a via, then metal2 up to a track
+proc gate {name track_y {at ""}} {
+    global mosinfo
+    lassign $mosinfo($name) x y w l nf g
+    set py [expr {$y + $w/2. + $g}]
+    set half [expr {max($l/2. - 0.02, 0.145)}]
+    set first [expr {[strip_x $name 0] + ($l + 0.29)/2.}]
+    set last [expr {[strip_x $name $nf] - ($l + 0.29)/2.}]
+    rect m1 [expr {$first - $half}] [expr {$py - 0.115}] [expr {$last + $half}] [expr {$py + 0.115}]
+    if {$at eq ""} { set at $x }
+    set vy [expr {$py + 0.045}]
+    via1 $at $vy
+    vwire m2 $at $vy $track_y
+    via1 $at $track_y
+}
+
+proc track {y x1 x2} { hwire m1 $y $x1 $x2 }
+
+proc link {x y1 y2} {
+    via1 $x $y1
+    vwire m2 $x $y1 $y2
+    via1 $x $y2
+}
+
+# ======================================================================
+# COUNTER CELL
+# ======================================================================
+cellname create counter_cell
+load counter_cell
+
+# CAPACITOR ARRAY
+# Column and row pitches of the unit cells (capm centres). The packet cells take the four
+# central places on their own bottom plate, so the gaps around them are wider (1.34 um from
+# any capm to other metal3), and the rows next to them leave room for the pkt and pktc landings.
+set col_pitch {3.06 3.06 3.06 3.06 4.4 2.94 4.4 3.06 3.06 3.06 3.06}
+set row_pitch {2.94 2.94 2.94 2.94 5.2 2.94 5.2 2.94 2.94 2.94 2.94}
+set col_x {1.25}
+foreach p $col_pitch { lappend col_x [expr {[lindex $col_x end] + $p}] }
+set row_y {3.0}
+foreach p $row_pitch { lappend row_y [expr {[lindex $row_y end] + $p}] }
+
+# The generator puts the bottom-plate contact on the east side; end_spacing is pulled in
+# from its default so that twelve columns fit in the core.
+set unit [makecell sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side end_spacing 0.4]
+set unit_offset 0.33           ;# capm centre to cell origin, contact side away
+
+proc cap_role {col row} {
+    if {$col == 5 && $row == 5} { return fine }
+    if {$col in {5 6} && $row in {5 6}} { return coarse }
+    return int
+}
+
+for {set row 0} {$row < 12} {incr row} {
+    for {set col 0} {$col < 12} {incr col} {
+        set xc [lindex $col_x $col]
+        set yc [lindex $row_y $row]
+        if {$col == 5} {
+            place $unit c${col}_${row} [expr {$xc - $unit_offset}] $yc h
+        } else {
+            place $unit c${col}_${row} [expr {$xc + $unit_offset}] $yc
+        }
+    }
+}
+
+set x4 [lindex $col_x 4]
+set x5 [lindex $col_x 5]
+set x6 [lindex $col_x 6]
+set x7 [lindex $col_x 7]
+set y0 [lindex $row_y 0]
+set y4 [lindex $row_y 4]
+set y5 [lindex $row_y 5]
+set y6 [lindex $row_y 6]
+set y7 [lindex $row_y 7]
+set y11 [lindex $row_y 11]
+set right_edge [expr {[lindex $col_x 11] + 1.91}]
+
+# Cint bottom plate: one metal3 sheet on vss, open around the packet cells
+rect m3 0 [expr {$y0 - 1.25}] $right_edge [expr {$y11 + 1.25}]
+box values [um [expr {$x4 + 1.91}]] [um [expr {$y4 + 1.25}]] [um [expr {$x7 - 1.25}]] [um [expr {$y7 - 1.25}]]
+erase m3
+
+# Packet bottom plate on sw
+rect m3 [expr {$x5 - 1.91}] [expr {$y5 - 1.25}] [expr {$x6 + 1.91}] [expr {$y6 + 1.25}]
+
+# Cint top plates: a metal4 strip on every column, joined by a bus below and above the array
+set bus_low [expr {$y0 - 1.75}]
+set bus_high [expr {$y11 + 1.75}]
+for {set col 0} {$col < 12} {incr col} {
+    set xc [lindex $col_x $col]
+    if {$col in {5 6}} {
+        vwire m4 $xc $bus_low $y4 1.0
+        vwire m4 $xc $y7 $bus_high 1.0
+    } else {
+        vwire m4 $xc $bus_low $bus_high 1.0
+    }
+}
+hwire m4 $bus_low [lindex $col_x 0] [lindex $col_x 11] 0.45
+hwire m4 $bus_high [lindex $col_x 0] [lindex $col_x 11] 0.45
+
+# Coarse top plates joined into pktc
+hwire m4 $y6 $x5 $x6 1.0
+vwire m4 $x6 $y5 $y6 1.0
+
+# pkt and pktc landings: metal3 islands in the wide row gaps, 1.34 um from every capm
+proc landing {x y} {
+    rect m3 [expr {$x - 0.5}] [expr {$y - 0.18}] [expr {$x + 0.5}] [expr {$y + 0.18}]
+    via3 [expr {$x - 0.2}] $y
+    via2 [expr {$x + 0.26}] $y
+}
+set pkt_y [expr {$y4 + 2.6}]
+set pktc_y [expr {$y6 + 2.6}]
+landing $x5 $pkt_y
+vwire m4 [expr {$x5 - 0.2}] $pkt_y $y5 0.4
+landing $x5 $pktc_y
+vwire m4 [expr {$x5 - 0.2}] $pktc_y $y6 0.4
+set pkt_x [expr {$x5 + 0.26}]
+set pktc_x [expr {$x5 + 0.81}]
+hwire m2 $pktc_y $pkt_x $pktc_x 0.38
+
+# int landing below the array, tied to the lower bus
+set int_land_y [expr {$y0 - 2.6}]
+rect m3 0.55 [expr {$int_land_y - 0.18}] 1.6 [expr {$int_land_y + 0.18}]
+via3 1.3 $int_land_y
+via2 0.8 $int_land_y
+vwire m4 1.3 $int_land_y $bus_low 0.4
+
+# sw and vss drops to metal2, in gaps between capm cells
+set sw_x [expr {($x5 + $x6)/2.}]
+set sw_y [expr {($y5 + $y6)/2.}]
+via2 $sw_x $sw_y
+via2 1.6 17.3
+
+# DEEP N-WELL: guarded p-well and the vrst p-well
+box values 1.0um 6.9um 15.4um 11.2um
+kit sky130::deep_nwell_draw
+rect nwell 10.8 6.5 11.8 11.6
+mcon 0.97 9.0
+
+# ROW A: switches in the deep n-well
+set ya 9.0
+mos xinj sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 3.6 $ya
+mos xxfer sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 5.1 $ya
+mos xrange sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 6.6 $ya
+mos xrsti sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 8.1 $ya
+mos xtie sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 9.6 $ya
+mos xrsto sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 13.5 $ya
+tap p 2.7 8.5 9.5
+tap p 12.6 8.5 9.5
+
+# row A tracks
+set t_vrst 5.1
+set t_mid 5.6
+set t_pktc 6.1
+set t_int 6.6
+set t_guard 7.1
+set t_pkt 7.6
+set t_hold 11.8
+set t_xfer 12.3
+set t_range 12.8
+set t_clear 13.3
+set t_clearn 13.8
+
+track $t_vrst 0.3 13.28
+track $t_mid 7.88 13.72
+track $t_pktc 6.82 $pktc_x
+track $t_int 0.3 8.32
+track $t_guard 0.3 9.38
+track $t_pkt 3.82 $pkt_x
+track $t_hold 0.3 3.6
+track $t_xfer 0.3 5.1
+track $t_range 0.3 6.6
+track $t_clear 0.3 13.5
+track $t_clearn 1.5 9.6
+
+sd xinj 0 $t_guard
+sd xinj 1 $t_pkt
+gate xinj $t_hold
+sd xxfer 0 $t_int
+sd xxfer 1 $t_pkt
+gate xxfer $t_xfer
+sd xrange 0 $t_pkt
+sd xrange 1 $t_pktc
+gate xrange $t_range
+sd xrsti 0 $t_mid
+sd xrsti 1 $t_int
+gate xrsti $t_clear
+sd xtie 0 $t_guard
+sd xtie 1 $t_mid
+gate xtie $t_clearn
+sd xrsto 0 $t_vrst
+sd xrsto 1 $t_mid
+gate xrsto $t_clear
+link 2.7 9.0 $t_guard
+link 12.6 9.0 $t_vrst
+
+# ROW B: swing pair and clear inverter
+set yb 18.0
+mos xswl sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 4.0 $yb
+mos xswh sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 5.5 $yb
+mos xcln sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 7.0 $yb
+mos xclp sky130_fd_pr__pfet_01v8 $switch_w 0.15 1 9.5 $yb
+tap p 3.0 17.5 18.5
+rect nwell 8.6 17.1 11.4 19.3
+tap n 10.6 17.5 18.5
+
+set t_vdd 14.3
+set t_vrefh 14.8
+set t_vrefl 15.3
+set t_clearn_b 15.8
+set t_sw 16.3
+set t_vss 16.8
+set t_swl 19.4
+set t_swh 19.9
+set t_clear_b 20.4
+
+track $t_vdd 0.3 10.6
+track $t_vrefh 0.3 5.28
+track $t_vrefl 0.3 3.78
+track $t_clearn_b 1.5 9.72
+track $t_sw 4.22 $sw_x
+track $t_vss 0.3 6.78
+track $t_swl 0.3 4.0
+track $t_swh 0.3 5.5
+track $t_clear_b 0.9 9.5
+
+sd xswl 0 $t_vrefl
+sd xswl 1 $t_sw
+gate xswl $t_swl
+sd xswh 0 $t_vrefh
+sd xswh 1 $t_sw
+gate xswh $t_swh
+sd xcln 0 $t_vss
+sd xcln 1 $t_clearn_b
+gate xcln $t_clear_b
+sd xclp 0 $t_vdd
+sd xclp 1 $t_clearn_b
+gate xclp $t_clear_b
+link 3.0 18.0 $t_vss
+link 10.6 18.0 $t_vdd
+
+# CROSS CONNECTIONS
+link 0.9 $t_clear $t_clear_b
+link 1.5 $t_clearn $t_clearn_b
+vwire m2 0.8 $int_land_y $t_int
+via1 0.8 $t_int
+vwire m2 1.6 17.3 $t_vss
+via1 1.6 $t_vss
+vwire m2 $pkt_x $pkt_y $t_pkt
+via1 $pkt_x $t_pkt
+vwire m2 $pktc_x $pktc_y $t_pktc
+via1 $pktc_x $pktc_y
+via1 $pktc_x $t_pktc
+rect m2 [expr {$pktc_x - 0.13}] $t_pktc [expr {$pktc_x + 0.13}] $pktc_y
+vwire m2 $sw_x $sw_y $t_sw
+via1 $sw_x $t_sw
+via1 0.97 9.0
+hwire m2 9.0 0.3 0.97
+
+# PORTS
+label_port hold m1 0.4 $t_hold
+label_port xfer m1 0.4 $t_xfer
+label_port swh m1 0.4 $t_swh
+label_port swl m1 0.4 $t_swl
+label_port clear m1 0.4 $t_clear
+label_port range m1 0.4 $t_range
+label_port vrst m1 0.4 $t_vrst
+label_port vrefl m1 0.4 $t_vrefl
+label_port vrefh m1 0.4 $t_vrefh
+label_port int m1 0.4 $t_int
+label_port guard m1 0.4 $t_guard
+label_port vnw m2 0.4 9.0
+label_port vdd m1 0.4 $t_vdd
+label_port vss m1 0.4 $t_vss
+label_net pkt m1 4.5 $t_pkt
+
+select top cell
+gds write $out_dir/counter_cell.gds
+
+
+# ======================================================================
+# OTA
+# ======================================================================
+cellname create ota
+load ota
+
+proc row_bottom {w g} { return [expr {$w/2. + $g + 0.115}] }
+proc row_top {w g} { return [expr {$w/2. + $g + 0.205}] }
+
+# MIRROR: two units a device, in the order d o o d
+set mirror_unit [expr {$mirror_w/2.}]
+set ym [expr {1.7 + [row_bottom $mirror_unit 0.275]}]
+set t_vss 0.4
+set t_diode_m 0.9
+set t_out_m 1.4
+set t_mirror_gate [expr {$ym + [row_top $mirror_unit 0.275] + 0.3}]
+set mirror_pitch [expr {$mirror_l + 1.0}]
+set xm [expr {0.31 + ($mirror_l + 0.29)/2.}]
+set mirror_names {xmd1 xmo1 xmo2 xmd2}
+foreach name $mirror_names {
+    mos $name sky130_fd_pr__nfet_01v8 $mirror_unit $mirror_l 1 $xm $ym
+    set xm [expr {$xm + $mirror_pitch}]
+}
+set x_last_strip [strip_x xmd2 1]
+
+# right-hand verticals
+set v_diode [expr {max(12.0, $x_last_strip + 0.45)}]
+set v_out [expr {$v_diode + 0.45}]
+set v_inn [expr {$v_out + 0.45}]
+set v_inp 0.5
+set v_tail 0.95
+
+foreach name $mirror_names {
+    sd $name 0 $t_vss
+    gate $name $t_mirror_gate
+}
+sd xmd1 1 $t_diode_m
+sd xmd2 1 $t_diode_m
+sd xmo1 1 $t_out_m
+sd xmo2 1 $t_out_m
+set well_right [expr {$v_inn + 0.4}]
+set sub_tap_x [expr {$well_right + 0.1}]
+tap p $sub_tap_x [expr {$ym - 1.0}] [expr {$ym + 1.0}]
+link $sub_tap_x $ym $t_vss
+track $t_vss [strip_x xmd1 0] $sub_tap_x
+track $t_diode_m [strip_x xmd1 1] $v_diode
+track $t_out_m [strip_x xmo1 1] $v_out
+track $t_mirror_gate [lindex $mosinfo(xmd1) 0] $v_diode
+
+# INPUT PAIR: two units a device, cross-coupled
+set pair_unit [expr {$pair_w/(2.*$pair_nf)}]
+set pair_span [expr {$pair_nf*($pair_l + 0.29)}]
+set well_bottom [expr {$t_mirror_gate + 0.6}]
+set t_tail_1 [expr {$well_bottom + 0.7}]
+set t_diode_1 [expr {$t_tail_1 + 0.5}]
+set t_out_1 [expr {$t_diode_1 + 0.5}]
+set y1 [expr {$t_out_1 + 0.3 + [row_bottom $pair_unit 0.32]}]
+set t_inp_1 [expr {$y1 + [row_top $pair_unit 0.32] + 0.3}]
+set t_inn_1 [expr {$t_inp_1 + 0.5}]
+set t_tail_2 [expr {$t_inn_1 + 0.5}]
+set t_diode_2 [expr {$t_tail_2 + 0.5}]
+set t_out_2 [expr {$t_diode_2 + 0.5}]
+set y2 [expr {$t_out_2 + 0.3 + [row_bottom $pair_unit 0.32]}]
+set t_inp_2 [expr {$y2 + [row_top $pair_unit 0.32] + 0.3}]
+set t_inn_2 [expr {$t_inp_2 + 0.5}]
+set well_top [expr {$t_inn_2 + 0.4}]
+
+set xa [expr {$v_tail + 0.45 + $pair_span/2.}]
+set xb [expr {$xa + $pair_span + 1.0}]
+mos xinp1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y1
+mos xinn1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y1
+mos xinn2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y2
+mos xinp2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y2
+
+box values [um 0.2] [um $well_bottom] [um $well_right] [um $well_top]
+kit sky130::nwell_draw
+
+proc pair_unit_wiring {name t_tail t_drain t_gate} {
+    global pair_nf
+    for {set k 0} {$k <= $pair_nf} {incr k} {
+        sd $name $k [expr {$k % 2 ? $t_drain : $t_tail}]
+    }
+    gate $name $t_gate
+}
+pair_unit_wiring xinp1 $t_tail_1 $t_diode_1 $t_inp_1
+pair_unit_wiring xinn1 $t_tail_1 $t_out_1 $t_inn_1
+pair_unit_wiring xinn2 $t_tail_2 $t_out_2 $t_inn_2
+pair_unit_wiring xinp2 $t_tail_2 $t_diode_2 $t_inp_2
+
+set xb_last [strip_x xinn1 $pair_nf]
+track $t_tail_1 $v_tail $xb_last
+track $t_diode_1 $xa $v_diode
+track $t_out_1 $xb $v_out
+track $t_inp_1 $v_inp $xa
+track $t_inn_1 $xb $v_inn
+track $t_tail_2 $v_tail $xb_last
+track $t_diode_2 $xb $v_diode
+track $t_out_2 $xa $v_out
+track $t_inp_2 $v_inp $xb
+track $t_inn_2 $xa $v_inn
+
+# pair well tie
+set well_tap_y [expr {$y1 - 1.0}]
+mcon 0.2 $well_tap_y
+if {$pair_well eq "tail"} {
+    hwire m1 $well_tap_y 0.2 $v_tail
+    via1 $v_tail $well_tap_y
+}
+
+# TAIL AND VBP DECAP
+set tail_bottom [expr {$well_top + 1.9}]
+set t_tail_3 [expr {$tail_bottom + 0.7}]
+set t_vdd [expr {$t_tail_3 + 0.5}]
+set y3 [expr {$t_vdd + 0.3 + [row_bottom [expr {max($tail_w, $decap_w)}] 0.32]}]
+set t_vbp [expr {$y3 + [row_top [expr {max($tail_w, $decap_w)}] 0.32] + 0.3}]
+set tail_top [expr {$t_vbp + 0.4}]
+set tail_pitch [expr {$tail_l + 1.0}]
+set xt [expr {$v_tail + 0.45 + ($tail_l + 0.29)/2. + 0.2}]
+mos xtail1 sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1 $xt $y3
+mos xtail2 sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1 [expr {$xt + $tail_pitch}] $y3
+set xd [expr {$xt + $tail_pitch + ($tail_l + 0.29)/2. + 0.9 + ($decap_l + 0.29)/2.}]
+mos xdecap sky130_fd_pr__pfet_01v8 $decap_w $decap_l 1 $xd $y3
+box values [um 0.2] [um $tail_bottom] [um $well_right] [um $tail_top]
+kit sky130::nwell_draw
+
+foreach name {xtail1 xtail2} {
+    sd $name 0 $t_vdd
+    sd $name 1 $t_tail_3
+    gate $name $t_vbp
+}
+sd xdecap 0 $t_vdd
+sd xdecap 1 $t_vdd
+gate xdecap $t_vbp
+mcon $well_right $y3
+link $well_right $y3 $t_vdd
+track $t_tail_3 $v_tail [strip_x xtail2 1]
+track $t_vdd [strip_x xtail1 0] $well_right
+track $t_vbp 0.3 $xd
+
+# VERTICALS
+link $v_inp $t_inp_1 $t_inp_2
+link $v_tail $t_tail_1 $t_tail_2
+link $v_tail $t_tail_2 $t_tail_3
+link $v_diode $t_diode_m $t_mirror_gate
+link $v_diode $t_mirror_gate $t_diode_1
+link $v_diode $t_diode_1 $t_diode_2
+link $v_out $t_out_m $t_out_1
+link $v_out $t_out_1 $t_out_2
+link $v_inn $t_inn_1 $t_inn_2
+
+# PORTS
+label_port inp m1 [expr {$v_inp + 0.1}] $t_inp_1
+label_port inn m1 [expr {$v_inn - 0.3}] $t_inn_1
+label_port out m1 [expr {$v_out - 0.3}] $t_out_1
+label_port vbp m1 0.4 $t_vbp
+if {$pair_well eq "vnw"} {
+    label_port vnw m1 0.2 $well_tap_y
+}
+label_port vdd m1 [expr {$well_right - 0.5}] $t_vdd
+label_port vss m1 [expr {$sub_tap_x - 0.5}] $t_vss
+
+select top cell
+gds write $out_dir/ota.gds
+
+quit -noprompt
