@@ -263,130 +263,132 @@ hwire m4 $bus_low [lindex $col_x 0] [lindex $col_x 11] 0.45
 hwire m4 $bus_high [lindex $col_x 0] [lindex $col_x 11] 0.45
 
 # Coarse top plates joined into pktc
-hwire m4 $y6 $x5 $x6 1.0
-vwire m4 $x6 $y5 $y6 1.0
+hwire m4 $y6 $x5 $x6 0.4
+vwire m4 $x6 $y5 $y6 0.4
 
 # pkt and pktc landings: metal3 islands in the wide row gaps, 1.34 um from every capm
 proc landing {x y} {
     rect m3 [expr {$x - 0.5}] [expr {$y - 0.18}] [expr {$x + 0.5}] [expr {$y + 0.18}]
-    via3 [expr {$x - 0.2}] $y
-    via2 [expr {$x + 0.26}] $y
+    via3 [expr {$x + 0.2}] $y
+    via2 [expr {$x - 0.26}] $y
 }
 set pkt_y [expr {$y4 + 2.6}]
 set pktc_y [expr {$y6 + 2.6}]
 landing $x5 $pkt_y
-vwire m4 [expr {$x5 - 0.2}] $pkt_y $y5 0.4
+vwire m4 [expr {$x5 + 0.2}] $pkt_y $y5 0.34
 landing $x5 $pktc_y
-vwire m4 [expr {$x5 - 0.2}] $pktc_y $y6 0.4
-set pkt_x [expr {$x5 + 0.26}]
-set pktc_x [expr {$x5 + 0.81}]
+vwire m4 [expr {$x5 + 0.2}] $pktc_y $y6 0.4
+set pkt_x [expr {$x5 - 0.26}]
+set pktc_x [expr {$x5 + 0.76}]
 hwire m2 $pktc_y $pkt_x $pktc_x 0.38
 
 # int landing below the array, tied to the lower bus
 set int_land_y [expr {$y0 - 2.6}]
-rect m3 0.55 [expr {$int_land_y - 0.18}] 1.6 [expr {$int_land_y + 0.18}]
-via3 1.3 $int_land_y
-via2 0.8 $int_land_y
-vwire m4 1.3 $int_land_y $bus_low 0.4
+landing 13.76 $int_land_y
+vwire m4 13.96 $int_land_y $bus_low 0.4
 
 # sw and vss drops to metal2, in gaps between capm cells
 set sw_x [expr {($x5 + $x6)/2.}]
 set sw_y [expr {($y5 + $y6)/2.}]
 via2 $sw_x $sw_y
-via2 1.6 17.3
+set vss_drop_y [expr {([lindex $row_y 0] + [lindex $row_y 1])/2.}]
+via2 1.25 $vss_drop_y
 
-# DEEP N-WELL: guarded p-well and the vrst p-well
-box values 1.0um 6.9um 15.4um 11.2um
+# DEEP N-WELL: guarded p-well and the vrst p-well, under the pkt landing
+box values 5.9um 12.8um 18.9um 17.1um
 kit sky130::deep_nwell_draw
-rect nwell 10.8 6.5 11.8 11.6
-mcon 0.97 9.0
+rect nwell 9.05 12.4 10.05 17.5
+mcon 5.87 15.0
 
 # ROW A: switches in the deep n-well
-set ya 9.0
-mos xinj sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 3.6 $ya
-mos xxfer sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 5.1 $ya
-mos xrange sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 6.6 $ya
-mos xrsti sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 8.1 $ya
-mos xtie sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 9.6 $ya
-mos xrsto sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 13.5 $ya
-tap p 2.7 8.5 9.5
-tap p 12.6 8.5 9.5
+# Strips are given their nets in the order that lets pkt, int and mid be shared by neighbours.
+set ya 15.0
+mos xrsto sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 8.3 $ya
+mos xtie sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 11.4 $ya
+mos xrsti sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 12.8 $ya
+mos xxfer sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 14.2 $ya
+mos xinj sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 15.6 $ya
+mos xrange sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 17.0 $ya
+tap p 7.4 14.5 15.5
+tap p 10.6 14.5 15.5
 
-# row A tracks
-set t_vrst 5.1
-set t_mid 5.6
-set t_pktc 6.1
-set t_int 6.6
-set t_guard 7.1
-set t_pkt 7.6
-set t_hold 11.8
-set t_xfer 12.3
-set t_range 12.8
-set t_clear 13.3
-set t_clearn 13.8
+set t_vrst 11.6
+set t_pktc 12.1
+set t_mid 12.6
+set t_guard 13.1
+set t_int 13.6
+set t_pkt 14.1
+set t_hold 16.0
+set t_xfer 16.0
+set t_range 16.0
+set t_clearn 16.0
+set t_clear 16.5
+set int_x 13.5
+set clear_x 6.5
+set clearn_x 10.2
 
-track $t_vrst 0.3 13.28
-track $t_mid 7.88 13.72
-track $t_pktc 6.82 $pktc_x
-track $t_int 0.3 8.32
-track $t_guard 0.3 9.38
-track $t_pkt 3.82 $pkt_x
-track $t_hold 0.3 3.6
-track $t_xfer 0.3 5.1
-track $t_range 0.3 6.6
-track $t_clear 0.3 13.5
-track $t_clearn 1.5 9.6
+track $t_vrst 7.4 [strip_x xrsto 0]
+track $t_pktc [strip_x xrange 1] $pktc_x
+track $t_mid [strip_x xrsto 1] [strip_x xrsti 0]
+track $t_guard 10.6 [strip_x xinj 1]
+track $t_int [strip_x xrsti 1] [strip_x xxfer 0]
+hwire m1 $t_pkt [strip_x xxfer 1] $pkt_x 0.14
+track $t_hold 15.6 15.6
+track $t_xfer 14.2 14.2
+track $t_range 17.0 17.0
+track $t_clear $clear_x 12.8
+track $t_clearn $clearn_x 11.4
 
-sd xinj 0 $t_guard
-sd xinj 1 $t_pkt
-gate xinj $t_hold
-sd xxfer 0 $t_int
-sd xxfer 1 $t_pkt
-gate xxfer $t_xfer
-sd xrange 0 $t_pkt
-sd xrange 1 $t_pktc
-gate xrange $t_range
-sd xrsti 0 $t_mid
-sd xrsti 1 $t_int
-gate xrsti $t_clear
-sd xtie 0 $t_guard
-sd xtie 1 $t_mid
-gate xtie $t_clearn
 sd xrsto 0 $t_vrst
 sd xrsto 1 $t_mid
 gate xrsto $t_clear
-link 2.7 9.0 $t_guard
-link 12.6 9.0 $t_vrst
+sd xtie 0 $t_guard
+sd xtie 1 $t_mid
+gate xtie $t_clearn
+sd xrsti 0 $t_mid
+sd xrsti 1 $t_int
+gate xrsti $t_clear
+sd xxfer 0 $t_int
+sd xxfer 1 $t_pkt
+gate xxfer $t_xfer
+sd xinj 0 $t_pkt
+sd xinj 1 $t_guard
+gate xinj $t_hold
+sd xrange 0 $t_pkt
+sd xrange 1 $t_pktc
+gate xrange $t_range
+link 7.4 15.0 $t_vrst
+link 10.6 15.0 $t_guard
 
-# ROW B: swing pair and clear inverter
-set yb 18.0
+# ROW B: swing pair and clear inverter, in the substrate
+set yb 4.5
 mos xswl sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 4.0 $yb
 mos xswh sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 5.5 $yb
 mos xcln sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 7.0 $yb
 mos xclp sky130_fd_pr__pfet_01v8 $switch_w 0.15 1 9.5 $yb
-tap p 3.0 17.5 18.5
-rect nwell 8.6 17.1 11.4 19.3
-tap n 10.6 17.5 18.5
+tap p 3.0 4.0 5.0
+rect nwell 8.6 3.4 11.4 5.7
+tap n 10.6 4.0 5.0
 
-set t_vdd 14.3
-set t_vrefh 14.8
-set t_vrefl 15.3
-set t_clearn_b 15.8
-set t_sw 16.3
-set t_vss 16.8
-set t_swl 19.4
-set t_swh 19.9
-set t_clear_b 20.4
+set t_vdd 0.8
+set t_vrefh 1.3
+set t_vrefl 1.8
+set t_clearn_b 2.3
+set t_sw 2.8
+set t_vss 3.3
+set t_swl 5.8
+set t_swh 6.3
+set t_clear_b 6.8
 
-track $t_vdd 0.3 10.6
-track $t_vrefh 0.3 5.28
-track $t_vrefl 0.3 3.78
-track $t_clearn_b 1.5 9.72
-track $t_sw 4.22 $sw_x
-track $t_vss 0.3 6.78
-track $t_swl 0.3 4.0
-track $t_swh 0.3 5.5
-track $t_clear_b 0.9 9.5
+track $t_vdd [strip_x xclp 0] 10.6
+track $t_vrefh [strip_x xswh 0] [strip_x xswh 0]
+track $t_vrefl [strip_x xswl 0] [strip_x xswl 0]
+track $t_clearn_b [strip_x xcln 1] $clearn_x
+track $t_sw [strip_x xswl 1] $sw_x
+track $t_vss 1.25 [strip_x xcln 0]
+track $t_swl 4.0 4.0
+track $t_swh 5.5 5.5
+track $t_clear_b $clear_x 9.5
 
 sd xswl 0 $t_vrefl
 sd xswl 1 $t_sw
@@ -400,43 +402,39 @@ gate xcln $t_clear_b
 sd xclp 0 $t_vdd
 sd xclp 1 $t_clearn_b
 gate xclp $t_clear_b
-link 3.0 18.0 $t_vss
-link 10.6 18.0 $t_vdd
+link 3.0 4.5 $t_vss
+link 10.6 4.5 $t_vdd
 
 # CROSS CONNECTIONS
-link 0.9 $t_clear $t_clear_b
-link 1.5 $t_clearn $t_clearn_b
-vwire m2 0.8 $int_land_y $t_int
-via1 0.8 $t_int
-vwire m2 1.6 17.3 $t_vss
-via1 1.6 $t_vss
-vwire m2 $pkt_x $pkt_y $t_pkt
+link $clear_x $t_clear_b $t_clear
+link $clearn_x $t_clearn_b $t_clearn
+vwire m2 $int_x $int_land_y $t_int
+via1 $int_x $t_int
+vwire m2 1.25 $vss_drop_y $t_vss
+via1 1.25 $t_vss
+vwire m2 $pkt_x $pkt_y $t_pkt 0.14
 via1 $pkt_x $t_pkt
 vwire m2 $pktc_x $pktc_y $t_pktc
-via1 $pktc_x $pktc_y
 via1 $pktc_x $t_pktc
-rect m2 [expr {$pktc_x - 0.13}] $t_pktc [expr {$pktc_x + 0.13}] $pktc_y
 vwire m2 $sw_x $sw_y $t_sw
 via1 $sw_x $t_sw
-via1 0.97 9.0
-hwire m2 9.0 0.3 0.97
 
 # PORTS
-label_port hold m1 0.4 $t_hold
-label_port xfer m1 0.4 $t_xfer
-label_port swh m1 0.4 $t_swh
-label_port swl m1 0.4 $t_swl
-label_port clear m1 0.4 $t_clear
-label_port range m1 0.4 $t_range
-label_port vrst m1 0.4 $t_vrst
-label_port vrefl m1 0.4 $t_vrefl
-label_port vrefh m1 0.4 $t_vrefh
-label_port int m1 0.4 $t_int
-label_port guard m1 0.4 $t_guard
-label_port vnw m2 0.4 9.0
-label_port vdd m1 0.4 $t_vdd
-label_port vss m1 0.4 $t_vss
-label_net pkt m1 4.5 $t_pkt
+label_port hold m1 15.6 $t_hold
+label_port xfer m1 14.2 $t_xfer
+label_port swh m1 5.5 $t_swh
+label_port swl m1 4.0 $t_swl
+label_port clear m1 [expr {$clear_x + 0.4}] $t_clear
+label_port range m1 17.0 $t_range
+label_port vrst m1 7.7 $t_vrst
+label_port vrefl m1 [strip_x xswl 0] $t_vrefl
+label_port vrefh m1 [strip_x xswh 0] $t_vrefh
+label_port int m1 $int_x $t_int
+label_port guard m1 10.9 $t_guard
+label_port vnw m1 5.87 15.0
+label_port vdd m1 10.0 $t_vdd
+label_port vss m1 2.0 $t_vss
+label_net pkt m1 16.5 $t_pkt
 
 select top cell
 gds write $out_dir/counter_cell.gds
