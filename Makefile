@@ -1,7 +1,9 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test unit signoff arrivals clean
+.PHONY: all setup sim test unit layout picture signoff arrivals clean
 
 all: sim
 
@@ -15,7 +17,7 @@ setup:
 sim: setup
 	signoff sim signoff/bogtally.toml count --corner tt
 
-test: setup unit signoff
+test: setup unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tools/tests benches/tests
@@ -25,6 +27,18 @@ signoff:
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# drawn core: counter_cell and ota from the kit's device generators
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@for cell in counter_cell ota core; do \
+	  test -s build/layout/$$cell.gds || { cat build/layout.log; echo "layout: $$cell.gds was not written"; exit 1; }; \
+	done
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/core.gds -rd png=doc/layout.png
 
 arrivals:
 	$(PYTHON) benches/arrivals.py

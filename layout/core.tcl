@@ -604,4 +604,14 @@ label_port vss m1 [expr {$sub_tap_x - 0.5}] $t_vss
 select top cell
 gds write $out_dir/ota.gds
 
+# ======================================================================
+# CORE: the OTA in the room left under the array
+# ======================================================================
+cellname create core
+load core
+place counter_cell counter 0 0
+place ota follower 25.0 0.5
+select top cell
+gds write $out_dir/core.gds
+
 quit -noprompt
