@@ -209,12 +209,6 @@ foreach p $row_pitch { lappend row_y [expr {[lindex $row_y end] + $p}] }
 set unit [makecell sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side end_spacing 0.4]
 set unit_offset 0.33           ;# capm centre to cell origin, contact side away
 
-proc cap_role {col row} {
-    if {$col == 5 && $row == 5} { return fine }
-    if {$col in {5 6} && $row in {5 6}} { return coarse }
-    return int
-}
-
 for {set row 0} {$row < 12} {incr row} {
     for {set col 0} {$col < 12} {incr col} {
         set xc [lindex $col_x $col]

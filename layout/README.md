@@ -1,0 +1,49 @@
+# Drawn core
+
+`core.tcl` draws `counter_cell` and `ota` in Magic from the kit's device generators and writes
+build/layout/counter_cell.gds, ota.gds and core.gds (the counter cell with the OTA placed in
+the room left for it). `make layout` runs it, and `make test` runs it before sign-off.
+`make picture` renders doc/layout.png from core.gds.
+
+## Counter cell
+
+The 144 unit MIM cells (2.1 x 2.1 um) form a 12 x 12 array. The fine cell takes the lower left
+of the four central places and the three coarse cells the other three, on their own metal3
+plate on `sw`. The 140 Cint cells share one metal3 plate on vss, and their top plates are joined
+in metal4 by column strips and two buses. The central cells keep 1.34 um from every other
+metal3, so the rows beside them are 5.2 um apart, which also leaves room for the `pkt` and
+`pktc` landings.
+
+Everything else lies under the array:
+- the guarded p-well (injection, transfer, range, inner reset and tie) and the vrst p-well
+  (outer reset), both in one deep n-well on `vnw`, right under the `pkt` landing,
+- the swing pair and the clear inverter in the substrate at the lower left,
+- room for the OTA on the right, 6 um from the deep n-well.
+
+## OTA
+
+The input pair is four lvt units of two fingers, cross-coupled in one n-well whose tie net is
+`pair_well` (vnw now). The mirror is four units in the order d o o d. The two tail fingers and
+the vbp decap share a second n-well on vdd. Sizes are the variables at the top of the script.
+
+## Results
+
+From `signoff run signoff/bogtally_core.toml` and `signoff extract signoff/bogtally_core.toml
+counter_cell ota`, 2026-12-22:
+
+| item | counter_cell | ota |
+|---|---|---|
+| area | 1650.4 um2 (39.38 x 41.91 um) | 539.1 um2 (13.73 x 39.28 um) |
+| DRC, KLayout deck and Magic full rules | clean | clean |
+| LVS | 154 devices, 14 ports match | 7 devices, 7 ports match |
+| wiring capacitance | 213.6 fF | 112.6 fF |
+
+| net | extracted wiring capacitance |
+|---|---|
+| int (counter cell) | 161.7 fF, of which 159.5 fF to vss in parallel with Cint |
+| inp (OTA side of int) | 12.2 fF, of which 3.5 fF to vnw and 0.5 fF to vss |
+| pkt | 3.79 fF, of which 0.80 fF to sw |
+| guard (counter cell) | 6.60 fF, of which 2.64 fF to vnw |
+
+The core with the OTA in place is 39.38 x 41.91 um and clean in Magic's full rules. Well
+junctions of the deep n-well are not extracted and stay as estimates in `pixel`.
