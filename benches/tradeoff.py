@@ -10,15 +10,17 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 OUT = os.path.join(ROOT, "build/tradeoff")
 
-# name: pair W, L; mirror W, L; tail fingers of 0.5 uA
+# name: pair W, L; mirror W, L; tail fingers of 0.5 uA; side of the square tail capacitor (0 for none)
 SIZINGS = {
-    "tail_2ua": (30, 2, 8, 2, 4),
-    "pair_60um2": (30, 2, 8, 2, 5),
-    "pair_40um2": (20, 2, 8, 2, 5),
-    "chosen": (15, 2, 8, 2, 5),
-    "long_mirror": (15, 2, 8, 4, 5),
-    "long_pair": (20, 3, 8, 4, 5),
-    "short_pair": (30, 1, 8, 2, 5),
+    "tail_2ua": (30, 2, 8, 2, 4, 0),
+    "pair_60um2": (30, 2, 8, 2, 5, 0),
+    "pair_40um2": (20, 2, 8, 2, 5, 0),
+    "pair_30um2": (15, 2, 8, 2, 5, 0),
+    "short_mirror": (15, 2, 8, 1, 5, 0),
+    "long_mirror": (15, 2, 8, 4, 5, 0),
+    "long_pair": (20, 3, 8, 4, 5, 0),
+    "short_pair": (30, 1, 8, 2, 5, 0),
+    "chosen": (15, 2, 8, 2, 5, 8),
 }
 
 CORNERS = {
@@ -46,7 +48,7 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def ota(pair_w, pair_l, mirror_w, mirror_l, fingers):
+def ota(pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap):
     junction = lambda w: f"ad={0.29 * w:g} as={0.29 * w:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}"
     lines = [".subckt ota inp inn out vbp vnw vdd vss"]
     lines += [f"xtail{k} tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 {junction(4)}" for k in range(fingers)]
@@ -55,6 +57,8 @@ def ota(pair_w, pair_l, mirror_w, mirror_l, fingers):
     lines.append(f"xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} {junction(pair_w)}")
     lines.append(f"xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
     lines.append(f"xmo out diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
+    if tail_cap:
+        lines.append(f"xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w={tail_cap} l={tail_cap} {junction(tail_cap)}")
     return "\n".join(lines) + "\n.ends\n"
 
 
@@ -176,12 +180,13 @@ def main():
     jobs = int(os.environ.get("JOBS", "2"))
     with ThreadPoolExecutor(jobs) as pool:
         futures = {(name, corner): pool.submit(run, name, corner) for name in SIZINGS for corner in corners}
-    print("| sizing | pair | mirror | tail uA | corner | " + " | ".join(FIGURES) + " |")
-    print("|" + "---|" * (5 + len(FIGURES)))
+    print("| sizing | pair | mirror | tail uA | tail cap | corner | " + " | ".join(FIGURES) + " |")
+    print("|" + "---|" * (6 + len(FIGURES)))
     for (name, corner), future in futures.items():
-        pair_w, pair_l, mirror_w, mirror_l, fingers = SIZINGS[name]
+        pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap = SIZINGS[name]
+        cap = f"{tail_cap}/{tail_cap}" if tail_cap else "none"
         figures = " | ".join(f"{value:.3g}" for value in future.result())
-        print(f"| {name} | {pair_w}/{pair_l} | {mirror_w}/{mirror_l} | {fingers / 2:g} | {corner} | {figures} |")
+        print(f"| {name} | {pair_w}/{pair_l} | {mirror_w}/{mirror_l} | {fingers / 2:g} | {cap} | {corner} | {figures} |")
 
 
 if __name__ == "__main__":

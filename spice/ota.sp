@@ -18,6 +18,12 @@ xdecap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
+* TAIL DECOUPLING
+* The tail fingers' drains couple a VDD edge onto the tail node, and the guard-side gate passes
+* it on to guard, where it is still there at the next hold fall. A MOS capacitor to vss holds
+* the tail node still.
+xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; about 0.5 pF in inversion
+
 * MIRROR
 xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 16 um2, mirror pole near 1.5 times the loop's unity gain
 xmo out diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
