@@ -1,27 +1,41 @@
 # Coarse ratio at 20 ns spacing
 
 ## Failure
-The coarse bench (16 fine counts, then 128 coarse counts, all at 20 ns) gives a coarse ratio of
-3.50 at tt against 3.6 to 4.4 (`signoff sim signoff/bogtally.toml coarse --corner tt`).
+The coarse bench (16 fine counts, then 128 coarse counts, all at 20 ns) gave a coarse ratio of
+3.50 at tt and 3.32 at ss_cold against 3.6 to 4.4 on the first cut, whose follower ran at
+1.67 uA with a 30/2 pair.
 
 ## Cause
-Two effects push the ratio down. The fine counts are taken at the bottom of the staircase, where
-the follower error is +4 to +5 mV at the hold fall, so the fine step is about 4% large. In the
-coarse range every swing return draws 4 fC from guard, a 16 mV drop on its 250 fF, and the
-follower recovers with a time constant near 14 ns, so about 8 mV is left at the next hold fall
-and each coarse step is about 8% small. The printout of guard - int at every hold fall of a tt
-run shows both.
+Every coarse swing return draws 4 fC from guard. The follower recovers with a time constant of
+about 10 ns on the first cut, so several mV are left at the next hold fall and each coarse step
+is short by the same fraction of the 0.1 V swing. The fine counts are taken at the bottom of the
+staircase, where the follower error is largest (+8 mV), which makes the fine step long by about
+4% more than the coarse average.
+
+A waveform of guard - int at ss_cold (coarse bench, count 126) shows where the time goes. The
+arrival comes at t = 0, hold falls at 1 ns, the swing rises at 4.3 ns, and the return is not
+complete until 10 ns, because each phase gap is 0.93 ns at ss_cold and swl rises through a weak
+pull-up. The return leaves guard 26 mV low, which decays with 4.8 ns to 3 mV at the next hold
+fall 11 ns later.
 
 ## Attempts
-Run at tt on the coarse bench, each against the present OTA (ratio 3.50):
-- Tail current 2.5 uA instead of 2 uA: 3.57.
-- Input pair 40/1.5 instead of 30/2: 3.47.
-- Pair wells on the tail: 3.22.
-- Mirror 4/2 instead of 8/2: 3.51.
+Each is the coarse bench at ss_cold (`signoff sim signoff/bogtally.toml coarse --corner ss_cold`,
+2026-12-22), the first cut's shaper throughout:
+
+| follower | ratio |
+|---|---|
+| 30/2 pair, 2 uA from two unit fingers | 3.44 |
+| 30/2 pair, 2.5 uA | 3.51 |
+| 20/2 pair, 2.5 uA | 3.53 |
+| 20/2 pair, 6/3 mirror, 2.5 uA | 3.55 |
+| 15/2 pair, 2.5 uA | 3.55 |
+| 15/2 pair, 8/1 mirror, 2.5 uA | 3.56, nonuniformity 3.37% |
+| 15/2 pair, 2.5 uA, tail capacitor (the design) | 3.54 |
+
+With the 15/2 pair at 2.5 uA the ratio is 3.74 at tt and 3.81 at ff_hot.
 
 ## State
-Open, listed with its figure. The residual after a swing return is set by Q/(gm t) at the best
-guard capacitance, about 6 mV for gm = 17 uS and t = 15 ns, so a 2 uA five-transistor follower
-cannot settle the coarse packet to 1% at 20 ns. The remaining options are the follower gain
-(see the follower error note), a shorter falling sequence, and a review of the 20 ns coarse
-spacing against the count rates that the coarse range must serve.
+Open at ss_cold. The follower's trade-off (design review, follower trade-off) leaves no sizing
+that settles faster within the supply budget: three tail units more would give about 2 mV less
+residual but put the pixel at 4 uA. What is left is time: a shorter falling sequence at the slow
+corner would move the return earlier.
