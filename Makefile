@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test unit signoff arrivals clean
+.PHONY: all setup sim test unit signoff arrivals clean crossings review
 
 all: sim
 
@@ -31,3 +31,42 @@ arrivals:
 
 clean:
 	rm -rf build
+
+# RUNS OUTSIDE SIGN-OFF
+# Each run prints its table and writes it to build/NAME.md. A run that cannot run stops the
+# target, while a missed row is a result and is printed with the table.
+SIM_JOBS ?= 2
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+CROSSINGS := sf_cold,ff_hot_lowvdd,fs_hot,ss_cold_rclow,ff_hot_rchigh
+CROSSING_BENCHES := frontend stability step coarse
+REVIEW_CORNERS := tt,ss_cold,ff_hot
+REVIEW_BENCHES := vddstep junctions levels
+
+# figures printed for a bench, all of them where none are listed
+figures_frontend := width_ns,gap_min_ns
+figures_stability := follower_error_mv,follower_error_span_mv,phase_margin_deg,gain_db
+figures_step := step_mv,miscounts
+figures_coarse := ratio,fine_step_mv,guard_fine_mv,guard_coarse_first_mv
+
+requests = $(foreach bench,$(1),$(bench)$(if $(figures_$(bench)),:$(figures_$(bench))))
+
+# signoff sim exits 1 on a missed row as well as on a voided run, so its exit code is kept
+# and figures.py tells the two apart from its printout.
+define simulate
+	@mkdir -p build
+	@echo "signoff sim $(1) $(2) --corner $(3)"
+	@{ signoff sim $(1) $(2) --corner $(3) --samples 0 -j $(SIM_JOBS) --out build/$(4); \
+	  echo $$? > build/$(4).rc; } | tee build/$(4).log
+	@$(PYTHON) benches/figures.py build/$(4) $(3) $(call requests,$(2)) \
+	  --log build/$(4).log --table build/$(4).md
+	@if [ -f build/$(4)/spec/table.md ] && grep -q "|" build/$(4)/spec/table.md; then \
+	  echo; cat build/$(4)/spec/table.md; \
+	  { echo; cat build/$(4)/spec/table.md; } >> build/$(4).md; fi
+	@echo "signoff sim exit $$(cat build/$(4).rc), table in build/$(4).md"
+endef
+
+crossings: setup
+	$(call simulate,$(CROSSINGS_CONFIG),$(CROSSING_BENCHES),$(CROSSINGS),crossings)
+
+review: setup
+	$(call simulate,signoff/bogtally.toml,$(REVIEW_BENCHES),$(REVIEW_CORNERS),review)
