@@ -1,0 +1,42 @@
+# Capacitance on int that does not follow int
+
+## Failure
+The levels bench sets int by an initial condition at 0.15, 0.25, 0.35, 0.45 and 0.55 V and takes
+16 counts at 50 ns at each level, once with vrefh = vrefl = 0.2 V (zero swing) and once with the
+normal 0.1 V swing. The two mean steps give
+
+- Ci = Cp dVs / (dV - dV0) - (Cint + Cp + Cpp), and
+- q = (Cp + Cpp) Vos - dV0 (Cint + Cp + Cpp + Ci),
+
+with dV0 the zero-swing step, dV the normal step, dVs = 0.1 V and Vos = guard - int at the first
+`hold` fall of the zero-swing run. Cp is the AC capacitance of one 2.1 x 2.1 um cap_mim_m3_1 cell
+at the corner, Cint is 140 of those, and Cp + Cpp is the AC capacitance at pkt of a second counter
+cell in the same deck with every switch off and pkt, int and guard at the level.
+
+From `make review` (`signoff sim signoff/bogtally.toml levels --corner tt,ss_cold,ff_hot`):
+
+| figure | budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Cp | | 10.12 fF | 12.26 fF | 8.27 fF |
+| Cint | | 1418 fF | 1717 fF | 1157 fF |
+| Cpp | 3 fF max | 1.21 fF | 1.31 fF | 1.09 to 1.10 fF |
+| q, five levels | -0.03 to +0.05 fC | -0.027 to -0.012 | -0.027 to -0.020 | -0.025 to -0.006 |
+| change of q | 0.02 fC max | 0.015 | 0.007 | 0.019 |
+| Ci, five levels | 50 fF max | 82 to 88 fF | 87 to 94 fF | 78 to 82 fF |
+| change of Ci | 10 fF max | 5.7 | 6.8 | 4.0 |
+
+q and both spans are within their budgets, although q sits close to its lower end and its span
+at ff_hot is close to 0.02 fC. Ci is 60 to 90% above its budget at every corner.
+
+## Cause
+Not isolated yet. Between the corners Cint moves by about 20% and Ci by only 6 to 10%, so Ci
+does not come from the MIM cells but from transistors. The candidates on int are
+the gate of the OTA's int-side input device, whose well sits on vnw and whose drain sits on the
+fixed diode node, and the readout follower's gate. A 60 um2 lvt device in moderate inversion can
+put 50 to 100 fF of gate-to-well and gate-to-drain capacitance on int, as the input pair review
+finding estimated. It bends the staircase only slowly (the span is within budget), but it lowers
+every step by about 6%.
+
+## State
+Open. The figure goes to the OTA work, where the pair's size and inversion level are being
+chosen. The levels bench has no row and stays a run of `make review`.
