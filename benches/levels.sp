@@ -33,8 +33,9 @@ vsupply vsrc 0 {vdd}
 
 * CAPACITANCE PROBES
 * A lone unit MIM cell gives Cp, and Cint is 140 of them. A second counter cell with every
-* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current. These probes
-* share no node with the channel.
+* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current. The source reaches
+* the inner pkt node by its flattened name. The probes share only the quiet vdd and vnw with the
+* channel and draw no current from them.
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 vprobelevel probelevel 0 {level*1m}
