@@ -4,7 +4,7 @@
 .include benches/spad.sp
 
 * ARRIVALS
-* Five counts at 50 ns. The step comes before the fifth, and the fourth is the quiet reference.
+* Five counts at 50 ns. The step comes before the fifth, and the fourth shows the quiet drift.
 vtrig trig 0 pwl(0 0
 + 399.95n 0 400.05n 1 400.45n 1 400.55n 0
 + 449.95n 0 450.05n 1 450.45n 1 450.55n 0
