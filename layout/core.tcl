@@ -1,15 +1,18 @@
 # DEVICE SIZES
 # The OTA sizes follow spice/ota.sp; a resize is a change here.
-set pair_w 30                 ;# per device, um
+set pair_w 15                 ;# per device, um
 set pair_l 2
-set pair_nf 2                 ;# fingers of each of the two units per device
+set pair_nf 1                 ;# fingers of each of the two units per device
 set pair_well vnw             ;# tie net of the pair's n-well: vnw or tail
 set mirror_w 8                ;# per device, split into two units
 set mirror_l 2
-set tail_w 4
+set tail_w 4                  ;# per finger
 set tail_l 2
+set tail_fingers 5
 set decap_w 4
 set decap_l 4
+set tailcap_w 8
+set tailcap_l 8
 set switch_w 0.42
 set swing_w 1
 set unit_side 2.1
@@ -163,8 +166,8 @@ proc sd {name k track_y} {
     via1 $sx $track_y
 }
 
-# gate: the top poly contacts joined in metal1, a via, then metal2 up to a track
-proc gate {name track_y {at ""}} {
+# the top poly contacts joined in metal1
+proc gate_bar {name} {
     global mosinfo
     lassign $mosinfo($name) x y w l nf g
     set py [expr {$y + $w/2. + $g}]
@@ -172,6 +175,14 @@ proc gate {name track_y {at ""}} {
     set first [expr {[strip_x $name 0] + ($l + 0.29)/2.}]
     set last [expr {[strip_x $name $nf] - ($l + 0.29)/2.}]
     rect m1 [expr {$first - $half}] [expr {$py - 0.115}] [expr {$last + $half}] [expr {$py + 0.115}]
+    return $py
+}
+
+# gate: the top contact bar, a via, then metal2 up to a track
+proc gate {name track_y {at ""}} {
+    global mosinfo
+    lassign $mosinfo($name) x y w l nf g
+    set py [gate_bar $name]
     if {$at eq ""} { set at $x }
     set vy [expr {$py + 0.045}]
     via1 $at $vy
@@ -440,8 +451,21 @@ gds write $out_dir/counter_cell.gds
 cellname create ota
 load ota
 
+# The counter cell's right edge less the OTA's x in the core
+set room_right 14.38
+
 proc row_bottom {w g} { return [expr {$w/2. + $g + 0.115}] }
 proc row_top {w g} { return [expr {$w/2. + $g + 0.205}] }
+
+# a via on the bottom gate contact, which mos widens
+proc bottom_gate {name {at ""}} {
+    global mosinfo
+    lassign $mosinfo($name) x y w l nf g
+    set py [expr {$y - $w/2. - $g}]
+    if {$at eq ""} { set at $x }
+    via1 $at $py
+    return $py
+}
 
 # MIRROR: two units a device, in the order d o o d
 set mirror_unit [expr {$mirror_w/2.}]
@@ -450,6 +474,7 @@ set t_vss 0.4
 set t_diode_m 0.9
 set t_out_m 1.4
 set t_mirror_gate [expr {$ym + [row_top $mirror_unit 0.275] + 0.3}]
+set t_out_jog [expr {$t_mirror_gate + 0.5}]
 set mirror_pitch [expr {$mirror_l + 1.0}]
 set xm [expr {0.31 + ($mirror_l + 0.29)/2.}]
 set mirror_names {xmd1 xmo1 xmo2 xmd2}
@@ -457,14 +482,9 @@ foreach name $mirror_names {
     mos $name sky130_fd_pr__nfet_01v8 $mirror_unit $mirror_l 1 $xm $ym
     set xm [expr {$xm + $mirror_pitch}]
 }
-set x_last_strip [strip_x xmd2 1]
-
-# right-hand verticals
-set v_diode [expr {max(12.0, $x_last_strip + 0.45)}]
-set v_out [expr {$v_diode + 0.45}]
-set v_inn [expr {$v_out + 0.45}]
-set v_inp 0.5
-set v_tail 0.95
+set m_diode [expr {[strip_x xmd2 1] + 0.45}]
+set m_out [expr {$m_diode + 0.45}]
+set sub_tap_x [expr {$m_out + 0.6}]
 
 foreach name $mirror_names {
     sd $name 0 $t_vss
@@ -474,14 +494,25 @@ sd xmd1 1 $t_diode_m
 sd xmd2 1 $t_diode_m
 sd xmo1 1 $t_out_m
 sd xmo2 1 $t_out_m
-set well_right [expr {$v_inn + 0.4}]
-set sub_tap_x [expr {$well_right + 0.1}]
 tap p $sub_tap_x [expr {$ym - 1.0}] [expr {$ym + 1.0}]
 link $sub_tap_x $ym $t_vss
 track $t_vss [strip_x xmd1 0] $sub_tap_x
-track $t_diode_m [strip_x xmd1 1] $v_diode
-track $t_out_m [strip_x xmo1 1] $v_out
-track $t_mirror_gate [lindex $mosinfo(xmd1) 0] $v_diode
+track $t_diode_m [strip_x xmd1 1] $m_diode
+track $t_out_m [strip_x xmo1 1] $m_out
+track $t_mirror_gate [lindex $mosinfo(xmd1) 0] $m_diode
+link $m_diode $t_diode_m $t_mirror_gate
+link $m_out $t_out_m $t_out_jog
+
+# pair verticals: two on the left, three on the right, where the diode riser lands on the
+# gate riser of xmo2
+set v_inp 0.5
+set v_tail 0.95
+set v_diode [lindex $mosinfo(xmo2) 0]
+set v_out [expr {$v_diode + 0.45}]
+set v_inn [expr {$v_out + 0.45}]
+set well_right [expr {$v_inn + 0.4}]
+set v_vss [strip_x xmd2 0]
+track $t_out_jog $v_out $m_out
 
 # INPUT PAIR: two units a device, cross-coupled
 set pair_unit [expr {$pair_w/(2.*$pair_nf)}]
@@ -507,6 +538,7 @@ mos xinp1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y1
 mos xinn1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y1
 mos xinn2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y2
 mos xinp2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y2
+if {$v_diode < [strip_x xinn1 $pair_nf] + 0.45} { error "ota: the pair runs into the diode riser" }
 
 box values [um 0.2] [um $well_bottom] [um $well_right] [um $well_top]
 kit sky130::nwell_draw
@@ -524,7 +556,6 @@ pair_unit_wiring xinn2 $t_tail_2 $t_out_2 $t_inn_2
 pair_unit_wiring xinp2 $t_tail_2 $t_diode_2 $t_inp_2
 
 set xb_last [strip_x xinn1 $pair_nf]
-track $t_tail_1 $v_tail $xb_last
 track $t_diode_1 $xa $v_diode
 track $t_out_1 $xb $v_out
 track $t_inp_1 $v_inp $xa
@@ -543,57 +574,103 @@ if {$pair_well eq "tail"} {
     via1 $v_tail $well_tap_y
 }
 
-# TAIL AND VBP DECAP
-set tail_bottom [expr {$well_top + 1.9}]
-set t_tail_3 [expr {$tail_bottom + 0.7}]
-set t_vdd [expr {$t_tail_3 + 0.5}]
-set y3 [expr {$t_vdd + 0.3 + [row_bottom [expr {max($tail_w, $decap_w)}] 0.32]}]
-set t_vbp [expr {$y3 + [row_top [expr {max($tail_w, $decap_w)}] 0.32] + 0.3}]
-set tail_top [expr {$t_vbp + 0.4}]
-set tail_pitch [expr {$tail_l + 1.0}]
-set xt [expr {$v_tail + 0.45 + ($tail_l + 0.29)/2. + 0.2}]
-mos xtail1 sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1 $xt $y3
-mos xtail2 sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1 [expr {$xt + $tail_pitch}] $y3
-set xd [expr {$xt + $tail_pitch + ($tail_l + 0.29)/2. + 0.9 + ($decap_l + 0.29)/2.}]
-mos xdecap sky130_fd_pr__pfet_01v8 $decap_w $decap_l 1 $xd $y3
-box values [um 0.2] [um $tail_bottom] [um $well_right] [um $tail_top]
-kit sky130::nwell_draw
-
-foreach name {xtail1 xtail2} {
-    sd $name 0 $t_vdd
-    sd $name 1 $t_tail_3
-    gate $name $t_vbp
+# TAIL FINGERS: one column in an n-well on vdd, right of the pair
+# Each finger keeps its own tail strip (left) and vdd strip (right), joined in metal2 along
+# the column, with the gates joined by a third metal2 line over the centres.
+set tail_span [expr {$tail_l + 0.29}]
+set tail_well_left [expr {$well_right + 0.265 + 1.27 + 0.05}]
+set x_column [expr {$tail_well_left + 0.18 + 0.145 + 0.05 + $tail_span/2.}]
+set x_tail [expr {$x_column - $tail_span/2.}]
+set x_vdd [expr {$x_column + $tail_span/2.}]
+set n_tap_x [expr {$x_vdd + 0.7}]
+set finger_pitch [expr {[row_bottom $tail_w 0.32] + [row_top $tail_w 0.32] + 0.5}]
+set y_finger [expr {$t_tail_1 + 0.3 + [row_bottom $tail_w 0.32]}]
+set y_first $y_finger
+for {set i 1} {$i <= $tail_fingers} {incr i} {
+    mos xtail$i sky130_fd_pr__pfet_01v8 $tail_w $tail_l 1 $x_column $y_finger
+    via1 $x_tail $y_finger
+    via1 $x_vdd $y_finger
+    set vbp_y [bottom_gate xtail$i]
+    if {$i == 1} { set vbp_first $vbp_y }
+    gate_bar xtail$i
+    set y_last $y_finger
+    set y_finger [expr {$y_finger + $finger_pitch}]
 }
-sd xdecap 0 $t_vdd
-sd xdecap 1 $t_vdd
-gate xdecap $t_vbp
-mcon $well_right $y3
-link $well_right $y3 $t_vdd
-track $t_tail_3 $v_tail [strip_x xtail2 1]
-track $t_vdd [strip_x xtail1 0] $well_right
-track $t_vbp 0.3 $xd
+
+# n-taps beside every second finger keep the decap's diffusion within the latch-up distance
+for {set i 2} {$i <= $tail_fingers} {incr i 2} {
+    set y_tap [expr {$y_first + ($i - 1)*$finger_pitch}]
+    tap n $n_tap_x [expr {$y_tap - 0.5}] [expr {$y_tap + 0.5}]
+    hwire m1 $y_tap $x_vdd $n_tap_x
+}
+
+# VBP DECAP: above the column, against the room's right edge
+set decap_span [expr {$decap_l + 0.29}]
+set x_decap [expr {$room_right - 0.2 - 0.145 - $decap_span/2.}]
+set y_decap [expr {$y_last + [row_top $tail_w 0.32] + 0.5 + [row_bottom $decap_w 0.32]}]
+mos xdecap sky130_fd_pr__pfet_01v8 $decap_w $decap_l 1 $x_decap $y_decap
+set vbp_decap [bottom_gate xdecap $x_column]
+gate_bar xdecap
+via1 [strip_x xdecap 0] $y_decap
+via1 [strip_x xdecap 1] $y_decap
+hwire m2 $y_decap [strip_x xdecap 0] [strip_x xdecap 1] 0.26
+
+set decap_well_left [expr {[strip_x xdecap 0] - 0.145 - 0.2}]
+set decap_well_bottom [expr {$y_decap - $decap_w/2. - 0.4}]
+rect nwell $tail_well_left [expr {$y_first - $tail_w/2. - 0.4}] $room_right $decap_well_bottom
+rect nwell $decap_well_left $decap_well_bottom $room_right [expr {$y_decap + $decap_w/2. + 0.3}]
+
+vwire m2 $x_tail $t_tail_1 $y_last
+via1 $x_tail $t_tail_1
+vwire m2 $x_vdd $y_first $y_decap
+vwire m2 $x_column $vbp_first $vbp_decap
+
+# TAIL CAPACITOR: in the substrate above the pair, left of the decap's well
+# The gate is wired at its bottom contact so that tail and vss stay below the device.
+set tailcap_span [expr {$tailcap_l + 0.29}]
+set t_tailcap_gate [expr {$well_top + 0.8}]
+set t_tailcap_vss [expr {$t_tailcap_gate + 0.5}]
+set y_tailcap [expr {$t_tailcap_vss + 0.3 + [row_bottom $tailcap_w 0.275]}]
+set x_tailcap [expr {$decap_well_left - 0.4 - 0.145 - $tailcap_span/2.}]
+mos xtailcap sky130_fd_pr__nfet_01v8 $tailcap_w $tailcap_l 1 $x_tailcap $y_tailcap
+set p_tap_x [expr {[strip_x xtailcap 0] - 0.7}]
+sd xtailcap 0 $t_tailcap_vss
+sd xtailcap 1 $t_tailcap_vss
+set tailcap_gate_y [bottom_gate xtailcap]
+vwire m2 $x_tailcap $tailcap_gate_y $t_tailcap_gate
+via1 $x_tailcap $t_tailcap_gate
+gate_bar xtailcap
+tap p $p_tap_x [expr {$y_tailcap - 1.0}] [expr {$y_tailcap + 1.0}]
+vwire m1 $p_tap_x $t_tailcap_vss $y_tailcap
+track $t_tailcap_gate $v_tail $x_tailcap
+track $t_tailcap_vss $p_tap_x $v_vss
 
 # VERTICALS
+track $t_tail_1 $v_tail $x_tail
 link $v_inp $t_inp_1 $t_inp_2
 link $v_tail $t_tail_1 $t_tail_2
-link $v_tail $t_tail_2 $t_tail_3
-link $v_diode $t_diode_m $t_mirror_gate
+link $v_tail $t_tail_2 $t_tailcap_gate
 link $v_diode $t_mirror_gate $t_diode_1
 link $v_diode $t_diode_1 $t_diode_2
-link $v_out $t_out_m $t_out_1
+link $v_out $t_out_jog $t_out_1
 link $v_out $t_out_1 $t_out_2
 link $v_inn $t_inn_1 $t_inn_2
+link $v_vss $t_vss $t_tailcap_vss
 
 # PORTS
 label_port inp m1 [expr {$v_inp + 0.1}] $t_inp_1
 label_port inn m1 [expr {$v_inn - 0.3}] $t_inn_1
 label_port out m1 [expr {$v_out - 0.3}] $t_out_1
-label_port vbp m1 0.4 $t_vbp
+label_port vbp m1 $x_column $vbp_first
 if {$pair_well eq "vnw"} {
     label_port vnw m1 0.2 $well_tap_y
 }
-label_port vdd m1 [expr {$well_right - 0.5}] $t_vdd
+label_port vdd m1 $n_tap_x $y_tap
 label_port vss m1 [expr {$sub_tap_x - 0.5}] $t_vss
+
+# internal nets, for probes in the extracted netlist
+label_net tail m1 [expr {($well_right + $tail_well_left)/2.}] $t_tail_1
+label_net diode m1 $v_diode $t_diode_1
 
 select top cell
 gds write $out_dir/ota.gds
