@@ -620,6 +620,7 @@ set decap_well_bottom [expr {$y_decap - $decap_w/2. - 0.4}]
 rect nwell $tail_well_left [expr {$y_first - $tail_w/2. - 0.4}] $room_right $decap_well_bottom
 rect nwell $decap_well_left $decap_well_bottom $room_right [expr {$y_decap + $decap_w/2. + 0.3}]
 
+track $t_tail_1 $v_tail $x_tail
 vwire m2 $x_tail $t_tail_1 $y_last
 via1 $x_tail $t_tail_1
 vwire m2 $x_vdd $y_first $y_decap
@@ -646,7 +647,6 @@ track $t_tailcap_gate $v_tail $x_tailcap
 track $t_tailcap_vss $p_tap_x $v_vss
 
 # VERTICALS
-track $t_tail_1 $v_tail $x_tail
 link $v_inp $t_inp_1 $t_inp_2
 link $v_tail $t_tail_1 $t_tail_2
 link $v_tail $t_tail_2 $t_tailcap_gate
