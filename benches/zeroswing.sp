@@ -1,0 +1,142 @@
+* zero-swing charge per count with a 50 mV VDD edge swept across one pulse
+.include spice/channel.sp
+.include spice/pixel.sp
+.include benches/spad.sp
+
+* ARRIVALS
+* Counts at 300, 350 and 400 ns. The edge is placed around the last one, which counted=0 leaves
+* out, so that the edge's own coupling into int can be taken from the runs with it.
+.param counted=1
+vtrig trig 0 pwl(0 0 299.95n 0 300.05n 1 300.45n 1 300.55n 0 349.95n 0 350.05n 1 350.45n 1 350.55n 0
++ 399.95n 0 400.05n {counted} 400.45n {counted} 400.55n 0)
+
+* SUPPLY EDGE
+* One 1 ns edge of 50 mV centred at tedge. The quiet runs put it after the end of the run.
+.param tedge=10u
+vsupply vsrc vedge {vdd}
+vedgesrc vedge 0 pwl(0 0 {tedge-0.5n} 0 {tedge+0.5n} 0.05)
+.include benches/fixture.sp
+.param tclear=200n
+
+* CURRENT PROBE FOR THE INT CAPACITANCE
+* Zero in the transient. In the ac run int is held near mid-range by rcal with clear low.
+ical 0 xchan.xpix.int dc 0 ac 1
+rcal xchan.xpix.int calsrc 1e15
+vcal calsrc 0 0.3
+
+* The packet is 1/70 of a count with no swing, so the step is tens of microvolts and the
+* default tolerances would hide it.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+save v(xchan.xpix.int) v(xchan.xpix.guard) v(xchan.xpix.hold) v(xchan.xpix.xfer) v(xchan.xpix.swl) v(vsrc)
+
+* A reset reloads the fixture, so vrefh is lowered to vrefl again after every one.
+
+* INT CAPACITANCE
+* The charge left per count is the step on int times the small-signal capacitance of int at
+* 1 MHz, where the follower has settled and guard moves with int as it does after a count.
+alterparam clearon = 0
+reset
+alter vrefhsrc dc = 0.2
+alter rcal resistance = 1e9
+op
+ac lin 1 1meg 1meg
+let capacitance = real(1e12 / (2 * pi * 1e6 * mag(v(xchan.xpix.int))))
+set cint = $&capacitance
+alterparam clearon = 1
+
+* Results of the edge runs are kept in the const plot, which every later run can reach.
+setplot const
+let charge = vector(12)
+let guard_mv = vector(6)
+
+* QUIET RUNS AND PHASE TIMES
+reset
+alter vrefhsrc dc = 0.2
+tran 0.05n 490n
+let half = 0.5 * v(vsrc)[0]
+meas tran t_hold_down when v(xchan.xpix.hold)=$&half fall=3
+meas tran t_xfer_up when v(xchan.xpix.xfer)=$&half rise=3
+meas tran t_xfer_down when v(xchan.xpix.xfer)=$&half fall=3
+meas tran t_hold_up when v(xchan.xpix.hold)=$&half rise=3
+meas tran t_swl_up when v(xchan.xpix.swl)=$&half rise=3
+meas tran int_before find v(xchan.xpix.int) at=380n
+meas tran int_after find v(xchan.xpix.int) at=480n
+let guard_int = v(xchan.xpix.guard) - v(xchan.xpix.int)
+meas tran guard_quiet find guard_int at=t_hold_down
+let step = (int_after - int_before) * $cint * 1000
+set q_quiet = $&step
+set hold_down = $&t_hold_down
+set guard_quiet = $&guard_quiet
+print t_hold_down t_xfer_up t_xfer_down t_hold_up t_swl_up
+
+* EDGE TIMES
+let edge = 400n - 5n
+set edge_before = $&edge
+let edge = (t_hold_down + t_xfer_up) / 2
+set edge_hold_xfer = $&edge
+let edge = (t_xfer_up + t_xfer_down) / 2
+set edge_mid = $&edge
+let edge = (t_xfer_down + t_hold_up) / 2
+set edge_xfer_hold = $&edge
+let edge = t_swl_up + 10n
+set edge_after = $&edge
+
+alterparam counted = 0
+reset
+alter vrefhsrc dc = 0.2
+tran 0.05n 490n
+meas tran int_before find v(xchan.xpix.int) at=380n
+meas tran int_after find v(xchan.xpix.int) at=480n
+let step = (int_after - int_before) * $cint * 1000
+set q_idle = $&step
+setplot const
+compose edges values $edge_before $edge_hold_xfer $edge_mid $edge_xfer_hold $edge_after
+print edges
+
+* EDGE RUNS
+* Every edge time is run with the count and without it. The run without it gives the edge's own
+* coupling into int, which is taken from the run with it.
+set run = 0
+foreach index 0 1 2 3 4
+  foreach count 1 0
+    let edge = edges[$index]
+    alterparam tedge = $&edge
+    alterparam counted = $count
+    reset
+    alter vrefhsrc dc = 0.2
+    tran 0.05n 490n
+    meas tran int_before find v(xchan.xpix.int) at=380n
+    meas tran int_after find v(xchan.xpix.int) at=480n
+    let charge[$run] = (int_after - int_before) * $cint * 1000
+    let next = $run + 1
+    set run = $&next
+  end
+  let guard_int = v(xchan.xpix.guard) - v(xchan.xpix.int)
+  meas tran guard_edge find guard_int at=$hold_down
+  let guard_mv[$index] = (guard_edge - $guard_quiet) * 1000
+end
+
+* FIGURES
+* Charge change of the count for a rising 50 mV edge, signed.
+setplot const
+let cint_pf = $cint
+let q_fc = $q_quiet - $q_idle
+let direct_fc = charge[9] - $q_idle
+let dq_before_fc = charge[0] - charge[1] - q_fc
+let dq_hold_xfer_fc = charge[2] - charge[3] - q_fc
+let dq_mid_fc = charge[4] - charge[5] - q_fc
+let dq_xfer_hold_fc = charge[6] - charge[7] - q_fc
+let dq_after_fc = charge[8] - charge[9] - q_fc
+compose pulse_phases values $&dq_hold_xfer_fc $&dq_mid_fc $&dq_xfer_hold_fc
+compose every_phase values $&dq_before_fc $&dq_hold_xfer_fc $&dq_mid_fc $&dq_xfer_hold_fc $&dq_after_fc
+let dq_pulse_fc = vecmax(abs(pulse_phases))
+let dq_max_fc = vecmax(abs(every_phase))
+let guard_before_mv = guard_mv[0]
+print cint_pf q_fc direct_fc guard_before_mv
+print dq_before_fc dq_hold_xfer_fc dq_mid_fc dq_xfer_hold_fc dq_after_fc
+print dq_pulse_fc dq_max_fc
+.endc
+.end

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from staircase import SETTLE, WaveError, find_arrivals, read_wave
+
+# SCHEDULE
+FIRST_NS = 500.0
+SLOT_NS = 80.0  # one pair or one reference count a slot
+RANGE_PAUSE_NS = 200.0  # range changes in this pause
+REFERENCE_EVERY = 4  # pairs between reference counts
+WIDTH_NS = 0.5
+EDGE_NS = 0.1
+
+# MEASUREMENT
+PAIR_WINDOW = 30e-9  # arrivals closer than this belong to one slot (s)
+AFTER = 70e-9  # level after a slot, sampled this long after its first arrival (s)
+WHOLE = 0.1  # largest distance from a whole number of steps (LSB)
+
+
+def spacings():
+    fine = [2.0 + 0.25 * index for index in range(33)]
+    return [0.0, 1.0, 1.5] + fine + [float(value) for value in range(11, 26)]
+
+
+def schedule():
+    """Arrival times in ns of one range, the reference counts between groups of pairs."""
+    slots = []
+    for index, spacing in enumerate(spacings()):
+        if index % REFERENCE_EVERY == 0:
+            slots.append([0.0])
+        slots.append([0.0] if spacing == 0 else [0.0, spacing])
+    slots.append([0.0])
+    return slots
+
+
+def pulse(start_ns):
+    rise = start_ns - EDGE_NS / 2
+    fall = rise + WIDTH_NS
+    points = [(rise, 0.0), (rise + EDGE_NS, 1.0), (fall, 1.0), (fall + EDGE_NS, 0.0)]
+    return " ".join(f"{time_ns:.2f}n {volts:g}" for time_ns, volts in points)
+
+
+def write_pwl(path):
+    slots = schedule()
+    times = []
+    start = FIRST_NS
+    for _ in ("fine", "coarse"):
+        for slot in slots:
+            times += [start + offset for offset in slot]
+            start += SLOT_NS
+        start += RANGE_PAUSE_NS
+    coarse_start = FIRST_NS + len(slots) * SLOT_NS + RANGE_PAUSE_NS
+    lines = [
+        f"* generated file, do not edit: python3 tools/pairs.py pwl {path}",
+        f"* {len(slots)} slots of {SLOT_NS:g} ns a range, fine from {FIRST_NS:g} ns, coarse from {coarse_start:g} ns",
+        f"* last slot ends at {start - RANGE_PAUSE_NS:g} ns",
+        "vtrig trig 0 pwl(",
+        "+ 0 0",
+    ]
+    lines += [f"+ {pulse(time_ns)}" for time_ns in times]
+    lines.append("+ )")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# SLOTS
+
+def group(arrivals):
+    slots = [[arrivals[0]]]
+    for arrival in arrivals[1:]:
+        if arrival - slots[-1][0] < PAIR_WINDOW:
+            slots[-1].append(arrival)
+        else:
+            slots.append([arrival])
+    if any(len(slot) > 2 for slot in slots):
+        raise WaveError("a slot has more than two arrivals")
+    return slots
+
+
+def slot_steps(wave, slots):
+    starts = np.array([slot[0] for slot in slots])
+    if np.any(np.diff(starts) <= AFTER) or wave["time"][-1] < starts[-1] + AFTER:
+        raise WaveError(f"{wave['path']} leaves less than {AFTER * 1e9:g} ns after a slot")
+    before = np.interp(starts - SETTLE, wave["time"], wave["int"])
+    after = np.interp(starts + AFTER, wave["time"], wave["int"])
+    return after - before
+
+
+def measure_range(slots, steps, name):
+    single = np.array([len(slot) == 1 for slot in slots])
+    if single.sum() < 2:
+        raise WaveError(f"the {name} range has fewer than two single counts")
+    positions = np.arange(len(slots))
+
+    # LSB at each slot, interpolated between the neighbouring single counts
+    lsb = np.interp(positions, positions[single], steps[single])
+    if np.any(lsb <= 0):
+        raise WaveError(f"the {name} range has a single count that does not step up")
+
+    pairs = ~single
+    if not pairs.any():
+        raise WaveError(f"the {name} range has no pairs")
+    counted = steps[pairs] / lsb[pairs]
+    spacing_ns = np.array([(slot[1] - slot[0]) * 1e9 for slot in np.array(slots, dtype=object)[pairs]])
+    distance = np.abs(counted - np.round(counted))
+
+    # smallest spacing from which every pair counts two whole steps
+    whole_two = (np.round(counted) == 2) & (distance <= WHOLE)
+    order = np.argsort(spacing_ns)
+    dead_time = np.nan
+    for index in range(len(order) - 1, -1, -1):
+        if not whole_two[order[index]]:
+            break
+        dead_time = spacing_ns[order[index]]
+    return {
+        "lsb_mv": steps[single].mean() * 1e3,
+        "partial_steps": int(np.count_nonzero(distance > WHOLE)),
+        "worst_lsb": distance.max(),
+        "dead_time_ns": dead_time,
+        "pairs": int(pairs.sum()),
+    }
+
+
+def measure(name):
+    wave = read_wave(name, ("int", "range"))
+    arrivals = find_arrivals(wave["time"], wave["trig"])
+    if len(arrivals) < 3:
+        raise WaveError(f"{wave['path']} has {len(arrivals)} arrivals")
+    slots = group(arrivals)
+    steps = slot_steps(wave, slots)
+
+    select = wave["range"]
+    threshold = (select.min() + select.max()) / 2
+    coarse = np.array([np.interp(slot[0], wave["time"], select) > threshold for slot in slots])
+    if coarse.all() or not coarse.any():
+        raise WaveError(f"{wave['path']} has slots in one range only")
+
+    fine = measure_range([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse], "fine")
+    rough = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse], "coarse")
+    if np.isnan(fine["dead_time_ns"]):
+        raise WaveError("no fine pair counted two whole steps at the widest spacing")
+
+    figures = dict(fine)
+    for key, value in rough.items():
+        figures[f"coarse_{key}"] = value
+    return figures
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Count whole steps of close avalanche pairs.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    sub = modes.add_parser("measure")
+    sub.add_argument("file")
+    sub = modes.add_parser("pwl")
+    sub.add_argument("file")
+    args = parser.parse_args(argv)
+
+    if args.mode == "pwl":
+        write_pwl(args.file)
+        return 0
+    try:
+        figures = measure(args.file)
+    except WaveError as error:
+        print(f"pairs: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
