@@ -24,7 +24,7 @@ xreq_bp req req_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * Set by a request once the swing has returned (swl up). Held until the swing is up (swh, seen
 * through done_n) and the pulse is low, so every sequence runs to its end.
 xrun_sr run_n req run_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrun_ss run_s swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrun_ss run_s swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, loses to xrun_us until swl is near the top
 xrun_hr run_n run run_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hd run_h done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hp run_h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -42,8 +42,8 @@ xdone_p done_n swh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * The high level of xfer and the gates of both slow-fall limiters come from vg, which is cut
 * from vdd when run rises and rejoined only after xfer has fallen. Both switches therefore turn
 * off from the vdd level sampled at the hold fall, whatever vdd does during the pulse.
-xrail_run rail_m run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, vg follows a vdd edge within 0.3 ns
-xrail_xfer vg xfer_d rail_m vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wide, as above
+xrail_run rail_m run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrail_xfer vg xfer_d rail_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrail_cap vss vg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 40 fF, holds vg as xfer charges
 
 * HOLD, NOR OF RUN AND DELAYED XFER

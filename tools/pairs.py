@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from staircase import SETTLE, WaveError, find_arrivals, read_wave
+import staircase
+from staircase import SETTLE, WaveError, find_arrivals
 
 # SCHEDULE
 FIRST_NS = 500.0
@@ -64,6 +67,41 @@ def write_pwl(path):
     lines += [f"+ {pulse(time_ns)}" for time_ns in times]
     lines.append("+ )")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+# READING
+
+def read_wave(name, needed):
+    """The staircase reader, after dropping samples that repeat the time before them.
+
+    A long run can write two time points that differ below the printed precision, and those
+    carry no information of their own.
+    """
+    path = Path(name)
+    if not path.is_absolute():
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror or error}")
+    kept = lines[:1]
+    last = -np.inf
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            time = float(fields[0])
+        except (IndexError, ValueError):
+            kept.append(line)
+            continue
+        if time > last:
+            kept.append(line)
+            last = time
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / path.name
+        copy.write_text("\n".join(kept) + "\n")
+        wave = staircase.read_wave(copy, needed)
+    wave["path"] = path
+    return wave
 
 
 # SLOTS
