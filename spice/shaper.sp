@@ -21,14 +21,16 @@ xreq_bn req req_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xreq_bp req req_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * RUN LATCH
-* Set by a request once the swing has returned (swl up). Held until the swing is up (swh, seen
-* through done_n) and the pulse is low, so every sequence runs to its end.
+* Set by the pulse or by a request once the swing has returned (swl up). Held until the swing
+* is up (swh, seen through done_n) and the pulse is low, so every sequence runs to its end.
 xrun_sr run_n req run_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrun_sp run_n p run_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, an isolated count skips the request stage
 xrun_ss run_s swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, loses to xrun_us until swl is near the top
 xrun_hr run_n run run_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hd run_h done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hp run_h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrun_ur run_u req vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrun_up1 run_w p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrun_ur run_u req run_w vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_us run_u swl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_uh run_n run run_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_ud run_v done_n run_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -38,29 +40,21 @@ xrun_bp run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdone_n done_n swh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, done only once swh is well up
 xdone_p done_n swh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* GATE RAIL
-* The high level of xfer and the gates of both slow-fall limiters come from vg, which is cut
-* from vdd when run rises and rejoined only after xfer has fallen. Both switches therefore turn
-* off from the vdd level sampled at the hold fall, whatever vdd does during the pulse.
-xrail_run rail_m run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrail_xfer vg xfer_d rail_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xrail_cap vss vg vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 40 fF, holds vg as xfer charges
-
 * HOLD, NOR OF RUN AND DELAYED XFER
-* The slow fall comes from a long nfet with its gate on the rail below the run switch. Its channel
+* The slow fall comes from a long nfet with its gate tied to vdd below the run switch. Its channel
 * never switches, so it draws nothing from vdd and does not kick hold above vdd as a gate-driven
 * long device does (about 0.2 V at tt).
 xhold_p hold run hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhold_lim hold_n vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 0.7 ns fall
+xhold_lim hold_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 0.7 ns fall
 xhold_x hold xfer_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds low once xfer is up
 xhold_ux hold_m xfer_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise is not critical
 xhold_up hold run hold_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise is not critical
 
 * XFER, NOR OF RUN_N AND DELAYED HOLD
 xxfer_p xfer run_n xfer_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xxfer_lim xfer_n vg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 0.7 ns fall
+xxfer_lim xfer_n vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, sets the 0.7 ns fall
 xxfer_h xfer hold_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds low while hold is up
-xxfer_uh xfer_m hold_d vg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise is not critical
+xxfer_uh xfer_m hold_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise is not critical
 xxfer_up xfer run_n xfer_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, rise is not critical
 
 * HOLD AND XFER SENSE DELAYS
@@ -93,7 +87,6 @@ cw_p p vss 0.5f
 cw_req req vss 0.5f
 cw_run run vss 0.5f
 cw_run_n run_n vss 0.5f
-cw_vg vg vss 0.5f
 cw_hold_n hold_n vss 0.2f
 cw_xfer_n xfer_n vss 0.2f
 cw_hold_b hold_b vss 0.3f

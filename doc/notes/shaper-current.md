@@ -1,0 +1,31 @@
+# Shaper current with the request latch
+
+## Failure
+With the request latch, the run latch and the gate rail, the shaper draws 1.35 uA at tt,
+1.22 uA at ss_cold and 1.55 uA at ff_hot at 10 Mcounts/s
+(`signoff sim signoff/bogtally.toml frontend --corner X`, printed as idd_ua). The plan's budget
+for shaper and quench from the pixel rails is 1.0 uA. The first cut drew 0.97 uA at tt.
+
+## Cause
+The first cut was already at its switched capacitance: the four outputs carry 3 fF of wire
+each plus their gates, and the sense inverters see slow edges by design. Splitting the rails of
+a tt frontend run by group gave:
+
+| group | first cut | with latches |
+|---|---|---|
+| squaring (anode_b, p, pb) | 0.16 uA | 0.11 uA |
+| hold and xfer drivers, rail | 0.23 uA | 0.22 uA |
+| hold and xfer sense delays | 0.30 uA | 0.32 uA |
+| swing latch | 0.28 uA | 0.33 uA |
+| request latch | | 0.12 uA |
+| run latch and done_n | | 0.24 uA |
+
+The request and run latches toggle once a count, and their seven nodes cost about 0.35 uA. The
+swing latch went up because swl and swh now also drive the run latch and done_n.
+
+## State
+Open against the plan's budget. The pixel supply current row is met: 3.36 uA at tt with
+2.01 uA idle (`signoff sim signoff/bogtally.toml power --corner tt`), which is also inside the
+3.6 uA budget for tail, shaper and quench. A larger follower tail would use up that margin. The
+way down is a sequencer with fewer switched nodes, for example one that sets the request only
+while the sequence is busy, so that neither latch toggles for an isolated count.
