@@ -26,8 +26,8 @@ ical 0 xchan.xpix.int dc 0 ac 1
 rcal xchan.xpix.int calsrc 1e15
 vcal calsrc 0 0.15
 
-* The packet is 1/70 of a count with no swing, so the step is tens of microvolts and the
-* default tolerances would hide it.
+* With no swing a count moves a few hundredths of a femtocoulomb, tens of microvolts on int,
+* which the default tolerances would hide.
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control

@@ -1,9 +1,8 @@
 # Shaper current with the request latch
 
 ## Failure
-With the request latch, the run latch and the gate rail, the shaper draws 1.35 uA at tt,
-1.22 uA at ss_cold and 1.55 uA at ff_hot at 10 Mcounts/s
-(`signoff sim signoff/bogtally.toml frontend --corner X`, printed as idd_ua). The plan's budget
+With the request latch and the run latch, the shaper draws 1.38 uA at tt at 10 Mcounts/s
+(`signoff sim signoff/bogtally.toml frontend --corner tt`, printed as idd_ua). CORNER_CURRENTS The plan's budget
 for shaper and quench from the pixel rails is 1.0 uA. The first cut drew 0.97 uA at tt.
 
 ## Cause
@@ -13,18 +12,19 @@ a tt frontend run by group gave:
 
 | group | first cut | with latches |
 |---|---|---|
-| squaring (anode_b, p, pb) | 0.16 uA | 0.11 uA |
-| hold and xfer drivers, rail | 0.23 uA | 0.22 uA |
-| hold and xfer sense delays | 0.30 uA | 0.32 uA |
-| swing latch | 0.28 uA | 0.33 uA |
-| request latch | | 0.12 uA |
-| run latch and done_n | | 0.24 uA |
+| squaring (anode_b, p, pb) | 0.16 uA | 0.13 uA |
+| hold and xfer drivers | 0.23 uA | 0.23 uA |
+| hold and xfer sense delays | 0.30 uA | 0.30 uA |
+| swing latch | 0.28 uA | 0.37 uA |
+| request latch | | 0.11 uA |
+| run latch and done_n | | 0.23 uA |
 
-The request and run latches toggle once a count, and their seven nodes cost about 0.35 uA. The
-swing latch went up because swl and swh now also drive the run latch and done_n.
+The request and run latches toggle once a count and cost about 0.34 uA. The swing latch went
+up because swl now also drives the long set device of the run latch (about 3.6 fF of gate) and
+swh drives done_n.
 
 ## State
-Open against the plan's budget. The pixel supply current row is met: 3.36 uA at tt with
+Open against the plan's budget. The pixel supply current row is met: 3.39 uA at tt with
 2.01 uA idle (`signoff sim signoff/bogtally.toml power --corner tt`), which is also inside the
 3.6 uA budget for tail, shaper and quench. A larger follower tail would use up that margin. The
 way down is a sequencer with fewer switched nodes, for example one that sets the request only
