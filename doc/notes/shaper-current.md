@@ -1,14 +1,15 @@
 # Shaper current with the request latch
 
 ## Failure
-With the request latch and the run latch, the shaper draws 1.38 uA at tt at 10 Mcounts/s
-(`signoff sim signoff/bogtally.toml frontend --corner tt`, printed as idd_ua). CORNER_CURRENTS The plan's budget
-for shaper and quench from the pixel rails is 1.0 uA. The first cut drew 0.97 uA at tt.
+With the request latch and the run latch, the shaper draws 1.38 uA at tt, 1.24 uA at ss_cold
+and 1.59 uA at ff_hot at 10 Mcounts/s (`signoff sim signoff/bogtally.toml frontend --corner X`,
+printed as idd_ua). The plan's budget for shaper and quench from the pixel rails is 1.0 uA. The
+first cut drew 0.97 uA at tt.
 
 ## Cause
 The first cut was already at its switched capacitance: the four outputs carry 3 fF of wire
 each plus their gates, and the sense inverters see slow edges by design. Splitting the rails of
-a tt frontend run by group gave:
+a tt frontend run by group, in a copy of the deck that is not kept, gave:
 
 | group | first cut | with latches |
 |---|---|---|
