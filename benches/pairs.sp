@@ -2,7 +2,7 @@
 .include spice/channel.sp
 .include spice/pixel.sp
 .include benches/spad.sp
-.include benches/pwl/pairs.inc
+.include benches/pwl/pairs.pwl
 vsupply vsrc 0 {vdd}
 .include benches/fixture.sp
 * The range changes in the 200 ns pause between the two sweeps.

@@ -179,3 +179,12 @@ def test_repeated_time_is_dropped(tmp_path):
     result = figures(run("measure", write_rows(tmp_path / "pairs.txt", rows)))
     assert result["partial_steps"] == 0
     assert result["dead_time_ns"] == 6.5
+
+
+def test_committed_train_matches_generator(tmp_path):
+    # The pair train has its own generator, so it is kept apart from the arrival files (.inc).
+    committed = TOOLS.parent / "benches" / "pwl" / "pairs.pwl"
+    fresh = tmp_path / "pairs.pwl"
+    pairs.write_pwl(fresh)
+    expected = fresh.read_text().replace(str(fresh), "benches/pwl/pairs.pwl")
+    assert committed.read_text() == expected
