@@ -38,14 +38,14 @@ save v(xchan.xpix.int) v(xchan.xpix.guard) v(xchan.xpix.hold) v(xchan.xpix.xfer)
 
 * INT CAPACITANCE
 * The charge left per count is the step on int times the small-signal capacitance of int at
-* 1 MHz, where the follower has settled and guard moves with int as it does after a count.
+* 10 kHz, where guard follows int as it does once a count has settled.
 alterparam clearon = 0
 reset
 alter vrefhsrc dc = 0.2
-alter rcal resistance = 1e9
+alter rcal resistance = 1e12
 op
-ac lin 1 1meg 1meg
-let capacitance = real(1e12 / (2 * pi * 1e6 * mag(v(xchan.xpix.int))))
+ac lin 1 10k 10k
+let capacitance = real(1e12 / (2 * pi * 1e4 * mag(v(xchan.xpix.int))))
 set cint = $&capacitance
 alterparam clearon = 1
 

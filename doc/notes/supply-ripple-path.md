@@ -14,8 +14,10 @@ vrefl, so a count moves only the charge that the switches and guard leave in int
 count, and prints the change of the count's charge. The run without the count removes the
 edge's own coupling into int (0.06 to 0.08 fC, the same in every phase). A fourth count, 105 ns
 after the edge, gives the static change of a count at the higher vdd. The charge is the step on
-int times the capacitance of int, which the bench measures in an ac run at 1 MHz with clear low
-and int held at 0.15 V (1.50 pF at tt, 1.24 pF at ff_hot). This is more than the 140 cells
+int times the capacitance of int, which the bench measures in an ac run with clear low and int
+held at 0.15 V (1.50 pF at tt, 1.24 pF at ff_hot and 1.80 pF at ss_cold, the same at 10 kHz and
+1 MHz). The ss_cold figure looks high against the fine step of that corner and is not yet
+reconciled. This is more than the 140 cells
 because the follower's input gate and the readout hang on int too. The resolution is about
 0.0002 fC.
 
@@ -42,6 +44,10 @@ its budget of 0.006 fC per 50 mV edge. Two other terms are four to eight times t
   (guard_static_mv), which accounts for about 0.006 fC, so most of this static term is the
   switches' own charge. It most likely follows the gate levels and the falling edge rates that
   vdd sets, which were not separated. The plan budgeted only a change during the pulse.
+
+At ss_cold the final shaper gives +0.0386 fC before the pulse, +0.0063 fC between hold fall and
+xfer rise (just over the budget), +0.0058 fC at mid-pulse and -0.0254 fC for the static term,
+with guard moved by 5.6 mV and -0.50 mV.
 
 In the ripple bench every count sees vdd 25 mV above or below the quiet run and an edge 2 ns or
 23 ns before its hold fall, so both terms add up over the 64 counts, with signs that differ by
