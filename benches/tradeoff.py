@@ -10,17 +10,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 OUT = os.path.join(ROOT, "build/tradeoff")
 
-# name: pair W, L; mirror W, L; tail fingers of 0.5 uA; side of the square tail capacitor (0 for none)
+# name: pair W, L; mirror W, L; tail fingers of 0.5 uA; tail capacitor W, L (none for 0)
 SIZINGS = {
-    "tail_2ua": (30, 2, 8, 2, 4, 0),
-    "pair_60um2": (30, 2, 8, 2, 5, 0),
-    "pair_40um2": (20, 2, 8, 2, 5, 0),
-    "pair_30um2": (15, 2, 8, 2, 5, 0),
-    "short_mirror": (15, 2, 8, 1, 5, 0),
-    "long_mirror": (15, 2, 8, 4, 5, 0),
-    "long_pair": (20, 3, 8, 4, 5, 0),
-    "short_pair": (30, 1, 8, 2, 5, 0),
-    "chosen": (15, 2, 8, 2, 5, 8),
+    "tail_2ua": (30, 2, 8, 2, 4, (0, 0)),
+    "pair_60um2": (30, 2, 8, 2, 5, (0, 0)),
+    "pair_40um2": (20, 2, 8, 2, 5, (0, 0)),
+    "pair_30um2": (15, 2, 8, 2, 5, (0, 0)),
+    "short_mirror": (15, 2, 8, 1, 5, (0, 0)),
+    "long_mirror": (15, 2, 8, 4, 5, (0, 0)),
+    "long_pair": (20, 3, 8, 4, 5, (0, 0)),
+    "short_pair": (30, 1, 8, 2, 5, (0, 0)),
+    "pair_30um2_tailcap": (15, 2, 8, 2, 5, (8, 8)),
+    "chosen": (20, 2, 8, 2, 5, (7, 9)),
 }
 
 CORNERS = {
@@ -57,8 +58,9 @@ def ota(pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap):
     lines.append(f"xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} {junction(pair_w)}")
     lines.append(f"xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
     lines.append(f"xmo out diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
-    if tail_cap:
-        lines.append(f"xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w={tail_cap} l={tail_cap} {junction(tail_cap)}")
+    if tail_cap[0]:
+        cap_w, cap_l = tail_cap
+        lines.append(f"xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w={cap_w} l={cap_l} {junction(cap_w)}")
     return "\n".join(lines) + "\n.ends\n"
 
 
@@ -184,7 +186,7 @@ def main():
     print("|" + "---|" * (6 + len(FIGURES)))
     for (name, corner), future in futures.items():
         pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap = SIZINGS[name]
-        cap = f"{tail_cap}/{tail_cap}" if tail_cap else "none"
+        cap = f"{tail_cap[0]}/{tail_cap[1]}" if tail_cap[0] else "none"
         figures = " | ".join(f"{value:.3g}" for value in future.result())
         print(f"| {name} | {pair_w}/{pair_l} | {mirror_w}/{mirror_l} | {fingers / 2:g} | {cap} | {corner} | {figures} |")
 

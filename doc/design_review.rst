@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by hand calculation from the kit's model
 files, and then fixed. A second reading of the fixed plan found two more cases, which we
-simulated once the channel was built. Each finding is kept below with the run that covers it.
-Every figure quoted here comes from the sign-off run of the schematic listed under Results in
-the README, unless the row says otherwise.
+simulated once the channel was built. The changes after the first cut were reviewed once more
+before any work (R1 to R5), and the one new device role of the follower work, the capacitor on
+the OTA's tail node, had a review of its own (T1 to T3). Each finding is kept below with the run
+that covers it. Figures without a named run come from the sign-off run listed under Results in
+the README.
 
 Findings of the plan review
 ---------------------------
@@ -29,7 +31,9 @@ Findings of the plan review
        Input pair wells on vnw, which raises the pair's gate-source voltage.
      - Follower sweep of the stability bench at every corner (follower_error row).
        Crossing runs.
-     - Sweep run, open at 8 to 9 mV (pending). Crossings still to come.
+     - Open. Follower error 8.1 to 8.5 mV at the corners (pending). At the fs crossing, 70 C
+       and 1.7 V, the int-side device is near the edge of saturation and the error is about
+       18 mV (crossings).
    * - DR2
      - A fixed quench gate voltage sits at threshold, so the pulse width moves 13 to 37 times
        between corners and the transfer is cut or pulses merge.
@@ -38,7 +42,7 @@ Findings of the plan review
        finger. Pulse width 2 to 5 ns, phase gaps 0.3 ns or more.
      - Front-end bench at every corner (pulse_width and phase_gaps rows), dnl at ss_cold.
        Crossing runs.
-     - Met at the three corners. Crossings still to come.
+     - Met at the three corners and the five crossings (crossings).
    * - DR3
      - The cap corners move a small Cp and a large Cint by different amounts, so the step moves
        by about 8 % and the staircase top fails at ss_cold.
@@ -46,7 +50,7 @@ Findings of the plan review
      - Cp, the coarse units and Cint are 1, 3 and 140 cells of one 2.1 um unit MIM cell.
      - Count bench at every corner (fine_step, staircase_top). Cp and Cint printed by the
        model.
-     - Met at the three corners. Model still to come.
+     - Met at the three corners. Cp and Cint printed by the levels bench (review runs).
    * - DR4
      - A VDD edge between the xfer rise and fall changes the charge that the transfer switch
        leaves in int, with the same sign at every count.
@@ -55,7 +59,9 @@ Findings of the plan review
        well as before the pulse.
      - Ripple bench in four phases (supply_ripple). Zero-swing run with a VDD step during the
        pulse.
-     - Ripple run, open (pending). Zero-swing run still to come.
+     - Ripple met at the three corners. Zero-swing run: the in-pulse terms are 0.001 to
+       0.006 fC per 50 mV edge, the plan's account holds but is not the main path (note on the
+       ripple path).
    * - DR5
      - A VDD edge reaches guard through well capacitance or through a tail bias that does not
        follow the edge.
@@ -63,7 +69,9 @@ Findings of the plan review
      - Deep n-well and every well that couples to guard or int on the quiet vnw. vbp
        decoupled to vdd inside the OTA.
      - Ripple bench. Single 50 mV VDD step run printing guard - int at the next hold fall.
-     - Ripple run, open (pending). Single-step run still to come.
+     - Ripple met. The tail node was the path, fixed by a capacitor on it (T1 to T3). The
+       single-step run still leaves about 1.3 mV at the next hold fall against 0.4 mV (review
+       runs), open.
    * - DR6
      - At the top of the staircase the diffusions of the swing pair and of the outer reset
        device would forward-bias the guarded well.
@@ -71,7 +79,8 @@ Findings of the plan review
      - Swing pair in the substrate. Outer reset device in its own p-well at vrst.
      - Droop bench from the top at ff_hot, printing guard - int and the leakage. DC check of
        the guarded well's junctions.
-     - Droop run and met. DC check still to come.
+     - Droop met. DC check run: the switch-held nodes stay within 8.5 mV. The floating pktc
+       is forward-biased by 0.35 to 0.40 V after a fine staircase (review runs), open.
    * - DR7
      - An avalanche 0.3 to 1 ns after a pulse ends lands in the falling sequence and can split
        or cancel a step.
@@ -79,14 +88,15 @@ Findings of the plan review
      - Two-avalanche sweep must give one or two whole steps within 0.1 LSB, else the shaper
        gets a hold-off.
      - Two-avalanche sweep at ss_cold and ff_hot.
-     - Still to come. The shaper has no hold-off.
+     - Fixed by the request latch (R4). The pairs bench gives partial_steps 0 at the three
+       corners.
    * - DR8
      - The coarse swing return draws about 4 fC from guard, and at 20 ns spacing several mV
        remain at the next hold fall, so the coarse steps are short.
      - serious
      - Pulse width 5 ns or less, guard settling budget per range, coarse bench at 20 ns.
      - Coarse bench at every corner, printing guard - int at hold falls (coarse_ratio).
-     - Run, open (pending).
+     - Open (pending). Coarse ratio on the extracted core below 3.6 at tt and ss_cold.
    * - DR9
      - The leakage budget for droop was 5 fA, a factor of 2000 too small.
      - minor
@@ -100,7 +110,8 @@ Findings of the plan review
      - Capacitance on int that does not follow int budgeted at 50 fF, varying by 10 fF or
        less.
      - Zero-swing runs of the model at five levels. INL of the count bench at every corner.
-     - Count INL printed (inl_stretch, unmet). Zero-swing runs still to come.
+     - Ci 39 to 47 fF and its span 2 to 3 fF after the follower resize (review runs). INL
+       stretch still unmet (4 LSB).
 
 Findings of the second reading
 ------------------------------
@@ -134,6 +145,124 @@ Findings of the second reading
        and 1.5 mean int steps. Step, DNL, INL, droop and coarse ratio stay on int.
      - The staircase measurement and its test with a column that clips after 500 counts.
      - Fixed.
+
+Findings of the review of the changes after the first cut
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - A larger tail with the measured 0.93 uA outside it puts the pixel at 4.0 to 4.2 uA
+       against the 4 uA row.
+     - serious
+     - Tail, shaper and quench within 3.6 uA at tt. The tail built from unit fingers.
+     - Power bench (supply_current) after every OTA or shaper change.
+     - Row met, budget missed. The request latch raised the shaper to 1.38 uA (note on the
+       shaper current), so the pixel draws 3.95 uA at tt with the 2.5 uA tail.
+   * - R2
+     - A five-transistor follower cannot reach 44 dB, settle the coarse return in 5 ns and
+       keep Ci at 50 fF together.
+     - serious
+     - One worked trade-off at ff_hot and ss_cold (below) before resizing.
+     - Trade-off sweep, stability bench, coarse bench, count INL.
+     - Trade-off recorded. 30 to 32 dB at best, so follower_error and the model INL stay
+       out of reach. Coarse ratio still short at ss_cold (pending).
+   * - R3
+     - The charge that the transfer switch leaves in int follows the gate levels of xfer and
+       hold at their falls, which cancel only when VDD is equal at both.
+     - serious
+     - A local gate rail for hold and xfer, or another fix that makes the terms equal, after
+       the zero-swing run confirms the path.
+     - Zero-swing bench, ripple bench.
+     - The zero-swing run shows the in-pulse terms at 0.001 to 0.006 fC per 50 mV, and the
+       gate rail made the ripple worse, so it was removed. The path was the OTA tail node
+       (T1). Ripple met at the three corners.
+   * - R4
+     - A level gate on the squared pulse makes runt pulses for avalanches 3.2 to 4.8 ns
+       after the first.
+     - serious
+     - A request latch in the shaper, and a sequence that runs to its end.
+     - Pairs bench (partial_steps row) at every corner.
+     - Fixed. partial_steps 0, dead time 3.75 to 5.5 ns. Coarse pairs come out up to half a
+       coarse step short, printed for the model.
+   * - R5
+     - A 12 x 12 array with its own plate for the packet cells is 41.9 um wide.
+     - minor
+     - 45 x 45 um, with the switches and the OTA under the array.
+     - Area of the drawn core.
+     - Met, see the README.
+   * - N1
+     - The drawn core drops the guarded well's and the vrst well's junction estimates.
+     - minor
+     - They stay as estimates in pixel.
+     - pixel.sp.
+     - Done.
+   * - N2
+     - pktc floats in the fine range and its junction in the guarded well forward-biases as
+       guard climbs.
+     - minor
+     - Own swing node for the coarse units, or a range-change rule with its settling time.
+     - Range bench, junctions bench.
+     - Rule stated: range changes at least 100 ns before the next avalanche (guard settles to
+       0.1 mV in 55 to 60 ns). The forward bias itself, 0.35 to 0.40 V, is open.
+
+Findings of the review of the tail capacitor
+--------------------------------------------
+
+One reviewer read the specification and the changed plan (2.5 uA tail from 0.5 uA units, 15/2
+pair, a MOS capacitor on the tail node, the range-change rule) and worked cases by hand and in
+small runs of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - T1
+     - The capacitor slows the guard recovery after a coarse return at the hot corners: the
+       residual 20 ns after an isolated 4 fC kick is -2.9 mV against -0.7 mV at ff_hot, and
+       the coarse ratio at ff_hot falls by 0.04.
+     - serious
+     - Put the tail fingers' n-well on vnw instead, or use the smallest capacitor that passes
+       the ripple row.
+     - Coarse bench at ff_hot, ripple bench.
+     - The n-well on vnw was run and is worse (7.8 mV on guard 10 ns after a VDD step, from
+       the body effect on the tail current, note on the tail node). Without the capacitor the
+       ripple row fails at 2.0 LSB, so it stays, and its cost is recorded in the coarse ratio.
+   * - T2
+     - At power-up the capacitor charges from 0.24 V after vbp has slewed, so at the end of a
+       minimum 200 ns clear guard sits 0.63 V above int, and int climbs 5.5 LSB before guard
+       settles 390 ns later (sf, -20 C).
+     - serious for the first frame
+     - A power-up clear long enough for vbp and the tail to settle.
+     - Pin table rule.
+     - Rule stated in the README: the first clear after power-up lasts at least 1 us after
+       VDD and iref are good. No start-up bench yet.
+   * - T3
+     - The follower error is 7.7 to 8.4 mV at the corners and 18.3 mV at fs, 70 C, 1.7 V,
+       where the int-side device has 0.107 V across it.
+     - serious
+     - More gain, which needs more than five transistors.
+     - Stability bench, crossings.
+     - Open, pending (follower_error).
+
+The reviewer found no fault in the capacitor's voltage dependence (432 to 497 fF, in inversion
+at every corner), in the loop stability (phase margin 84 to 86 degrees), in the tail and column
+headroom at int = 0.56 V (0.33 V at sf, -20 C, against 0.08 V needed) or in the 100 ns range
+rule (a 12 fC kick settles to 0.1 mV in 79 ns at the worst crossing).
 
 Runs still to come
 ------------------

@@ -1,6 +1,6 @@
 # DEVICE SIZES
 # The OTA sizes follow spice/ota.sp; a resize is a change here.
-set pair_w 15                 ;# per device, um
+set pair_w 20                 ;# per device, um
 set pair_l 2
 set pair_nf 1                 ;# fingers of each of the two units per device
 set pair_well vnw             ;# tie net of the pair's n-well: vnw or tail
@@ -11,8 +11,8 @@ set tail_l 2
 set tail_fingers 5
 set decap_w 4
 set decap_l 4
-set tailcap_w 8
-set tailcap_l 8
+set tailcap_w 7
+set tailcap_l 9
 set switch_w 0.42
 set swing_w 1
 set unit_side 2.1
@@ -608,6 +608,8 @@ for {set i 2} {$i <= $tail_fingers} {incr i 2} {
 set decap_span [expr {$decap_l + 0.29}]
 set x_decap [expr {$room_right - 0.2 - 0.145 - $decap_span/2.}]
 set y_decap [expr {$y_last + [row_top $tail_w 0.32] + 0.5 + [row_bottom $decap_w 0.32]}]
+# the decap's well keeps the n-well spacing from the top corner of the pair's well
+set y_decap [expr {max($y_decap, $well_top + 2.72 + $decap_w/2.)}]
 mos xdecap sky130_fd_pr__pfet_01v8 $decap_w $decap_l 1 $x_decap $y_decap
 set vbp_decap [bottom_gate xdecap $x_column]
 gate_bar xdecap

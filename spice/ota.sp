@@ -11,18 +11,18 @@ xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xdecap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; about 130 fF, holds the tail current through a VDD edge
 
 * INPUT PAIR
-* 30 um2 each. The gate-to-well capacitance of the guard-side device is most of the guard load,
-* and that of the int-side device is most of Ci, so the pair is the smallest that keeps the
-* step nonuniformity inside its limit. Wells on vnw: the body effect raises |Vgs| so that the
-* int-side device stays saturated at int = 0.15 V with a fast hot pfet.
-xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 40 um2 each. The gate-to-well capacitance of the guard-side device is most of the guard load,
+* and that of the int-side device is most of Ci, so the pair is no larger than the step
+* nonuniformity needs. Wells on vnw: the body effect raises |Vgs| so that the int-side device
+* stays saturated at int = 0.15 V with a fast hot pfet.
+xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TAIL DECOUPLING
 * The tail fingers' drains couple a VDD edge onto the tail node, and the guard-side gate passes
 * it on to guard, where it is still there at the next hold fall. A MOS capacitor to vss holds
 * the tail node still.
-xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; about 0.5 pF in inversion
+xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.58 ps=14.58   ; about 0.5 pF in inversion
 
 * MIRROR
 * Split into the units the layout draws, so the schematic runs in the same model width bin.
