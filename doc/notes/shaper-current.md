@@ -25,8 +25,9 @@ up because swl now also drives the long set device of the run latch (about 3.6 f
 swh drives done_n.
 
 ## State
-Open against the plan's budget. The pixel supply current row is met: 3.39 uA at tt with
-2.01 uA idle (`signoff sim signoff/bogtally.toml power --corner tt`), which is also inside the
-3.6 uA budget for tail, shaper and quench. A larger follower tail would use up that margin. The
-way down is a sequencer with fewer switched nodes, for example one that sets the request only
-while the sequence is busy, so that neither latch toggles for an isolated count.
+Open against the plan's budget. With the first cut's 2 uA follower tail the pixel drew 3.39 uA
+at tt with 2.01 uA idle (`signoff sim signoff/bogtally.toml power --corner tt`). With the
+2.5 uA tail that the follower trade-off chose, the same bench gives 3.95 uA at tt, inside the
+4 uA row by 0.05 uA and over the 3.6 uA budget for tail, shaper and quench. The way down is a
+sequencer with fewer switched nodes, for example one that sets the request only while the
+sequence is busy, so that neither latch toggles for an isolated count.
