@@ -21,8 +21,10 @@ drain puts the count on a shared column.
             └───────────── bias (iref) ──► vbp, vq
 ```
 
-The design is at its first cut: every block is transistors, and the whole channel counts at
-every corner. Nothing is drawn yet, so every figure below is from the schematic.
+Every block is transistors and the whole channel counts at every corner. The counter cell and
+the follower are drawn in Magic from the kit's device generators, clean in DRC and LVS, and the
+channel benches simulate them extracted. Quench, shaper, readout, column and bias stay
+schematic, with wire-load estimates.
 
 ## Pixel pins
 
@@ -34,8 +36,8 @@ every corner. Nothing is drawn yet, so every figure below is from the schematic.
 | vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
 | vrst | reference | 0.15 V | reset level of Cint |
 | vrefl, vrefh | reference | vrefh - vrefl = 0.100 V, both within 0.1 to 0.5 V | swing of the packet cells |
-| clear | digital in | 1 resets, at least 200 ns | sel must be high when clear falls |
-| range | digital in | 1 selects the coarse step | changed only between pulses |
+| clear | digital in | 1 resets, at least 200 ns, and at least 1 us for the first clear after VDD and iref come up | sel must be high when clear falls |
+| range | digital in | 1 selects the coarse step | changed only between pulses, at least 100 ns before the next avalanche |
 | sel | digital in | 1 selects the row | may go low while counting |
 | col | analog out | about int + 0.6 V | shared column line, loaded by one column source |
 
@@ -43,6 +45,13 @@ The select rule matters: a row cleared while deselected starts from a different 
 channel charge and reads 7.8 LSB away from a row selected throughout, at tt
 (`signoff sim signoff/bogtally.toml clear_unselected --corner tt`, 2026-12-22). No row runs that
 bench, so `signoff run` leaves it out.
+
+The range rule gives guard time to settle. At the top of a fine staircase the floating coarse
+node joins guard when range rises, which kicks guard by 51 to 65 mV, and guard is back within
+0.1 mV of int 55 to 60 ns later while int does not move
+(`signoff sim signoff/bogtally.toml range --corner X`, 2026-12-22). The power-up rule covers the
+bias line's slew and the charging of the follower's tail capacitor, which take about 400 ns and
+160 ns at sf, -20 C, 1.7 V by a hand calculation and a small run of the design review (T2).
 
 ## Results
 
@@ -81,11 +90,16 @@ design failure met so far has a short note in doc/notes/.
 | command | what it does |
 |---|---|
 | `make sim` | the main job: the 512-count staircase at typical, one bench at one corner |
-| `make test` | the tests of the measurement and the arrival files, then `signoff run` on every configuration in signoff/ |
+| `make test` | the tests of the measurements and the arrival files, the drawn core, then `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the counter cell and the OTA into build/layout/ |
+| `make picture` | remakes doc/layout.png from the drawn core |
+| `make tradeoff` | the follower sizings side by side at ss_cold and ff_hot |
+| `make crossings` | the short benches at the five crossings of process, supply and temperature |
+| `make review` | the single VDD step, junction and int-level runs at the three corners |
 
-Both commands install the Python packages that they need. The project needs ngspice, the
-SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off
-command, which simulates the benches at every corner and judges each row of the specification.
+The commands install the Python packages that they need. The project needs ngspice, Magic,
+Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command, which simulates the benches at every corner and judges each row of the specification.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -93,7 +107,9 @@ means that everything that failed is on the pending list.
 |---|---|
 | spice/ | one subcircuit a block: quench, shaper, counter_cell, ota, readout, column, bias, and the parents pixel and channel |
 | benches/ | ngspice decks, the SPAD model, seeded arrival files and their generator |
-| tools/ | the staircase measurement and its tests |
+| tools/ | the staircase and pair measurements and their tests |
+| layout/ | the Magic script that draws the counter cell and the OTA, and the picture script |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes and the layout picture |
 | tests/cases/ | waveform files written for the tests |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |

@@ -30,12 +30,24 @@ Each is the coarse bench at ss_cold (`signoff sim signoff/bogtally.toml coarse -
 | 20/2 pair, 6/3 mirror, 2.5 uA | 3.55 |
 | 15/2 pair, 2.5 uA | 3.55 |
 | 15/2 pair, 8/1 mirror, 2.5 uA | 3.56, nonuniformity 3.37% |
-| 15/2 pair, 2.5 uA, tail capacitor (the design) | 3.54 |
+| 15/2 pair, 2.5 uA, tail capacitor | 3.54 |
+| the same with a 1 um range switch | 3.55 |
+| the same, drawn core extracted | 3.29 |
 
-With the 15/2 pair at 2.5 uA the ratio is 3.74 at tt and 3.81 at ff_hot.
+With the 15/2 pair at 2.5 uA the ratio is 3.74 at tt and 3.81 at ff_hot on the schematic, and
+3.58 and 3.64 with the drawn core extracted.
+
+## The drawn core
+Extraction costs 0.1 of ratio at tt and 0.25 at ss_cold. A waveform of the coarse bench at
+ss_cold shows why: on the extracted cell the swing reaches pkt and pktc about 0.25 ns later
+and more slowly, and when xfer falls pktc still sits 5.8 mV above int against 0.9 mV on the
+schematic, so part of each coarse packet stays behind. The fine packet, with one cell behind
+one switch, is hardly affected. Each count leaves the transfer about 1.5 ns at ss_cold between
+the swing and the xfer fall.
 
 ## State
-Open at ss_cold. The follower's trade-off (design review, follower trade-off) leaves no sizing
+Open at tt and ss_cold on the drawn core. The follower's trade-off (design review, follower trade-off) leaves no sizing
 that settles faster within the supply budget: three tail units more would give about 2 mV less
-residual but put the pixel at 4 uA. What is left is time: a shorter falling sequence at the slow
-corner would move the return earlier.
+residual but put the pixel at 4 uA. What is left is time: a longer wait between the swing and
+the xfer fall for the coarse transfer, and a shorter falling sequence at the slow corner for
+the return.
