@@ -32,8 +32,8 @@ Findings of the plan review
      - Follower sweep of the stability bench at every corner (follower_error row).
        Crossing runs.
      - Open. Follower error 8.1 to 8.5 mV at the corners (pending). At the fs crossing, 70 C
-       and 1.7 V, the int-side device is near the edge of saturation and the error is about
-       18 mV (crossings).
+       and 1.7 V, the int-side device is at the edge of saturation, the error is 21.9 mV and
+       the fine step 0.838 mV (crossings, pending).
    * - DR2
      - A fixed quench gate voltage sits at threshold, so the pulse width moves 13 to 37 times
        between corners and the transfer is cut or pulses merge.
@@ -42,7 +42,8 @@ Findings of the plan review
        finger. Pulse width 2 to 5 ns, phase gaps 0.3 ns or more.
      - Front-end bench at every corner (pulse_width and phase_gaps rows), dnl at ss_cold.
        Crossing runs.
-     - Met at the three corners and the five crossings (crossings).
+     - Met at the three corners and the five crossings (crossings): 2.64 to 3.83 ns, gaps
+       0.49 ns or more.
    * - DR3
      - The cap corners move a small Cp and a large Cint by different amounts, so the step moves
        by about 8 % and the staircase top fails at ss_cold.
@@ -615,14 +616,197 @@ What the sweep shows:
   weak-inversion saturation. It falls to about 107 mV at fs, 70 C, 1.7 V (T3), where the
   follower error grows.
 
-Runs still to come
-------------------
+Crossings
+---------
 
-These are make targets of the corner work, not part of sign-off:
+Each block's shortest bench ran once at the crossings of process, supply and temperature that
+the specification allows, with `make crossings` (2026-12-22) on the drawn core in the channel:
+sf at -20 C and 1.7 V (sf_cold), ff at 70 C and 1.7 V (ff_hot_lowvdd), fs at 70 C and 1.7 V
+(fs_hot), ss at -20 C and 1.7 V with res and cap low (ss_cold_rclow), and ff at 70 C and 1.9 V
+with res and cap high (ff_hot_rchigh). The step bench's fine step and miscount rows exist only
+in the crossings configuration.
 
-- crossings (ss and sf at -20 C and 1.7 V, ff and fs at 70 C and 1.7 V) of the front end, the
-  follower sweep and dnl
-- the two-avalanche sweep (DR7)
-- the single 50 mV VDD step with guard - int at the next hold fall (DR5)
-- the zero-swing run with a VDD step during the pulse, printing q and its change (DR4, DR10)
-- the DC check that no junction of the guarded well is forward-biased by more than 0.1 V (DR6)
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - sf_cold
+     - ff_hot_lowvdd
+     - fs_hot
+     - ss_cold_rclow
+     - ff_hot_rchigh
+   * - frontend
+     - pulse width, ns
+     - 3.827
+     - 3.073
+     - 2.918
+     - 3.726
+     - 2.638
+   * - frontend
+     - smallest phase gap, ns
+     - 0.799
+     - 0.611
+     - 0.662
+     - 0.932
+     - 0.492
+   * - stability
+     - follower error, mV
+     - 7.798
+     - 9.282
+     - 21.87
+     - 8.525
+     - 8.466
+   * - stability
+     - follower error span, mV
+     - 7.437
+     - 9.799
+     - 21.65
+     - 7.455
+     - 8.973
+   * - stability
+     - phase margin, deg
+     - 84.57
+     - 82.87
+     - 83.59
+     - 84.5
+     - 82.95
+   * - stability
+     - loop gain, dB
+     - 31.72
+     - 29.86
+     - 30.53
+     - 31.82
+     - 29.87
+   * - step
+     - fine step, mV
+     - 0.7171
+     - 0.7279
+     - 0.8384
+     - 0.7229
+     - 0.7243
+   * - step
+     - miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - coarse
+     - coarse ratio
+     - 3.56
+     - 3.497
+     - 2.733
+     - 3.363
+     - 3.515
+   * - coarse
+     - coarse bench fine step, mV
+     - 0.7096
+     - 0.7206
+     - 0.8243
+     - 0.716
+     - 0.7143
+   * - coarse
+     - guard - int at a fine hold fall, mV
+     - 1.665
+     - 2.863
+     - 12.99
+     - 2.94
+     - 0.8239
+   * - coarse
+     - guard - int at the second coarse hold fall, mV
+     - 2.965
+     - 2.089
+     - 6.192
+     - 1.668
+     - 5.362
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - mean coarse step over mean fine step
+     - at least 3.6, at most 4.4
+     - 2.7333
+     - 
+     - fs_hot
+     - 2.7333
+     - 3.5599
+     - missed on the schematic
+   * - OTA follower loop phase margin with its guard load, worse of fine and coarse range
+     - at least 60
+     - 82.875
+     - deg
+     - ff_hot_lowvdd
+     - 82.875
+     - 84.569
+     - met on the schematic
+   * - shaped pulse width, so the switch edges stay slow and the guard settles at 20 ns spacing
+     - at least 2, at most 5
+     - 2.638
+     - ns
+     - ff_hot_rchigh
+     - 2.638
+     - 3.827
+     - met on the schematic
+   * - smallest gap between consecutive switch phases
+     - at least 0.3
+     - 0.492
+     - ns
+     - ff_hot_rchigh
+     - 0.492
+     - 0.932
+     - met on the schematic
+   * - largest \
+     - guard - int\
+     - over int = 0.15 to 0.56 V
+     - at most 1
+     - 21.87
+     - mV
+     - fs_hot
+     - 7.7979
+     - 21.87
+     - missed on the schematic
+   * - mean fine step on Cint over 16 counts
+     - at least 0.595, at most 0.805
+     - 0.83837
+     - mV
+     - fs_hot
+     - 0.71706
+     - 0.83837
+     - missed on the schematic
+   * - avalanches not read out as exactly one step at the column, over 16 counts
+     - at most 0
+     - 0
+     - 
+     - sf_cold
+     - 0
+     - 0
+     - met on the schematic
+
+The front end keeps its pulse width and phase gaps, and the follower its phase margin, at every
+crossing. fs_hot is the crossing that breaks rows the locked corners meet: with a fast pfet and
+a slow nfet at 70 C and 1.7 V, the int-side input device has about 0.1 V across it at
+int = 0.15 V (T3), the follower error reaches 21.9 mV at the bottom of the staircase, and the
+fine step there is 0.838 mV against 0.805 mV. This is the failing case of DR1 at a crossing.
+It stands in the pending list with its figures. The fix needs more headroom for that device,
+for example a mirror with a lower gate-source voltage, traded against the mirror pole.
+The coarse ratio is below 3.6 at every crossing, as at the locked corners.
+
+Runs outside sign-off
+---------------------
+
+These are make targets, not part of sign-off, and each prints its table:
+
+- `make tradeoff`: the follower sizings above.
+- `make crossings`: the table above.
+- `make review`: the single VDD step (DR5), the junction forward bias (DR6) and the zero-swing
+  and normal steps at five int levels, which give q and Ci (DR4, DR10). Results below.
+- `signoff sim signoff/bogtally.toml zeroswing --corner X`: one VDD edge swept across a count
+  at zero swing (R3), in the note on the ripple path.
+- `signoff sim signoff/bogtally.toml pairs --corner X`: two avalanches 0 to 25 ns apart in both
+  ranges (DR7, R4), also a sign-off bench.
+
