@@ -89,15 +89,16 @@ Findings of the plan review
      - Two-avalanche sweep must give one or two whole steps within 0.1 LSB, else the shaper
        gets a hold-off.
      - Two-avalanche sweep at ss_cold and ff_hot.
-     - Fixed by the request latch (R4). The pairs bench gives partial_steps 0 at the three
-       corners.
+     - Request latch built (R4). The pairs bench gives partial_steps 0 at tt and ff_hot and
+       13 at ss_cold on the drawn core (pending).
    * - DR8
      - The coarse swing return draws about 4 fC from guard, and at 20 ns spacing several mV
        remain at the next hold fall, so the coarse steps are short.
      - serious
      - Pulse width 5 ns or less, guard settling budget per range, coarse bench at 20 ns.
      - Coarse bench at every corner, printing guard - int at hold falls (coarse_ratio).
-     - Open (pending). Coarse ratio on the extracted core below 3.6 at tt and ss_cold.
+     - Open (pending). Coarse ratio on the drawn core 3.53, 3.07 and 3.60 at tt, ss_cold and
+       ff_hot.
    * - DR9
      - The leakage budget for droop was 5 fA, a factor of 2000 too small.
      - minor
@@ -167,7 +168,8 @@ Findings of the review of the changes after the first cut
      - Tail, shaper and quench within 3.6 uA at tt. The tail built from unit fingers.
      - Power bench (supply_current) after every OTA or shaper change.
      - Row met, budget missed. The request latch raised the shaper to 1.38 uA (note on the
-       shaper current), so the pixel draws 3.95 uA at tt with the 2.5 uA tail.
+       shaper current), so the pixel draws 3.95 uA at tt with the 2.5 uA tail, and 4.18 uA
+       at ff_hot, where no row applies.
    * - R2
      - A five-transistor follower cannot reach 44 dB, settle the coarse return in 5 ns and
        keep Ci at 50 fF together.
@@ -192,7 +194,9 @@ Findings of the review of the changes after the first cut
      - serious
      - A request latch in the shaper, and a sequence that runs to its end.
      - Pairs bench (partial_steps row) at every corner.
-     - Fixed. partial_steps 0, dead time 3.75 to 5.5 ns. Coarse pairs come out up to half a
+     - Latch built. On the schematic core with the first-cut follower partial_steps was 0 at
+       the three corners, dead time 3.75 to 5.5 ns. On the drawn core the sign-off run gives
+       0 at tt and ff_hot and 13 at ss_cold (pending). Coarse pairs come out up to half a
        coarse step short, printed for the model.
    * - R5
      - A 12 x 12 array with its own plate for the packet cells is 41.9 um wide.
