@@ -33,9 +33,12 @@ Each is the coarse bench at ss_cold (`signoff sim signoff/bogtally.toml coarse -
 | 15/2 pair, 2.5 uA, tail capacitor | 3.54 |
 | the same with a 1 um range switch | 3.55 |
 | the same, drawn core extracted | 3.29 |
+| 20/2 pair, 7/9 tail capacitor, latched shaper, drawn core (the design) | 3.07 |
 
 With the 15/2 pair at 2.5 uA the ratio is 3.74 at tt and 3.81 at ff_hot on the schematic, and
-3.58 and 3.64 with the drawn core extracted.
+3.58 and 3.64 with the drawn core extracted. The design as signed off reads 3.53, 3.07 and
+3.60 at tt, ss_cold and ff_hot (sign-off run of 2026-12-22). The drop at ss_cold from the
+last two changes (larger pair, latched shaper) is not separated yet.
 
 ## The drawn core
 Extraction costs 0.1 of ratio at tt and 0.25 at ss_cold. A waveform of the coarse bench at
