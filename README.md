@@ -55,35 +55,53 @@ bias line's slew and the charging of the follower's tail capacitor, which take a
 
 ## Results
 
-Schematic figures of the whole channel from `signoff run signoff/bogtally.toml`, run on
-2026-12-22. Mismatch rows use 30 fixed seeds at tt.
+Figures of the whole channel from `signoff run signoff/bogtally.toml`, run on 2026-12-22 in a
+clean clone by the CI script. The counter cell and the OTA are simulated extracted from the
+drawn core (capacitance only), and the other blocks as schematics with wire-load estimates.
+signoff marks these figures "on the schematic", because in each bench some blocks have no
+layout. Mismatch rows use 30 fixed seeds at tt.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| fine step, mean of 512 | 0.595 to 0.805 mV | 0.693 | 0.709 | 0.674 | met |
-| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.674 | 0.687 | 0.656 | met |
-| staircase top after 512 counts | 0.56 V max | 0.504 | 0.513 | 0.494 | met |
-| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.015 | 0.015 | 0.017 | met |
-| miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | met |
+| fine step, mean of 512 | 0.595 to 0.805 mV | {fine_step} | met |
+| last 64 fine steps, mean | 0.595 to 0.805 mV | {fine_unsaturated} | met |
+| staircase top after 512 counts | 0.56 V max | {staircase_top} | met |
+| DNL, 128 counts at 20 ns | 0.5 LSB max | {dnl} | met |
+| miscounts at the column, 512 counts | 0 | {function} | met |
 | miscounts, 16 counts, 30 seeds | 0 | 0 | | | met |
-| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 2.95 % | | | met, stretch missed |
-| coarse ratio at 20 ns | 3.6 to 4.4 | 3.50 | 3.32 | 3.57 | missed |
-| count shift, 50 mV VDD ripple | 1 LSB max | 1.37 | 0.81 | 1.97 | missed |
-| droop, 100 us hold | 1 LSB max | 0.0015 | 0.0013 | 0.0058 | met |
-| pixel supply current, 10 Mcounts/s | 4 uA max | 2.64 | 2.52 | 2.81 | met |
-| follower phase margin | 60 deg min | 71.9 | 73.1 | 71.0 | met |
-| follower error, int 0.15 to 0.56 V | 1 mV max | 8.16 | 8.87 | 8.16 | missed |
-| INL, 512 counts | 1 LSB max (stretch) | 4.12 | 4.67 | 4.25 | stretch missed |
-| shaped pulse width | 2 to 5 ns | 3.09 | 3.68 | 2.69 | met |
-| smallest phase gap | 0.3 ns min | 0.64 | 0.93 | 0.47 | met |
-| count shift, row deselected while counting | 0.5 LSB max | 0.043 | 0.010 | 0.058 | met |
+| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.28 % | | | met, stretch missed |
+| coarse ratio at 20 ns | 3.6 to 4.4 | {coarse_ratio} | missed |
+| count shift, 50 mV VDD ripple | 1 LSB max | {supply_ripple} | met |
+| droop, 100 us hold | 1 LSB max | {droop_corners} | met |
+| pixel supply current, 10 Mcounts/s | 4 uA max at tt | {supply_current_corners} | met at tt |
+| follower phase margin | 60 deg min | {ota_stability} | met |
+| follower error, int 0.15 to 0.56 V | 1 mV max | {follower_error} | missed |
+| INL, 512 counts | 1 LSB max (stretch) | {inl_stretch} | stretch missed |
+| shaped pulse width | 2 to 5 ns | {pulse_width} | met |
+| smallest phase gap | 0.3 ns min | {phase_gaps} | met |
+| count shift, row deselected while counting | 0.5 LSB max | {select_shift} | met |
+| partial steps of close pairs | 0 | {partial_steps} | missed at ss_cold |
 
-The model rows (INL, agreement with the transistors, dead time) have no bench yet.
+The model rows (INL, agreement with the transistors, dead time) have no bench yet. The drawn
+core's own configuration, `signoff run signoff/bogtally_core.toml`, gives:
 
-Rows not met stand in `signoff/pending` with their reasons, together with the parts that are
-not built yet (the real-number model, the drawn core and the planted faults). The design review
-and what covers each of its findings are in the design review document under doc/, and each
-design failure met so far has a short note in doc/notes/.
+| item | counter_cell | ota |
+|---|---|---|
+| area | {area_counter} | {area_ota} |
+| DRC, KLayout deck and Magic full rules | clean | clean |
+| LVS | match | match |
+| fine step of the step bench, extracted core in the channel | {core_fine_step} | |
+| follower phase margin, extracted core | | {core_ota_stability} |
+
+The OTA is placed under the capacitor array, and the core with both is 39.38 x 44.94 um
+(`make layout`, measured on build/layout/core.gds, clean in Magic's full rules by a hand run).
+A picture of it is doc/layout.png.
+
+Rows not met stand in `signoff/pending` with their reasons and figures, together with the parts
+that are not built yet (the real-number model and its fault) and the fs crossing, where the
+follower runs out of headroom. The design review, with the follower trade-off, the crossings
+and what covers each finding, is in the design review document under doc/, and each design
+failure met so far has a short note in doc/notes/.
 
 ## Using the repository
 

@@ -24,24 +24,28 @@ Everything else lies under the array:
 
 The OTA fills the room from x = 25.0 to the counter cell's right edge, 14.4 um wide.
 - The mirror is four units in the order d o o d along the bottom, in the substrate.
-- The input pair is four lvt units of 7.5 um, one finger each, cross-coupled in one n-well
-  whose tie net is `pair_well` (vnw now). A 7.5 um finger stays in the kit's 7 to 100 um
-  width bin with the 15 um device of the schematic.
+- The input pair is four lvt units of 10 um, one finger each, cross-coupled in one n-well
+  whose tie net is `pair_well` (vnw now). A 10 um finger stays in the kit's 7 to 100 um
+  width bin with the 20 um device of the schematic.
 - The five tail fingers are stacked in one column right of the pair, each its own 4/2 unit of
   the bias master. Metal2 runs along their tail strips, their vdd strips and their gates.
 - The vbp decap sits above the column in the same n-well on vdd, against the right edge, and
   n-taps beside the second and fourth fingers keep it within the latch-up distance.
-- The tail MOS capacitor sits in the substrate above the pair, left of the decap, with its
-  own substrate tap. Its gate is wired at the bottom contact so that tail and vss stay below it.
+- The tail MOS capacitor (7/9) sits in the substrate above the pair, left of the decap, with
+  its own substrate tap. The decap is lifted so that its n-well keeps its spacing from the top
+  corner of the pair's n-well. Its gate is wired at the bottom contact so that tail and vss stay below it.
 
 The internal nets `tail` and `diode` are labelled on metal1 (not ports), so benches can probe
 them in the extracted netlist. Sizes are the variables at the top of the script.
 
 ## Results
 
-From `signoff run signoff/bogtally_core.toml --only drc`, `--only lvs` and `--only pex`, and
-`signoff extract signoff/bogtally_core.toml counter_cell ota`, 2026-12-22:
-
+The figures below are of the drawn core before the pair grew from 15/2 to 20/2 and the tail
+capacitor changed from 8/8 to 7/9, from `signoff run signoff/bogtally_core.toml --only drc`,
+`--only lvs` and `--only pex`, and `signoff extract signoff/bogtally_core.toml counter_cell ota`,
+2026-12-22. The sign-off run of the present core is in the project README. DRC and LVS of the
+present core were run with the same commands and are clean, and the core with the OTA in place
+is 39.38 x 44.94 um, clean in Magic's full rules by a hand run.
 | item | counter_cell | ota |
 |---|---|---|
 | area | 1650.4 um2 (39.38 x 41.91 um) | 595.9 um2 (14.73 x 40.47 um) |
@@ -57,10 +61,7 @@ From `signoff run signoff/bogtally_core.toml --only drc`, `--only lvs` and `--on
 | guard (counter cell) | 6.60 fF, of which 2.64 fF to vnw |
 | tail (OTA) | 24.0 fF, of which 7.8 fF to vss |
 
-The core with the OTA in place is 39.38 x 41.91 um and clean in Magic's full rules. Well
-junctions of the deep n-well are not extracted and stay as estimates in `pixel`.
+Well junctions of the deep n-well are not extracted and stay as estimates in `pixel`.
 
-The mirror units are 4 um wide, so the extracted mirror runs in the 3 to 5 um width bin while
-the schematic's 8 um devices run in the 7 to 100 um bin. Both devices are split alike, so the
-two devices still match each other, but the extracted mirror's gate voltage need not equal the
-schematic's.
+The mirror units are 4 um wide, and the schematic now splits each mirror device into the same
+two 4/2 units, so schematic and extraction run in the same model width bin.
