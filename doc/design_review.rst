@@ -71,8 +71,8 @@ Findings of the plan review
        decoupled to vdd inside the OTA.
      - Ripple bench. Single 50 mV VDD step run printing guard - int at the next hold fall.
      - Ripple met. The tail node was the path, fixed by a capacitor on it (T1 to T3). The
-       single-step run still leaves about 1.3 mV at the next hold fall against 0.4 mV (review
-       runs), open.
+       single-step run still leaves 1.35 to 1.41 mV at the next hold fall against 0.4 mV
+       (review runs), open.
    * - DR6
      - At the top of the staircase the diffusions of the swing pair and of the outer reset
        device would forward-bias the guarded well.
@@ -81,7 +81,7 @@ Findings of the plan review
      - Droop bench from the top at ff_hot, printing guard - int and the leakage. DC check of
        the guarded well's junctions.
      - Droop met. DC check run: the switch-held nodes stay within 8.5 mV. The floating pktc
-       is forward-biased by 0.35 to 0.40 V after a fine staircase (review runs), open.
+       is forward-biased by 0.35 to 0.39 V after a fine staircase (review runs), open.
    * - DR7
      - An avalanche 0.3 to 1 ns after a pulse ends lands in the falling sequence and can split
        or cancel a step.
@@ -112,8 +112,8 @@ Findings of the plan review
      - Capacitance on int that does not follow int budgeted at 50 fF, varying by 10 fF or
        less.
      - Zero-swing runs of the model at five levels. INL of the count bench at every corner.
-     - Ci 39 to 47 fF and its span 2 to 3 fF after the follower resize (review runs). INL
-       stretch still unmet (4 LSB).
+     - Ci 11 to 23 fF and its change 2 to 7 fF on the drawn core (review runs). INL stretch
+       still unmet (4 LSB).
 
 Findings of the second reading
 ------------------------------
@@ -814,3 +814,59 @@ These are make targets, not part of sign-off, and each prints its table:
 - `signoff sim signoff/bogtally.toml pairs --corner X`: two avalanches 0 to 25 ns apart in both
   ranges (DR7, R4), also a sign-off bench.
 
+
+Results of `make review` on the signed-off circuits (2026-12-22, drawn core in the channel):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - guard - int at the next hold fall after one 50 mV VDD step, worst lead, mV
+     - 0.4
+     - 1.39
+     - 1.35
+     - 1.41
+   * - forward bias of a switch-held node in the guarded well, mV
+     - 100
+     - 8.1
+     - 8.5
+     - 8.5
+   * - forward bias of pktc after a fine staircase, mV
+     - 100
+     - 386
+     - 390
+     - 351
+   * - Cp + Cpp at pkt minus one unit cell, fF
+     - 3
+     - 5.0
+     - 5.1
+     - 4.9
+   * - q over five int levels, fC
+     - -0.03 to +0.05
+     - 0.005 to 0.009
+     - -0.002 to 0.010
+     - 0.001 to 0.022
+   * - change of q over the staircase, fC
+     - 0.02
+     - 0.004
+     - 0.012
+     - 0.021
+   * - Ci over five int levels, fF
+     - 50
+     - 12 to 15
+     - 16 to 23
+     - 11 to 14
+   * - change of Ci, fF
+     - 10
+     - 2.4
+     - 7.1
+     - 2.8
+
+Open against their budgets: the VDD step (the ripple row is met, so the residual is in the
+budget's margin, not a row), pktc's forward bias (N2), Cpp on the drawn cell (the fringe of
+the fine cell to its neighbours, note on the pkt parasitics) and the change of q at ff_hot by
+0.001 fC.
