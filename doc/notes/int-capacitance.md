@@ -29,14 +29,12 @@ q and both spans are within their budgets, although q sits close to its lower en
 at ff_hot is close to 0.02 fC. Ci is 60 to 90% above its budget at every corner.
 
 ## Cause
-Not isolated yet. Between the corners Cint moves by about 20% and Ci by only 6 to 10%, so Ci
-does not come from the MIM cells but from transistors. The candidates on int are
-the gate of the OTA's int-side input device, whose well sits on vnw and whose drain sits on the
-fixed diode node, and the readout follower's gate. A 60 um2 lvt device in moderate inversion can
-put 50 to 100 fF of gate-to-well and gate-to-drain capacitance on int, as the input pair review
-finding estimated. It bends the staircase only slowly (the span is within budget), but it lowers
-every step by about 6%.
+Most of it was the follower's int-side input gate. Its 60 um2 gate-to-well capacitance sits on
+the quiet vnw and does not follow int.
 
 ## State
-Open. The figure goes to the OTA work, where the pair's size and inversion level are being
-chosen. The levels bench has no row and stays a run of `make review`.
+With the follower pair at 20/2 and the drawn core in the channel, Ci is 12 to 15 fF at tt,
+16 to 23 fF at ss_cold and 11 to 14 fF at ff_hot, changing by 2.4 to 7.1 fF over the staircase
+(`make review` on the signed-off circuits, 2026-12-22), inside both budgets. The extracted int
+wiring now counts as part of Cint in this method. q is -0.002 to +0.022 fC, and its change at
+ff_hot is 0.021 fC against 0.02 fC.

@@ -26,6 +26,8 @@ by some 60 mV. This is the coarse unit case already noted in the plan's changes 
 cut, now with a figure.
 
 ## State
-Open. The plan names two ways out: give the coarse cells their own swing node that holds still
-in the fine range and hold pktc at guard, or state a range-change rule with its settling time in
-the datasheet. Either is a change of the counter cell, which is not part of this work.
+Open. We chose the range-change rule for the settling (the range bench, the README's pin table),
+which does not remove the forward bias: 386, 390 and 351 mV at tt, ss_cold and ff_hot on the
+signed-off circuits (`make review`, 2026-12-22). The other way out, an own swing node for the
+coarse cells with pktc held at guard in the fine range, changes the counter cell and its
+layout and is the next step.

@@ -33,5 +33,7 @@ brought the 10 ns figure from 3.02 to 0.71 mV at tt. The remaining 0.7 mV comes 
 path that we have not isolated yet.
 
 ## State
-Open. The bias line and its decoupling belong to the OTA and bias blocks, which are being
-changed elsewhere. The vddstep bench has no row and stays a run of `make review`.
+The 2.5 uA follower with its tail capacitor (note on the tail node) brings the worst shift to
+1.39, 1.35 and 1.41 mV at tt, ss_cold and ff_hot (`make review` on the signed-off circuits,
+2026-12-22), and the ripple row is met. The step still exceeds the 0.4 mV budget, and the
+vddstep bench has no row.
