@@ -113,7 +113,7 @@ Findings of the plan review
        less.
      - Zero-swing runs of the model at five levels. INL of the count bench at every corner.
      - Ci 11 to 23 fF and its change 2 to 7 fF on the drawn core (review runs). INL stretch
-       still unmet (4 LSB).
+       still unmet (4.9 to 6.3 LSB).
 
 Findings of the second reading
 ------------------------------

@@ -63,37 +63,38 @@ layout. Mismatch rows use 30 fixed seeds at tt.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| fine step, mean of 512 | 0.595 to 0.805 mV | {fine_step} | met |
-| last 64 fine steps, mean | 0.595 to 0.805 mV | {fine_unsaturated} | met |
-| staircase top after 512 counts | 0.56 V max | {staircase_top} | met |
-| DNL, 128 counts at 20 ns | 0.5 LSB max | {dnl} | met |
-| miscounts at the column, 512 counts | 0 | {function} | met |
+| fine step, mean of 512 | 0.595 to 0.805 mV | 0.688 | 0.704 | 0.672 | met |
+| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.663 | 0.682 | 0.645 | met |
+| staircase top after 512 counts | 0.56 V max | 0.502 | 0.510 | 0.493 | met |
+| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.029 | 0.025 | 0.032 | met |
+| miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | met |
 | miscounts, 16 counts, 30 seeds | 0 | 0 | | | met |
 | step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.28 % | | | met, stretch missed |
-| coarse ratio at 20 ns | 3.6 to 4.4 | {coarse_ratio} | missed |
-| count shift, 50 mV VDD ripple | 1 LSB max | {supply_ripple} | met |
-| droop, 100 us hold | 1 LSB max | {droop_corners} | met |
-| pixel supply current, 10 Mcounts/s | 4 uA max at tt | {supply_current_corners} | met at tt |
-| follower phase margin | 60 deg min | {ota_stability} | met |
-| follower error, int 0.15 to 0.56 V | 1 mV max | {follower_error} | missed |
-| INL, 512 counts | 1 LSB max (stretch) | {inl_stretch} | stretch missed |
-| shaped pulse width | 2 to 5 ns | {pulse_width} | met |
-| smallest phase gap | 0.3 ns min | {phase_gaps} | met |
-| count shift, row deselected while counting | 0.5 LSB max | {select_shift} | met |
-| partial steps of close pairs | 0 | {partial_steps} | missed at ss_cold |
+| coarse ratio at 20 ns | 3.6 to 4.4 | 3.53 | 3.07 | 3.60 | missed |
+| count shift, 50 mV VDD ripple | 1 LSB max | 0.65 | 0.40 | 0.91 | met |
+| droop, 100 us hold | 1 LSB max | 0.0013 | 0.0011 | 0.0054 | met |
+| pixel supply current, 10 Mcounts/s | 4 uA max at tt | 3.95 | 3.79 | 4.18 | met at tt |
+| follower phase margin | 60 deg min | 83.6 | 84.2 | 83.1 | met |
+| follower error, int 0.15 to 0.56 V | 1 mV max | 8.14 | 8.52 | 8.47 | missed |
+| INL, 512 counts | 1 LSB max (stretch) | 5.59 | 4.90 | 6.25 | stretch missed |
+| shaped pulse width | 2 to 5 ns | 3.06 | 3.73 | 2.64 | met |
+| smallest phase gap | 0.3 ns min | 0.67 | 0.93 | 0.49 | met |
+| count shift, row deselected while counting | 0.5 LSB max | 0.027 | 0.009 | 0.055 | met |
+| partial steps of close pairs | 0 | 0 | 13 | 0 | missed at ss_cold |
 
 The model rows (INL, agreement with the transistors, dead time) have no bench yet. The drawn
 core's own configuration, `signoff run signoff/bogtally_core.toml`, gives:
 
 | item | counter_cell | ota |
 |---|---|---|
-| area | {area_counter} | {area_ota} |
+| area | 1650.4 um2 (39.38 x 41.91 um) | 698.2 um2 (15.73 x 44.40 um) |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the step bench, extracted core in the channel | {core_fine_step} | |
-| follower phase margin, extracted core | | {core_ota_stability} |
+| fine step of the step bench, extracted core in the channel | 0.723, 0.735, 0.712 mV at tt, ss_cold, ff_hot | |
+| follower phase margin, extracted core | | 83.6, 84.2, 83.1 deg |
 
-The OTA is placed under the capacitor array, and the core with both is 39.38 x 44.94 um
+Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
+capacitor array, and the core with both is 39.38 x 44.94 um
 (`make layout`, measured on build/layout/core.gds, clean in Magic's full rules by a hand run).
 A picture of it is doc/layout.png.
 
