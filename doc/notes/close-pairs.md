@@ -46,6 +46,11 @@ threshold and is not counted. The fine margin at ss_cold is 0.02 LSB and rests o
 follower's recovery after a swing return, which the plan budgets at 0.4 mV of guard error.
 
 ## State
-Fine range met at the three corners. Coarse pairs closer than about 20 ns are short by up to
-half a coarse step, because guard and the coarse packet node have not recovered from the first
-coarse swing return (4 fC). They are printed for the model and are not a row.
+Fine range met at the three corners on the schematic core with the first-cut follower. On the
+drawn core with the 20/2 follower pair, the sign-off run of 2026-12-22 gives partial_steps 0 at
+tt and ff_hot and 13 at ss_cold, where the fine margin was already only 0.02 LSB. The cause is
+not isolated yet (the slower coarse and fine transfer of the extracted cell at ss_cold is the
+first suspect), so the row stands in the pending list after one attempt. Coarse pairs closer
+than about 20 ns are short by up to half a coarse step, because guard and the coarse packet
+node have not recovered from the first coarse swing return (4 fC). They are printed for the
+model and are not a row.
