@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup sim test unit layout picture signoff arrivals tradeoff crossings review clean
+.PHONY: all setup sim test unit layout picture signoff arrivals tradeoff crossings review highrate datasheet clean
 
 all: sim
 
@@ -12,6 +12,7 @@ setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
 
 # main job: the 512-count staircase at the typical corner
 sim: setup
@@ -20,7 +21,7 @@ sim: setup
 test: setup unit layout signoff
 
 unit:
-	$(PYTHON) -m pytest -q tools/tests benches/tests
+	$(PYTHON) -m pytest -q tools/tests benches/tests model/tests
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -47,6 +48,11 @@ picture: layout
 
 arrivals:
 	$(PYTHON) benches/arrivals.py
+
+# doc/datasheet.md and its plots, from the last make signoff and make highrate
+datasheet: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/datasheet.py --run build/signoff --highrate build/highrate
 
 clean:
 	rm -rf build
@@ -92,3 +98,8 @@ crossings: setup
 
 review: setup
 	$(call simulate,signoff/bogtally.toml,$(REVIEW_BENCHES),$(REVIEW_CORNERS),review)
+
+# Poisson trains through the whole channel against both dead-time responses, at typical
+highrate: setup
+	$(call simulate,signoff/bogtally.toml,model highrate_30 highrate_100,tt,highrate)
+	$(PYTHON) tools/highrate.py table build/highrate tt | tee -a build/highrate.md

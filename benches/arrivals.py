@@ -24,6 +24,25 @@ def uniform(count, low_ns, high_ns, rng, first_ns=FIRST_NS):
     return times
 
 
+def poisson(rate_hz, duration_ns, rng, first_ns=FIRST_NS):
+    # Photons closer than a trigger pulse fall into the avalanche already under way, so they
+    # share its pulse. The rounding keeps the PWL times distinct.
+    times = [first_ns]
+    while True:
+        spacing = round(rng.expovariate(rate_hz * 1e-9), 2)
+        if times[-1] + spacing > first_ns + duration_ns:
+            return times
+        times.append(times[-1] + spacing)
+
+
+def pulses(times):
+    merged = [times[0]]
+    for time_ns in times[1:]:
+        if time_ns - merged[-1] > WIDTH_NS + 2 * EDGE_NS:
+            merged.append(time_ns)
+    return merged
+
+
 def coarse():
     fine = even(16, 20.0)
     return fine + even(128, 20.0, fine[-1] + 200.0)
@@ -37,14 +56,14 @@ def pulse(start_ns):
     return " ".join(f"{time_ns:.2f}n {volts:g}" for time_ns, volts in points)
 
 
-def write(folder, name, times, about):
+def write(folder, name, times, about, photons=()):
     lines = [
         f"* generated file, do not edit: {COMMAND} (seed {SEED})",
         f"* {about}",
         f"* {len(times)} arrivals, first at {times[0]:.2f} ns, last at {times[-1]:.2f} ns",
-        "vtrig trig 0 pwl(",
-        "+ 0 0",
     ]
+    lines += [f"* photon {time_ns:.2f}" for time_ns in photons]
+    lines += ["vtrig trig 0 pwl(", "+ 0 0"]
     lines += [f"+ {pulse(start_ns)}" for start_ns in times]
     lines.append("+ )")
     (folder / name).write_text("\n".join(lines) + "\n")
@@ -67,6 +86,11 @@ def main():
     write(folder, "ripple.inc", even(64, 50.0), "spacing 50 ns")
     write(folder, "droop.inc", even(16, 50.0), "spacing 50 ns")
     write(folder, "power.inc", even(32, 100.0), "spacing 100 ns, 10 Mcounts/s")
+    for rate_mhz, duration_ns in ((30, 10000.0), (100, 5000.0)):
+        photons = poisson(rate_mhz * 1e6, duration_ns, rng)
+        write(folder, f"highrate_{rate_mhz}.inc", pulses(photons),
+              f"Poisson photons at {rate_mhz} Mcounts/s for {duration_ns:g} ns, {len(photons)} photons",
+              photons)
 
 
 if __name__ == "__main__":

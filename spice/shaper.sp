@@ -71,15 +71,17 @@ xxfer_dp xfer_d xfer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 
 * SWING LATCH
 * A NOR latch set by xfer and reset by hold drives the swing pair directly. Falls are fast and
-* rises go through the weak series pull-ups, which gives the gap between swl and swh.
+* rises go through the weak series pull-ups, which gives the gap between swl and swh. The
+* pull-ups are only as long as that gap needs at ff_hot, because the swing must be complete
+* before xfer falls at ss_cold, or part of the coarse packet stays behind.
 xswh_h swh hold_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast swh fall
 xswh_l swh swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xswh_uh swh_m hold_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swh rise
-xswh_ul swh swl swh_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swh rise
+xswh_uh swh_m hold_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swh rise
+xswh_ul swh swl swh_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swh rise
 xswl_x swl xfer_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fast swl fall
 xswl_h swl swh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xswl_ux swl_m xfer_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
-xswl_uh swl swh swl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
+xswl_ux swl_m xfer_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
+xswl_uh swl swh swl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
 
 * WIRE LOAD ESTIMATES
 cw_anode_b anode_b vss 0.3f

@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import pairs  # noqa: E402
+import staircase  # noqa: E402
+from staircase import WaveError  # noqa: E402
+
+SPICE_OPTIONS = ".option reltol=1e-4 chgtol=1e-18"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+LEVELS_MV = (150, 250, 350, 450, 550)
+UNIT_CELLS = 140  # Cint in unit MIM cells
+SWING_V = 0.1  # vrefh - vrefl of every bench
+RESET_V = 0.15
+
+# PAIR SWEEP
+# Fine range only. The close spacings find the dead time, the wide ones the follower's recovery
+# after a swing return.
+PAIR_SPACINGS_NS = [3.0 + 0.25 * index for index in range(21)] + [10.0, 12.0, 15.0, 20.0]
+RECOVERY_SPACINGS_NS = (10.0, 12.0, 15.0, 20.0)
+PAIR_FIRST_NS = 500.0
+PAIR_SLOT_NS = 80.0
+
+# MODEL RUNS
+POISSON_RATE_HZ = 30e6
+POISSON_EVENTS = 200000
+POISSON_SEED = 1
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+# DECKS
+
+def absolute_includes(text):
+    def replace(match):
+        path = Path(match.group(2))
+        if not path.is_absolute():
+            path = ROOT / path
+        return f"{match.group(1)}{path}"
+
+    return re.sub(r"^(\.include\s+)(\S+)", replace, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def write_deck(folder, name, text, header, netlist):
+    title, _, body = text.partition("\n")
+    deck = "\n".join([title, f".include {header}", SPICE_OPTIONS, f".include {netlist}", absolute_includes(body)])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    return path
+
+
+def pair_deck():
+    slots = []
+    for index, spacing in enumerate(PAIR_SPACINGS_NS):
+        if index % 4 == 0:
+            slots.append([0.0])
+        slots.append([0.0, spacing])
+    slots.append([0.0])
+    points = ["+ 0 0"]
+    start = PAIR_FIRST_NS
+    for slot in slots:
+        points += [f"+ {pairs.pulse(start + offset)}" for offset in slot]
+        start += PAIR_SLOT_NS
+    stop_ns = start + 20.0
+    return "\n".join([
+        "* close avalanche pairs in the fine range, for the model",
+        ".include spice/channel.sp",
+        ".include spice/pixel.sp",
+        ".include benches/spad.sp",
+        "vtrig trig 0 pwl(",
+        *points,
+        "+ )",
+        "vsupply vsrc 0 {vdd}",
+        ".include benches/fixture.sp",
+        ".control",
+        "save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
+        f"tran 0.5n {stop_ns:.0f}n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# RUNNING
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def simulate(folder, deck):
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200
+    )
+    log = deck.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
+        raise CharacterisationError(f"ngspice failed on {deck.name}; see {log}")
+    return parse_figures(result.stdout)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def need(figures, name, deck):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise CharacterisationError(f"{deck} printed no {name}")
+    return figures[name]
+
+
+# PARAMETERS
+
+def pwl_arrivals(path):
+    numbers = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+"):
+            numbers += [token for token in line[1:].split() if token not in ("(", ")")]
+    values = [float(token[:-1]) * 1e-9 if token.endswith("n") else float(token) for token in numbers]
+    time = np.array(values[0::2])
+    trig = np.array(values[1::2])
+    return staircase.find_arrivals(time, trig)
+
+
+def recovery_fit(spacings_ns, deficits):
+    """Amplitude at zero spacing and time constant of the step deficit after a swing return."""
+    usable = [(spacing, deficit) for spacing, deficit in zip(spacings_ns, deficits) if deficit > 1e-4]
+    if len(usable) < 2:
+        return 0.0, 1e-9
+    spacing = np.array([item[0] for item in usable]) * 1e-9
+    slope, intercept = np.polyfit(spacing, np.log([item[1] for item in usable]), 1)
+    if slope >= 0:
+        return 0.0, 1e-9
+    return math.exp(intercept), -1.0 / slope
+
+
+def pair_parameters(folder):
+    wave = pairs.read_wave(folder / "pairs.txt", ("int", "xfer", "swl"))
+    arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
+    slots = pairs.group(arrivals)
+    steps = pairs.slot_steps(wave, slots)
+    single = np.array([len(slot) == 1 for slot in slots])
+    positions = np.arange(len(slots))
+    lsb = np.interp(positions, positions[single], steps[single])
+
+    counted = {}
+    for slot, step, local in zip(slots, steps, lsb):
+        if len(slot) == 2:
+            counted[round((slot[1] - slot[0]) * 1e9, 2)] = step / local
+
+    # The dead time is the least spacing from which every pair gives two counts.
+    dead_time_ns = None
+    for spacing in sorted(counted, reverse=True):
+        if round(counted[spacing]) != 2:
+            break
+        dead_time_ns = spacing
+    if dead_time_ns is None:
+        raise CharacterisationError("no pair of the sweep counted twice")
+
+    # Phase times of the first single count.
+    first = slots[0][0]
+    half = wave["xfer"].max() / 2
+    window = (wave["time"] > first) & (wave["time"] < first + 40e-9)
+    time = wave["time"][window]
+    xfer = wave["xfer"][window]
+    swl = wave["swl"][window]
+    falls = np.flatnonzero((xfer[:-1] >= half) & (xfer[1:] < half))
+    lows = np.flatnonzero((swl[:-1] >= half) & (swl[1:] < half))
+    if len(falls) == 0 or len(lows) == 0:
+        raise CharacterisationError("the first count of the pair sweep has no xfer fall or swing")
+    rises = np.flatnonzero((swl[:-1] < half) & (swl[1:] >= half) & (np.arange(len(swl) - 1) > lows[0]))
+    if len(rises) == 0:
+        raise CharacterisationError("the first count of the pair sweep has no swing return")
+    t_step = time[falls[0]] - first
+    t_return = time[rises[0]] - first
+
+    deficits = [2.0 - counted[spacing] for spacing in RECOVERY_SPACINGS_NS]
+    amplitude, tau = recovery_fit(RECOVERY_SPACINGS_NS, deficits)
+    return {
+        "dead_time_ns": dead_time_ns,
+        "t_step_s": t_step,
+        "t_return_s": t_return,
+        "deficit_amplitude": amplitude,
+        "tau_guard_s": tau,
+        "counted": counted,
+    }
+
+
+def parameters(vdd, levels, follower, pair):
+    # Capacitances at mid-level. The packet is the charge that the swing moves into pkt, and
+    # the stray is the rest of pkt's capacitance.
+    cunit = need(levels, "cunit_at350_ff", "levels") * 1e-15
+    cint = UNIT_CELLS * cunit
+    cp = need(levels, "cswing_at350_ff", "levels") * 1e-15
+    cpc = need(levels, "cswingc_at350_ff", "levels") * 1e-15
+    cpacket = need(levels, "cpacket_at350_ff", "levels") * 1e-15
+    cpp = cpacket - cp
+    cppc = need(levels, "ccoarse_at350_ff", "levels") * 1e-15 - cpc - cpp
+    values = {
+        "vdd0_v": vdd,
+        "vswing_v": SWING_V,
+        "vrst_v": RESET_V,
+        "cp_f": cp,
+        "cpc_f": cpc,
+        "cint_f": cint,
+        "cpp_f": cpp,
+        "cppc_f": cppc,
+    }
+    for index, level in enumerate(LEVELS_MV, start=1):
+        node = need(levels, f"cnode_at{level}_ff", "levels") * 1e-15
+        zero_step = need(levels, f"zero_step_at{level}_uv", "levels") * 1e-6
+        error = need(follower, f"e_at{level}_mv", "follower") * 1e-3
+        # The zero-swing step carries the follower's error on the packet and the charge of the
+        # switches, which is what is left once the error from the follower run is taken out.
+        values[f"level{index}_v"] = level * 1e-3
+        values[f"ci{index}_f"] = node - cint
+        values[f"q{index}_c"] = zero_step * (node + cpacket) - cpacket * error
+        values[f"e{index}_v"] = error
+
+    node = need(levels, "cnode_at350_ff", "levels") * 1e-15
+    shifted = need(levels, "zero_step_vdd_at350_uv", "levels") * 1e-6
+    base = need(levels, "zero_step_at350_uv", "levels") * 1e-6
+    shift = need(levels, "vdd_shift_mv", "levels") * 1e-3
+    values["dq_dvdd_c_per_v"] = (shifted - base) * (node + cpacket) / shift
+    values["ileak_bottom_a"] = need(levels, "leak_at150_fa", "levels") * 1e-15
+    values["ileak_top_a"] = need(levels, "leak_at550_fa", "levels") * 1e-15
+
+    # A deficit d of a fine step is a guard error of d Cp Vs / (Cp + Cpp) at the hold fall. The
+    # fit is against the spacing of the pair, and the model takes the error at the swing return.
+    recovered = math.exp(-pair["t_return_s"] / pair["tau_guard_s"])
+    values["g0_v"] = pair["deficit_amplitude"] * recovered * cp * SWING_V / cpacket
+    values["tau_guard_s"] = pair["tau_guard_s"]
+    values["t_return_s"] = pair["t_return_s"]
+    values["t_dead_s"] = pair["dead_time_ns"] * 1e-9
+    values["t_step_s"] = pair["t_step_s"]
+    values["col_shift_v"] = 0.0
+    return values
+
+
+def write_parameters(path, values, corner):
+    lines = [f"# model parameters at {corner}, written by model/characterise.py"]
+    lines += [f"{name} = {value:.9e}" for name, value in values.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# MODEL
+
+def compile_model(folder):
+    binary = folder / "bogtally.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), str(ROOT / "model/bogtally.sv"), str(ROOT / "model/bogtally_tb.sv")],
+        capture_output=True, text=True,
+    )
+    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterisationError(f"iverilog failed; see {folder / 'iverilog.log'}")
+    return binary
+
+
+def run_model(folder, binary, name, plusargs):
+    result = subprocess.run(
+        ["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True, timeout=1200
+    )
+    log = folder / f"model_{name}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CharacterisationError(f"the model bench failed in its {name} run; see {log}")
+    return parse_figures(result.stdout)
+
+
+def write_arrivals(path, arrivals):
+    Path(path).write_text("".join(f"{time * 1e9:.4f}\n" for time in arrivals))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the blocks at one corner and run the model against them.")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"characterise: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        decks = {
+            "levels": write_deck(folder, "levels", (ROOT / "model/levels.sp").read_text(), header, netlist),
+            "follower": write_deck(folder, "follower", (ROOT / "model/follower.sp").read_text(), header, netlist),
+            "step": write_deck(folder, "step", (ROOT / "benches/step.sp").read_text(), header, netlist),
+            "pairs": write_deck(folder, "pairs", pair_deck(), header, netlist),
+        }
+        # Two at a time, because signoff runs the corners side by side.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {name: pool.submit(simulate, folder, deck) for name, deck in decks.items()}
+            runs = {name: job.result() for name, job in jobs.items()}
+
+        pair = pair_parameters(folder)
+        values = parameters(vdd, runs["levels"], runs["follower"], pair)
+        write_parameters(folder / "model.params", values, corner)
+
+        transistor_wave, transistor_arrivals = staircase.load(folder / "stair.txt", ("int",), 16)
+        transistor_step = staircase.mean_step(staircase.sample_levels(transistor_wave, "int", transistor_arrivals))
+
+        binary = compile_model(folder)
+        write_arrivals(folder / "step_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/step.inc"))
+        write_arrivals(folder / "count_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/count.inc"))
+        common = [f"+params={folder / 'model.params'}"]
+        run_model(folder, binary, "step", common + ["+mode=staircase", "+arrivals=step_arrivals.txt", "+out=model_step.txt"])
+        run_model(folder, binary, "count", common + ["+mode=staircase", "+arrivals=count_arrivals.txt", "+out=model_count.txt"])
+        dead = run_model(folder, binary, "poisson", common + [
+            "+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}",
+        ])
+
+        model_wave, model_arrivals = staircase.load(folder / "model_step.txt", ("int",), 16)
+        model_step = staircase.mean_step(staircase.sample_levels(model_wave, "int", model_arrivals))
+        count_wave, count_arrivals = staircase.load(folder / "model_count.txt", ("int",), 512)
+        count_levels = staircase.sample_levels(count_wave, "int", count_arrivals)
+        count_step = staircase.positive(staircase.mean_step(count_levels), "model mean step")
+        inl, dnl = staircase.linearity(count_levels, count_step)
+        dead_error = need(dead, "dead_time_error_pct", "the model's Poisson run")
+    except (CharacterisationError, WaveError, OSError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    figures = {
+        "inl_lsb": inl,
+        "dnl_lsb": dnl,
+        "step_error_pct": 100 * abs(model_step - transistor_step) / transistor_step,
+        "dead_time_error_pct": dead_error,
+        "model_step_mv": model_step * 1e3,
+        "transistor_step_mv": transistor_step * 1e3,
+        "model_count_step_mv": count_step * 1e3,
+        "model_top_v": count_levels[-1],
+        "dead_time_ns": pair["dead_time_ns"],
+        "tau_guard_ns": values["tau_guard_s"] * 1e9,
+        "g0_mv": values["g0_v"] * 1e3,
+        "cp_ff": values["cp_f"] * 1e15,
+        "cpc_ff": values["cpc_f"] * 1e15,
+        "cpp_ff": values["cpp_f"] * 1e15,
+        "cppc_ff": values["cppc_f"] * 1e15,
+        "e_span_mv": 1e3 * (max(values[f"e{i}_v"] for i in range(1, 6)) - min(values[f"e{i}_v"] for i in range(1, 6))),
+        "dq_dvdd_fc_per_v": values["dq_dvdd_c_per_v"] * 1e15,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

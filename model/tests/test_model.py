@@ -1,0 +1,269 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parents[1]
+ROOT = MODEL.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import staircase  # noqa: E402
+
+COARSE_UNITS = 4
+FIRST_NS = 500.0
+SPACING_NS = 20.0
+RANGE_PAUSE_NS = 200.0
+MASK = (1 << 64) - 1
+
+
+# PARAMETER FILES
+
+def read_params(name):
+    params = {}
+    for line in (CASES / name).read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            key, value = (part.strip() for part in line.split("=", 1))
+            params[key] = float(value)
+    return params
+
+
+def table(params, prefix, unit):
+    return [params[f"{prefix}{k}_{unit}"] for k in range(1, 6)]
+
+
+def reference_steps(params, arrivals_ns, range_from=None, vdd=None):
+    vdd = params["vdd0_v"] if vdd is None else vdd
+    levels = table(params, "level", "v")
+    v = params["vrst_v"]
+    last = None
+    steps = []
+    for index, arrival_ns in enumerate(arrivals_ns, start=1):
+        now = arrival_ns * 1e-9
+        if last is not None and now - last[0] < params["t_dead_s"]:
+            steps.append(0.0)
+            continue
+
+        units = COARSE_UNITS if range_from and index >= range_from else 1
+        guard = 0.0
+        if last is not None:
+            recovery = now - last[0] - params["t_return_s"]
+            guard = -last[1] * params["g0_v"] * (math.exp(-recovery / params["tau_guard_s"]) if recovery > 0 else 1.0)
+
+        packet = params["cp_f"] if units == 1 else params["cpc_f"]
+        stray = params["cpp_f"] + (params["cppc_f"] if units > 1 else 0.0)
+        error = np.interp(v, levels, table(params, "e", "v"))
+        charge = (packet * params["vswing_v"] + (packet + stray) * (error + guard)
+                  + np.interp(v, levels, table(params, "q", "c"))
+                  + params["dq_dvdd_c_per_v"] * (vdd - params["vdd0_v"]))
+        step = charge / (params["cint_f"] + np.interp(v, levels, table(params, "ci", "f")) + packet + stray)
+        steps.append(step)
+        v += step
+        last = (now, units)
+    return np.array(steps)
+
+
+def fine_then_coarse(fine, coarse, spacing_ns=SPACING_NS):
+    times = [FIRST_NS + spacing_ns * index for index in range(fine)]
+    start = times[-1] + RANGE_PAUSE_NS
+    return times + [start + spacing_ns * index for index in range(coarse)]
+
+
+# BUILD AND RUN
+
+@pytest.fixture(scope="session")
+def image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("build") / "bogtally.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(path),
+         str(MODEL / "bogtally.sv"), str(MODEL / "bogtally_tb.sv")],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return path
+
+
+def simulate(image, folder, *plusargs):
+    return subprocess.run(["vvp", "-n", str(image), *plusargs],
+                          capture_output=True, text=True, cwd=folder, timeout=300)
+
+
+def run_staircase(image, folder, params, arrivals_ns, range_from=None, extra=()):
+    arrivals = folder / "arrivals.txt"
+    arrivals.write_text("".join(f"{time_ns:.3f}\n" for time_ns in arrivals_ns))
+    out = folder / "stair.txt"
+    plusargs = [f"+params={CASES / params}", "+mode=staircase", f"+arrivals={arrivals}", f"+out={out}", *extra]
+    if range_from:
+        plusargs.append(f"+range_from={range_from}")
+    result = simulate(image, folder, *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    wave = staircase.read_wave(str(out), ("int", "col", "range"))
+    found = staircase.find_arrivals(wave["time"], wave["trig"])
+    assert len(found) == len(arrivals_ns)
+    return wave, found, np.diff(staircase.sample_levels(wave, "int", found))
+
+
+def run_poisson(image, folder, params, rate_hz, events, seed):
+    result = simulate(image, folder, f"+params={CASES / params}", "+mode=poisson",
+                      f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    pairs = [line.split(" = ") for line in result.stdout.splitlines()[-4:]]
+    return {name: float(value) for name, value in pairs}
+
+
+def splitmix64(seed):
+    state = seed
+    while True:
+        state = (state + 0x9E3779B97F4A7C15) & MASK
+        z = state
+        z = ((z ^ (z >> 30)) * 0xBF58476D1CE4E5B9) & MASK
+        z = ((z ^ (z >> 27)) * 0x94D049BB133111EB) & MASK
+        z ^= z >> 31
+        yield ((z >> 11) + 1) * 2.0 ** -53
+
+
+# STEPS
+
+def test_ideal_steps_in_both_ranges(image, tmp_path):
+    params = read_params("params_ideal.txt")
+    cp, cint, swing = params["cp_f"], params["cint_f"], params["vswing_v"]
+    wave, arrivals, steps = run_staircase(image, tmp_path, "params_ideal.txt", fine_then_coarse(16, 16), range_from=17)
+
+    fine = cp * swing / (cint + cp)
+    coarse = COARSE_UNITS * cp * swing / (cint + COARSE_UNITS * cp)
+    assert np.allclose(steps[:16], fine, rtol=1e-6, atol=0)
+    assert np.allclose(steps[16:], coarse, rtol=1e-6, atol=0)
+
+    assert np.allclose(wave["col"], wave["int"] + params["col_shift_v"], rtol=0, atol=1e-9)
+    coarse_range = np.interp(arrivals, wave["time"], wave["range"]) > 0.5
+    assert not coarse_range[:16].any() and coarse_range[16:].all()
+    assert wave["time"][-1] == pytest.approx(arrivals[-1] + 200e-9, abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [1.8, 1.9])
+def test_constant_offsets_by_hand(image, tmp_path, vdd):
+    _, _, steps = run_staircase(image, tmp_path, "params_offsets.txt", fine_then_coarse(8, 8), range_from=9,
+                                extra=[f"+vdd={vdd}"])
+
+    # Cp 10 fF, Cpp 1 fF, Cppc 2 fF, Ci 20 fF, e 5 mV, q 0.2 fC, dq/dVDD 0.5 fC/V
+    supply_charge = 0.5e-15 * (vdd - 1.8)
+    fine = (10e-15 * 0.1 + 11e-15 * 5e-3 + 0.2e-15 + supply_charge) / (1.4e-12 + 20e-15 + 11e-15)
+    coarse = (40e-15 * 0.1 + 43e-15 * 5e-3 + 0.2e-15 + supply_charge) / (1.4e-12 + 20e-15 + 43e-15)
+    assert np.allclose(steps[:8], fine, rtol=1e-6, atol=0)
+    assert np.allclose(steps[8:], coarse, rtol=1e-6, atol=0)
+
+
+def test_tables_and_guard_follow_reference(image, tmp_path):
+    params = read_params("params_table.txt")
+    arrivals_ns = fine_then_coarse(24, 40, spacing_ns=8.0)
+    wave, _, steps = run_staircase(image, tmp_path, "params_table.txt", arrivals_ns, range_from=25)
+
+    assert wave["int"][0] < params["level1_v"] and wave["int"][-1] > params["level5_v"]
+    assert np.allclose(steps, reference_steps(params, arrivals_ns, range_from=25), rtol=1e-6, atol=0)
+
+
+def test_dead_time_is_not_extended_by_rejected_avalanches(image, tmp_path):
+    params = read_params("params_dead.txt")
+    arrivals_ns = [500.0, 503.0, 506.0, 509.0, 512.0, 530.0]
+    _, _, steps = run_staircase(image, tmp_path, "params_dead.txt", arrivals_ns)
+
+    expected = reference_steps(params, arrivals_ns)
+    assert list(expected > 0) == [True, False, True, False, True, True]
+    assert np.allclose(steps, expected, rtol=1e-6, atol=1e-9)
+
+
+# LEAK
+
+def test_leak_follows_its_slope_over_a_long_hold(image, tmp_path):
+    params = read_params("params_leak.txt")
+    wave, _, _ = run_staircase(image, tmp_path, "params_leak.txt", [400.0, 10400.0])
+    time, level = wave["time"], wave["int"]
+
+    # i(v) = a + b (v - level1) with Ci constant decays with time constant C / b
+    capacitance = params["cint_f"] + params["ci1_f"]
+    bottom = params["ileak_bottom_a"]
+    slope = (params["ileak_top_a"] - bottom) / (params["level5_v"] - params["level1_v"])
+
+    def held(start_s, start_v, at_s):
+        current = bottom + slope * (start_v - params["level1_v"])
+        current *= np.exp(-slope * (at_s - start_s) / capacitance)
+        return params["level1_v"] + (current - bottom) / slope
+
+    assert np.all(level[time < 299e-9] == params["vrst_v"])
+    before = time[(time > 300e-9) & (time < 399e-9)]
+    assert np.allclose(np.interp(before, time, level), held(300e-9, params["vrst_v"], before), rtol=0, atol=2e-6)
+
+    start = 450e-9
+    hold = time[(time >= start) & (time <= 10300e-9)]
+    start_v = np.interp(start, time, level)
+    expected = held(start, start_v, hold)
+    assert start_v - expected[-1] > 10e-3
+    assert np.allclose(np.interp(hold, time, level), expected, rtol=0, atol=2e-6)
+
+    mean_slope = (np.interp(hold[-1], time, level) - start_v) / (hold[-1] - start)
+    assert mean_slope == pytest.approx((expected[-1] - start_v) / (hold[-1] - start), rel=1e-3)
+
+
+# DEAD TIME
+
+def test_poisson_dead_time_and_seed(image, tmp_path):
+    params = read_params("params_dead.txt")
+    rate_hz, events = 30e6, 200000
+    first = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=1)
+    second = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=1)
+
+    assert first == second
+    assert list(first) == ["rate_in_hz", "rate_counted_hz", "rate_expected_hz", "dead_time_error_pct"]
+    assert first["dead_time_error_pct"] < 2.0
+
+    uniform = splitmix64(1)
+    active_s = sum(-math.log(next(uniform)) / rate_hz for _ in range(events))
+    rate_in = events / active_s
+    assert first["rate_in_hz"] == pytest.approx(rate_in, rel=1e-9)
+    assert first["rate_expected_hz"] == pytest.approx(rate_in / (1 + rate_in * params["t_dead_s"]), rel=1e-9)
+
+
+# FAILURES
+
+@pytest.mark.parametrize("params, message", [
+    ("absent.txt", "cannot open parameter file"),
+    ("params_garbled.txt", "not a finite number"),
+    ("params_missing.txt", "e3_v is missing"),
+    ("params_repeated.txt", "level2_v is given twice"),
+    ("params_unknown.txt", "unknown name col_gain"),
+    ("params_order.txt", "does not lie above"),
+])
+def test_bad_parameter_file_stops_vvp(image, tmp_path, params, message):
+    result = simulate(image, tmp_path, f"+params={CASES / params}", "+mode=poisson",
+                      "+rate=1e6", "+events=10", "+seed=1")
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+    assert message in result.stdout + result.stderr
+
+
+def test_missing_params_plusarg_stops_vvp(image, tmp_path):
+    result = simulate(image, tmp_path, "+mode=poisson", "+rate=1e6", "+events=10", "+seed=1")
+    assert result.returncode != 0
+    assert "no parameter file" in result.stdout + result.stderr
+
+
+def test_non_finite_output_stops_vvp(image, tmp_path):
+    arrivals = tmp_path / "arrivals.txt"
+    arrivals.write_text("500\n")
+    result = simulate(image, tmp_path, f"+params={CASES / 'params_overflow.txt'}", "+mode=staircase",
+                      f"+arrivals={arrivals}", f"+out={tmp_path / 'stair.txt'}")
+    assert result.returncode != 0
+    assert "non-finite output" in result.stdout + result.stderr
+
+
+def test_decreasing_arrivals_stop_vvp(image, tmp_path):
+    arrivals = tmp_path / "arrivals.txt"
+    arrivals.write_text("500\n480\n")
+    result = simulate(image, tmp_path, f"+params={CASES / 'params_ideal.txt'}", "+mode=staircase",
+                      f"+arrivals={arrivals}", f"+out={tmp_path / 'stair.txt'}")
+    assert result.returncode != 0
+    assert "must increase" in result.stdout + result.stderr

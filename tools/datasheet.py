@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+import highrate
+import staircase
+from staircase import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COMMAND = "make datasheet"
+
+# Rows judged on a model, on the drawn core alone, or in the channel with the core extracted.
+MODEL_ROWS = {"model_inl", "model_agreement", "model_dead_time"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# INPUTS
+
+def limits(config):
+    """Rows of a configuration with its includes, in order."""
+    path = ROOT / config
+    data = tomllib.loads(path.read_text())
+    rows = []
+    if "include" in data:
+        rows += limits(data["include"])
+    rows += data.get("spec", [])
+    return rows
+
+
+def values(run, name):
+    path = Path(run) / name / "spec" / "values.csv"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run signoff first")
+    table = {}
+    with path.open() as handle:
+        for entry in csv.DictReader(handle):
+            table.setdefault(entry["row"], []).append(entry)
+    return table
+
+
+def pending(path):
+    rows = {}
+    for line in (ROOT / path).read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            rows[key] = reason.strip()
+    return rows
+
+
+def read_figures(path):
+    return highrate.read_figures(path)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    return ", ".join(parts)
+
+
+def holds(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def row_figures(row, entries):
+    """Figure at each corner, or the statistic of a mismatch row."""
+    if row.get("samples"):
+        numbers = [float(entry["value"]) for entry in entries]
+        statistic = row.get("statistic")
+        figure = numbers[0] if statistic else max(numbers, key=abs)
+        return {"tt": figure}
+    figures = {}
+    for entry in entries:
+        where = entry["where"].split(",")[0].strip()
+        if where in CORNERS:
+            figures[where] = float(entry["value"])
+    return figures
+
+
+# TABLES
+
+def spec_table(config, name, run, waiting, source):
+    rows = limits(config)
+    found = values(run, name)
+    lines = [
+        "| row | limit | tt | ss_cold | ff_hot | source | state |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        entries = found.get(row["name"], [])
+        figures = row_figures(row, entries) if entries else {}
+        cells = [f"{figures[corner]:.4g}" if corner in figures else "" for corner in CORNERS]
+        key = f"{name}:spec:{row['name']}"
+        if not figures:
+            state = "not measured"
+        elif all(holds(row, value) for value in figures.values()):
+            state = "met"
+        elif row.get("stretch"):
+            state = "stretch, missed"
+        elif key in waiting:
+            state = "missed, pending"
+        else:
+            state = "missed"
+        where = "model" if row["name"] in MODEL_ROWS else source
+        lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | {' | '.join(cells)} | {where} | {state} |")
+    return "\n".join(lines)
+
+
+# PLOTS
+
+def plots(run, highrate_run, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder.mkdir(parents=True, exist_ok=True)
+    spec = Path(run) / "bogtally" / "spec"
+    made = []
+
+    # STAIRCASE AND INL
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        wave, arrivals = staircase.load(spec / "count" / corner / "stair.txt", ("int", "col"), 512)
+        levels = staircase.sample_levels(wave, "int", arrivals)
+        step = staircase.mean_step(levels)
+        line = levels[0] + step * np.arange(len(levels))
+        upper.plot(levels, label=corner)
+        lower.plot((levels - line) / step, label=corner)
+    model = staircase.load(spec / "model" / "tt" / "model_count.txt", ("int",), 512)
+    levels = staircase.sample_levels(model[0], "int", model[1])
+    step = staircase.mean_step(levels)
+    lower.plot((levels - levels[0] - step * np.arange(len(levels))) / step, "k--", label="model, tt")
+    upper.set_ylabel("int (V)")
+    lower.set_ylabel("end-point INL (LSB)")
+    lower.set_xlabel("count")
+    upper.legend(fontsize=8)
+    lower.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "staircase.png", dpi=80)
+    made.append("staircase.png")
+
+    # STEP AGAINST THE INT LEVEL
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        wave, arrivals = staircase.load(spec / "count" / corner / "stair.txt", ("int", "col"), 512)
+        levels = staircase.sample_levels(wave, "int", arrivals)
+        steps = np.diff(levels) * 1e3
+        kernel = np.ones(16) / 16
+        axes.plot(levels[8:-8][: len(steps) - 15], np.convolve(steps, kernel, "valid"), label=corner)
+    levels = staircase.sample_levels(model[0], "int", model[1])
+    axes.plot(levels[:-1], np.diff(levels) * 1e3, "k--", label="model, tt")
+    axes.set_xlabel("int (V)")
+    axes.set_ylabel("fine step (mV), mean of 16")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "step_level.png", dpi=80)
+    made.append("step_level.png")
+
+    # RIPPLE SHIFT IN FOUR PHASES
+    figure, axes = pyplot.subplots(figsize=(6, 3))
+    width = 0.25
+    for offset, corner in enumerate(CORNERS):
+        found = read_figures(spec / "ripple" / corner / "post.log")
+        shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, 5)]
+        axes.bar(np.arange(4) + (offset - 1) * width, shifts, width, label=corner)
+    axes.axhline(1.0, color="k", linewidth=0.8)
+    axes.set_xticks(range(4), ["rise before", "fall before", "rise in", "fall in"])
+    axes.set_ylabel("count shift (LSB)")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "ripple.png", dpi=80)
+    made.append("ripple.png")
+
+    # COUNT RESPONSE
+    model_figures = read_figures(Path(highrate_run) / "spec" / "model" / "tt" / "command.log")
+    if "dead_time_ns" not in model_figures:
+        raise DatasheetError("the high-rate run has no dead time from the model")
+    dead_time = model_figures["dead_time_ns"] * 1e-9
+    rates = np.logspace(6, 9, 200)
+    figure, axes = pyplot.subplots(figsize=(6, 3.5))
+    axes.loglog(rates * 1e-6, rates * 1e-6, "k:", linewidth=0.8, label="no dead time")
+    axes.loglog(rates * 1e-6, rates / (1 + rates * dead_time) * 1e-6, label="non-paralyzable")
+    axes.loglog(rates * 1e-6, rates * np.exp(-rates * dead_time) * 1e-6, label="paralyzable")
+    for rate in highrate.RATES_MHZ:
+        found = read_figures(Path(highrate_run) / "spec" / f"highrate_{rate}" / "tt" / "post.log")
+        if "rate_counted_mhz" in found:
+            axes.loglog(found["rate_in_mhz"], found["rate_counted_mhz"], "ko")
+    axes.set_xlabel("photon rate n (Mcounts/s)")
+    axes.set_ylabel("count rate m (Mcounts/s)")
+    axes.set_title(f"T_dead = {dead_time * 1e9:g} ns at tt, dots: transistors", fontsize=9)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(folder / "count_response.png", dpi=80)
+    made.append("count_response.png")
+    pyplot.close("all")
+    return made
+
+
+# DOCUMENT
+
+def area_rows(run):
+    import json
+
+    path = Path(run) / "bogtally_core" / "report.json"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run signoff on the core first")
+    figures = json.loads(path.read_text())["figures"]
+    lines = []
+    for cell in ("counter_cell", "ota"):
+        key = f"{cell}.area_um2"
+        if key not in figures:
+            raise DatasheetError(f"{path} has no {key}")
+        lines.append(f"| {cell} | {figures[key]:.1f} |")
+    return lines
+
+
+def pixel_devices():
+    """Transistors of the blocks that are not drawn yet."""
+    total = 0
+    for block in ("quench", "shaper", "readout"):
+        text = (ROOT / "spice" / f"{block}.sp").read_text()
+        total += len(re.findall(r"^x\S+\s.*sky130_fd_pr__[np]fet", text, flags=re.MULTILINE))
+    return total
+
+
+def document(run, highrate_run, plot_names, date):
+    waiting = pending("signoff/pending")
+    spec = Path(run) / "bogtally" / "spec"
+    model = read_figures(spec / "model" / "tt" / "command.log")
+    rate_table = highrate.table(highrate_run, "tt")
+    power = {corner: read_figures(spec / "power" / corner / "run.log").get("idd_ua") for corner in CORNERS}
+    coarse = {corner: read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
+    count = {corner: read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
+    devices = pixel_devices()
+
+    def corner_row(name, table, key, digits="{:.3g}"):
+        cells = [digits.format(table[corner][key]) if key in table[corner] else "" for corner in CORNERS]
+        return f"| {name} | {' | '.join(cells)} |"
+
+    text = f"""<!-- Generated file: {COMMAND} (tools/datasheet.py) writes it from the runs named below. -->
+# Bogtally datasheet
+
+Bogtally is an in-pixel analog photon counter for a SPAD imager in SKY130. Each avalanche moves
+one charge packet, a 10 fF MIM cell swung by 0.1 V, into a 1.4 pF integration capacitor Cint.
+The pixel voltage int climbs by about 0.7 mV a count from the 0.15 V reset level, for 512 counts
+in the fine range. The range pin adds three packet cells for a coarse step of about four fine
+steps. A five-transistor follower holds the switches' well at the int level, and a pfet source
+follower with row select drives a shared column.
+
+The figures below come from `signoff run signoff/bogtally.toml` and
+`signoff run signoff/bogtally_core.toml` ({date}), with the counter cell and the OTA extracted
+from their layout (capacitance only) and the other blocks as schematics with wire-load
+estimates. signoff counts such a figure as schematic, because part of the channel has no
+layout. The count response comes from `make highrate` ({date}). Mismatch rows use 30 fixed
+seeds at tt.
+
+## Pins
+
+| pin | kind | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, 0 V | every transistor of the pixel |
+| vnw | bias | VDD level, quiet | deep n-well and the follower's input wells |
+| anode | analog in | 0 to 1.5 V | SPAD anode, cathode at breakdown plus 1.5 V |
+| vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
+| vrst | reference | 0.15 V | reset level of Cint |
+| vrefl, vrefh | reference | vrefh - vrefl = 0.100 V | swing of the packet cells |
+| clear | digital in | 1 resets, at least 200 ns | sel must be high when clear falls |
+| range | digital in | 1 selects the coarse step | changed at least 100 ns before the next avalanche |
+| sel | digital in | 1 selects the row | may go low while counting |
+| col | analog out | about int + 0.6 V | shared column line |
+
+## Operation
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+{corner_row("fine step, mean of 512 counts (mV)", count, "step_mv")}
+{corner_row("int after 512 fine counts (V)", count, "top_v")}
+{corner_row("fine step in the coarse bench (mV)", coarse, "fine_step_mv")}
+{corner_row("coarse step at 20 ns spacing (mV)", coarse, "coarse_step_mv")}
+| pixel supply current at 10 Mcounts/s (uA) | {' | '.join(f'{power[corner]:.3g}' if power[corner] else '' for corner in CORNERS)} |
+
+The fine range holds 512 counts and the coarse range about 128 over the same swing. The pixel
+supply current excludes the column source and the shared bias masters.
+
+## Area
+
+| block | area (um2) |
+|---|---|
+{chr(10).join(area_rows(run))}
+
+The drawn core with both blocks is 39.38 x 44.94 um (1769.7 um2, `make layout`). Quench, shaper
+and readout are not drawn. A pixel estimate adds their {devices} transistors at about 3 um2 each
+with their wiring, {3 * devices} um2, for about {1770 + 3 * devices} um2 in all.
+
+![Drawn core](layout.png)
+
+## Specification
+
+Each row at each corner, on the channel with the extracted core unless it says model. A row
+marked pending stands in the pending list with its reason and best figure.
+
+{spec_table("signoff/bogtally.toml", "bogtally", run, waiting, "schematic, core extracted")}
+
+The drawn core's own configuration:
+
+{spec_table("signoff/bogtally_core.toml", "bogtally_core", run, waiting, "schematic, core extracted")}
+
+## Staircase and linearity
+
+![Staircase and INL](plots/staircase.png)
+
+The end-point INL of 5 to 6 LSB follows the follower's error, which falls by about 8 mV from
+the bottom of the staircase to the top, and each count carries the packet's capacitance times
+that error. The step against the int level shows the same slope.
+
+![Step against the int level](plots/step_level.png)
+
+## Supply ripple
+
+![Count shift from VDD ripple](plots/ripple.png)
+
+A 50 mV square ripple with 1 ns edges, in four phases against the pulses, during 64 counts.
+
+## Model
+
+`model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
+at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
+{model.get('model_step_mv', math.nan):.4g} mV against {model.get('transistor_step_mv', math.nan):.4g} mV on the transistors, with a
+dead time of {model.get('dead_time_ns', math.nan):g} ns and an end-point INL of {model.get('inl_lsb', math.nan):.3g} LSB over 512 counts.
+
+## Count response
+
+![Count rate against photon rate](plots/count_response.png)
+
+{rate_table}
+
+Photons closer than the dead time are not counted. The model applies the non-paralyzable
+response m = n/(1 + n T_dead) of section 3 of "Dynamic range extension for photon counting
+arrays".
+"""
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet and its plots from the sign-off runs.")
+    parser.add_argument("--run", default="build/signoff", help="folder of the signoff runs")
+    parser.add_argument("--highrate", default="build/highrate", help="folder of make highrate")
+    parser.add_argument("--date", help="date of the runs (default: that of the channel's sign-off report)")
+    parser.add_argument("--out", default="doc", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        if args.date is None:
+            import datetime
+
+            report = Path(args.run) / "bogtally" / "report.json"
+            args.date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
+        names = plots(args.run, args.highrate, args.out / "plots")
+        text = document(args.run, args.highrate, names, args.date)
+    except (DatasheetError, WaveError, OSError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    (args.out / "datasheet.md").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

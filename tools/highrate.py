@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import staircase
+from staircase import WaveError
+
+ROOT = Path(__file__).resolve().parent.parent
+RATES_MHZ = (30, 100)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+# TRAIN
+
+def read_train(path):
+    """Photon times (s) and the train's duration (s) from the header of a generated train."""
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    photons = []
+    duration = None
+    for line in path.read_text().splitlines():
+        if not line.startswith("*"):
+            continue
+        match = re.match(r"\* photon (\S+)$", line)
+        if match:
+            photons.append(float(match.group(1)) * 1e-9)
+        match = re.search(r"for (\S+) ns,", line)
+        if match:
+            duration = float(match.group(1)) * 1e-9
+    if not photons or duration is None:
+        raise WaveError(f"{path} lists no photons or no duration")
+    return np.array(photons), duration
+
+
+def non_paralyzable(photons, dead_time):
+    counts = 0
+    free = -math.inf
+    for time in photons:
+        if time >= free:
+            counts += 1
+            free = time + dead_time
+    return counts
+
+
+def paralyzable(photons, dead_time):
+    # Every photon restarts the dead time, counted or not.
+    counts = 0
+    last = -math.inf
+    for time in photons:
+        if time - last >= dead_time:
+            counts += 1
+        last = time
+    return counts
+
+
+# CHANNEL
+
+def count_sequences(name, train):
+    """Counts of the channel as falls of hold, and the photons of the train."""
+    wave = staircase.read_wave(name, ("hold",))
+    photons, duration = read_train(train)
+    hold = wave["hold"]
+    threshold = (hold.min() + hold.max()) / 2
+    falls = np.count_nonzero((hold[:-1] >= threshold) & (hold[1:] < threshold))
+    if wave["time"][-1] < photons[-1] + 50e-9:
+        raise WaveError(f"{wave['path']} ends before the last photon has been counted")
+    return {
+        "photons": len(photons),
+        "counts": int(falls),
+        "rate_in_mhz": len(photons) / duration * 1e-6,
+        "rate_counted_mhz": falls / duration * 1e-6,
+    }
+
+
+# TABLE
+
+def read_figures(path):
+    figures = {}
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise WaveError(f"cannot read {path}: {error.strerror or error}")
+    for line in lines:
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def table(folder, corner):
+    model = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
+    if "dead_time_ns" not in model:
+        raise WaveError(f"the model run at {corner} printed no dead_time_ns")
+    dead_time = model["dead_time_ns"] * 1e-9
+    rows = [
+        f"Dead time {dead_time * 1e9:g} ns from the model's pair sweep at {corner}.",
+        "",
+        "| photons (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for rate in RATES_MHZ:
+        channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")
+        if "counts" not in channel:
+            raise WaveError(f"the highrate_{rate} run at {corner} printed no counts")
+        photons, duration = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
+        rate_in = len(photons) / duration
+        rows.append(
+            f"| {rate} | {len(photons)} | {channel['counts']:.0f} "
+            f"| {non_paralyzable(photons, dead_time)} | {paralyzable(photons, dead_time)} "
+            f"| {rate_in / (1 + rate_in * dead_time) * duration:.1f} "
+            f"| {rate_in * math.exp(-rate_in * dead_time) * duration:.1f} |"
+        )
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Channel counts of a Poisson train against both dead-time responses.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    sub = modes.add_parser("count")
+    sub.add_argument("file")
+    sub.add_argument("train")
+    sub = modes.add_parser("table")
+    sub.add_argument("folder")
+    sub.add_argument("corner")
+    args = parser.parse_args(argv)
+    try:
+        if args.mode == "count":
+            for name, value in count_sequences(args.file, args.train).items():
+                print(f"{name} = {value:.6g}")
+        else:
+            print(table(args.folder, args.corner))
+    except WaveError as error:
+        print(f"highrate: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
