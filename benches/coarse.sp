@@ -31,6 +31,8 @@ let guard_coarse_first_mv = 1000*abs(guard_coarse_first)
 let guard_coarse_last_mv = 1000*abs(guard_coarse_last)
 print guard_fine_mv guard_coarse_first_mv guard_coarse_last_mv guard_coarse_mean_mv
 
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata stair.txt v(trig) v(xchan.xpix.int) v(col) v(range)

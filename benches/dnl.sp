@@ -9,6 +9,8 @@ vsupply vsrc 0 {vdd}
 .control
 save v(trig) v(xchan.xpix.int) v(col)
 tran 0.5n 3.2u
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata stair.txt v(trig) v(xchan.xpix.int) v(col)

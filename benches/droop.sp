@@ -13,6 +13,8 @@ vsupply vsrc 0 {vdd}
 
 .control
 save v(trig) v(xchan.xpix.int) v(col) v(xchan.xpix.guard)
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 tran 1n 101.4u 0 20n

@@ -16,8 +16,11 @@ class RunError(Exception):
 # READING
 
 def read_figures(folder):
-    # A bench with a post script prints its figures to post.log, after the deck's run.log.
+    # A bench with a post script prints its figures to post.log, after the deck's run.log. A
+    # command bench prints them to command.log.
     log = folder / "run.log"
+    if not log.is_file() and (folder / "command.log").is_file():
+        log = folder / "command.log"
     if not log.is_file():
         raise RunError(f"{log}: missing, the run did not happen")
     text = log.read_text(errors="replace")

@@ -10,6 +10,8 @@ vsupply vsrc 0 {vdd}
 set num_threads=1
 save v(trig) v(xchan.xpix.int) v(xchan.xpix.hold)
 tran 0.5n 10.7u
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata train.txt v(trig) v(xchan.xpix.int) v(xchan.xpix.hold)

@@ -12,6 +12,8 @@ vsupply vsrc 0 {vdd}
 set num_threads=1
 save v(trig) v(xchan.xpix.int) v(range)
 tran 0.5n 11.2u
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range)

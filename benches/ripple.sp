@@ -15,6 +15,8 @@ vsquare vsq 0 pulse(0 {0.05*ripple*polarity} {500n+edge-0.5n} 1n 1n 24n 50n)
 
 .control
 save v(trig) v(xchan.xpix.int) v(col)
+* Time is written with 13 digits, since six repeat a time point in a long run.
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 3.8u

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed, by hand calculation from the k
 files, and then fixed. A second reading of the fixed plan found two more cases, which we
 simulated once the channel was built. The changes after the first cut were reviewed once more
 before any work (R1 to R5), and the one new device role of the follower work, the capacitor on
-the OTA's tail node, had a review of its own (T1 to T3). Each finding is kept below with the run
-that covers it. Figures without a named run come from the sign-off run listed under Results in
+the OTA's tail node, had a review of its own (T1 to T3). A last pass went over the model and
+the swing latch (S3, M1 to M5). Each finding is kept below with the run that covers it. Figures without a named run come from the sign-off run listed under Results in
 the README.
 
 Findings of the plan review
@@ -177,7 +177,8 @@ Findings of the review of the changes after the first cut
      - One worked trade-off at ff_hot and ss_cold (below) before resizing.
      - Trade-off sweep, stability bench, coarse bench, count INL.
      - Trade-off recorded. 30 to 32 dB at best, so follower_error and the model INL stay
-       out of reach. Coarse ratio still short at ss_cold (pending).
+       out of reach (model INL 4.6 to 5.3 LSB). Coarse ratio short at tt and ss_cold after the
+       swing fix (S3), pending.
    * - R3
      - The charge that the transfer switch leaves in int follows the gate levels of xfer and
        hold at their falls, which cancel only when VDD is equal at both.
@@ -194,10 +195,9 @@ Findings of the review of the changes after the first cut
      - serious
      - A request latch in the shaper, and a sequence that runs to its end.
      - Pairs bench (partial_steps row) at every corner.
-     - Latch built. On the schematic core with the first-cut follower partial_steps was 0 at
-       the three corners, dead time 3.75 to 5.5 ns. On the drawn core the sign-off run gives
-       0 at tt and ff_hot and 13 at ss_cold (pending). Coarse pairs come out up to half a
-       coarse step short, printed for the model.
+     - Latch built. On the drawn core partial_steps was 13 at ss_cold until the swing fix
+       (S3), and is now 0 at the three corners, with a dead time of 3.75 to 5.5 ns. Coarse
+       pairs come out up to half a coarse step short, printed for the model.
    * - R5
      - A 12 x 12 array with its own plate for the packet cells is 41.9 um wide.
      - minor
@@ -268,6 +268,84 @@ The reviewer found no fault in the capacitor's voltage dependence (432 to 497 fF
 at every corner), in the loop stability (phase margin 84 to 86 degrees), in the tail and column
 headroom at int = 0.56 V (0.33 V at sf, -20 C, against 0.08 V needed) or in the 100 ns range
 rule (a 12 fC kick settles to 0.1 mV in 79 ns at the worst crossing).
+
+Findings of the last pass
+-------------------------
+
+We went once more over what changed with the model and the shaper's swing latch: the model's
+equation against the transistor runs at the three corners, the swing waveforms of the coarse
+and pairs benches at ss_cold on the drawn core, and the load that the model bench adds to a
+sign-off run. No reviewer outside the work read these, since neither adds a block, a phase or
+a device role.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - S3
+     - On the drawn core at ss_cold the swing reached vrefh only as xfer began to fall, so
+       pkt and pktc were 7 to 12 mV above int when the transfer switch opened. Coarse ratio
+       3.07, and 13 fine pairs 0.87 of a step short.
+     - serious
+     - Swing latch pull-ups from l = 0.5 to 0.25 um, as long as the 0.3 ns phase gap needs at
+       ff_hot (note on the swing edge).
+     - Coarse bench, pairs bench (partial_steps), frontend bench (phase_gaps), and the fault
+       swing_pullups_long, caught by model_agreement.
+     - partial_steps 0 at the three corners, smallest gap 0.335 ns at ff_hot. Coarse ratio
+       3.58, 3.47 and 3.61, pending.
+   * - M1
+     - The model took Cp from a lone unit cell and gave a step 5.5% below the transistors at
+       tt, because in the drawn cell the swing also reaches pkt through plate wiring and the
+       floating coarse node (11.6 fF in all).
+     - serious
+     - Cp is the charge that a spare counter cell takes at pkt when its sw is driven, in
+       both ranges (note on the model step).
+     - model_agreement at every corner.
+     - Met: 0.7, 0.7 and 2.2% at tt, ss_cold and ff_hot.
+   * - M2
+     - The switch charge was taken out of the zero-swing step with guard - int at the hold
+       fall, which is caught in the hold edge's kick, while the model adds the follower's DC
+       error back. Step 6.7% high at tt.
+     - serious
+     - The switch charge is the zero-swing charge less the packet times the DC error.
+     - model_agreement.
+     - Met, as M1.
+   * - M3
+     - The capacitance of int at 10 kHz is 221 fF above 140 unit cells on the drawn core,
+       against the 50 fF Ci budget. 160 fF of it is wiring that the extraction reports between
+       the array's top plate and its grounded bottom plates, and the packet cell carries a
+       like share (0.8 fF of 10.1 fF), so the step hardly moves.
+     - minor
+     - None in the circuit. The model takes the measured capacitance, and the step bench on
+       the drawn core stays within 3% of the schematic.
+     - Model bench (ci parameters), core_fine_step.
+     - Open against the budget. Whether the extraction counts the plate overlap twice has
+       not been checked.
+   * - M4
+     - The model's dead time is non-paralyzable, while a passive quench re-arms the SPAD
+       while the anode recovers, so a photon in that time can restart the recovery.
+     - minor
+     - The high-rate runs put the transistors beside both responses.
+     - `make highrate`.
+     - The channel follows the paralyzable response: 318 counts for 475 photons at 95
+       Mcounts/s, against 321 paralyzable and 346 non-paralyzable on the same train with
+       T_dead = 4.5 ns (`make highrate`, 2026-12-23). At 30 Mcounts/s the two differ by 2
+       counts. The model keeps the non-paralyzable response of its specification, and the
+       datasheet says which one the channel follows.
+   * - M5
+     - The model bench runs its decks beside the other corners, and under that load the
+       512-count bench at tt ran past its 20 minute time-out in a sign-off run of
+       2026-12-23 on a busy machine.
+     - minor
+     - The model's decks run two at a time and the count bench has a 40 minute time-out.
+     - The clean-clone CI run.
+     - CI_STATE
 
 Follower trade-off
 ------------------
@@ -813,7 +891,39 @@ These are make targets, not part of sign-off, and each prints its table:
   at zero swing (R3), in the note on the ripple path.
 - `signoff sim signoff/bogtally.toml pairs --corner X`: two avalanches 0 to 25 ns apart in both
   ranges (DR7, R4), also a sign-off bench.
+- `make highrate`: seeded Poisson trains at 30 and 100 Mcounts/s through the whole channel at
+  tt, with the counts beside the non-paralyzable and paralyzable responses (M4). Results
+  below.
 
+
+Results of `make highrate` (2026-12-23, tt, drawn core in the channel). Photons closer than a
+trigger pulse share one pulse, and both responses are counted on the photon times of the
+same train:
+
+.. list-table::
+   :header-rows: 1
+
+   * - photons (Mcounts/s)
+     - photons
+     - channel counts
+     - non-paralyzable, same train
+     - paralyzable, same train
+     - n/(1 + n T)
+     - n exp(-n T)
+   * - 30
+     - 293
+     - 259
+     - 261
+     - 259
+     - 258.9
+     - 256.8
+   * - 100
+     - 475
+     - 318
+     - 346
+     - 321
+     - 332.7
+     - 309.8
 
 Results of `make review` on the signed-off circuits (2026-12-22, drawn core in the channel):
 

@@ -88,6 +88,7 @@ def pair_deck():
         ".control",
         "save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
         f"tran 0.5n {stop_ns:.0f}n",
+        "set numdgt=12",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",

@@ -116,7 +116,8 @@ def spec_table(config, name, run, waiting, source):
         else:
             state = "missed"
         where = "model" if row["name"] in MODEL_ROWS else source
-        lines.append(f"| {row.get('about', row['name'])} | {limit_text(row)} | {' | '.join(cells)} | {where} | {state} |")
+        about = row.get("about", row["name"]).replace("|", "\\|")
+        lines.append(f"| {about} (`{row['name']}`) | {limit_text(row)} | {' | '.join(cells)} | {where} | {state} |")
     return "\n".join(lines)
 
 
@@ -155,15 +156,15 @@ def plots(run, highrate_run, folder):
     made.append("staircase.png")
 
     # STEP AGAINST THE INT LEVEL
+    def smoothed(levels, width=16):
+        kernel = np.ones(width) / width
+        return np.convolve(levels[:-1], kernel, "valid"), np.convolve(np.diff(levels), kernel, "valid") * 1e3
+
     figure, axes = pyplot.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
         wave, arrivals = staircase.load(spec / "count" / corner / "stair.txt", ("int", "col"), 512)
-        levels = staircase.sample_levels(wave, "int", arrivals)
-        steps = np.diff(levels) * 1e3
-        kernel = np.ones(16) / 16
-        axes.plot(levels[8:-8][: len(steps) - 15], np.convolve(steps, kernel, "valid"), label=corner)
-    levels = staircase.sample_levels(model[0], "int", model[1])
-    axes.plot(levels[:-1], np.diff(levels) * 1e3, "k--", label="model, tt")
+        axes.plot(*smoothed(staircase.sample_levels(wave, "int", arrivals)), label=corner)
+    axes.plot(*smoothed(staircase.sample_levels(model[0], "int", model[1])), "k--", label="model, tt")
     axes.set_xlabel("int (V)")
     axes.set_ylabel("fine step (mV), mean of 16")
     axes.legend(fontsize=8)
@@ -179,7 +180,7 @@ def plots(run, highrate_run, folder):
         shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, 5)]
         axes.bar(np.arange(4) + (offset - 1) * width, shifts, width, label=corner)
     axes.axhline(1.0, color="k", linewidth=0.8)
-    axes.set_xticks(range(4), ["rise before", "fall before", "rise in", "fall in"])
+    axes.set_xticks(range(4), ["rise before", "fall before", "rise mid", "fall mid"])
     axes.set_ylabel("count shift (LSB)")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -243,6 +244,7 @@ def document(run, highrate_run, plot_names, date):
     spec = Path(run) / "bogtally" / "spec"
     model = read_figures(spec / "model" / "tt" / "command.log")
     rate_table = highrate.table(highrate_run, "tt")
+    follows = highrate.follows(highrate_run, "tt")
     power = {corner: read_figures(spec / "power" / corner / "run.log").get("idd_ua") for corner in CORNERS}
     coarse = {corner: read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
     count = {corner: read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
@@ -349,9 +351,12 @@ dead time of {model.get('dead_time_ns', math.nan):g} ns and an end-point INL of 
 
 {rate_table}
 
-Photons closer than the dead time are not counted. The model applies the non-paralyzable
-response m = n/(1 + n T_dead) of section 3 of "Dynamic range extension for photon counting
-arrays".
+{follows}
+
+Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
+response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,
+m = n/(1 + n T_dead), for active event-driven recharge. The model applies the non-paralyzable
+response, so above about 30 Mcounts/s it counts more than the channel.
 """
     return text
 

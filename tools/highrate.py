@@ -119,6 +119,25 @@ def table(folder, corner):
     return "\n".join(rows)
 
 
+def follows(folder, corner):
+    """A sentence on the response that the channel follows at the highest rate."""
+    model = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
+    dead_time = model["dead_time_ns"] * 1e-9
+    rate = max(RATES_MHZ)
+    channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")["counts"]
+    photons, _ = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
+    responses = {"non-paralyzable": non_paralyzable(photons, dead_time), "paralyzable": paralyzable(photons, dead_time)}
+    nearer = min(responses, key=lambda name: abs(responses[name] - channel))
+    other = next(name for name in responses if name != nearer)
+    return (
+        f"The channel follows the {nearer} response: at {rate} Mcounts/s it counts {channel:.0f} of "
+        f"{len(photons)} photons, against {responses[nearer]} {nearer} and {responses[other]} {other} "
+        f"counts of the same train with T_dead = {dead_time * 1e9:g} ns. A photon that arrives while "
+        "the anode recovers after the passive quench starts a new avalanche and restarts the recovery, "
+        "so the channel is dead for longer than T_dead after a close pair."
+    )
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Channel counts of a Poisson train against both dead-time responses.")
     modes = parser.add_subparsers(dest="mode", required=True)

@@ -38,6 +38,14 @@ def test_post_script_figures_are_read(tmp_path):
     assert table == [("coarse", "guard_fine_mv", [4.5]), ("coarse", "ratio", [3.5])]
 
 
+def test_command_bench_figures_are_read(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("inl_lsb = 5.3\ndead_time_ns = 4.5\n")
+    table = figures.collect(tmp_path, ["tt"], [("model", ["dead_time_ns"])])
+    assert table == [("model", "dead_time_ns", [4.5])]
+
+
 def test_main_prints_and_writes_the_table(two_corners, capsys):
     out = two_corners / "table.md"
     assert figures.main([str(two_corners), "tt,ff_hot", "vddstep:guard_shift_mv", "--table", str(out)]) == 0

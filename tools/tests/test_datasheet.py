@@ -1,0 +1,54 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(TOOLS))
+
+import datasheet  # noqa: E402
+
+
+def write_values(folder, name, rows):
+    spec = folder / name / "spec"
+    spec.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},,schematic" for row, where, value in rows]
+    (spec / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_limits_read_the_locked_rows_first():
+    names = [row["name"] for row in datasheet.limits("signoff/bogtally.toml")]
+    assert names[0] == "fine_step"
+    assert "model_agreement" in names and "partial_steps" in names
+
+
+def test_limit_text_and_holds():
+    row = {"min": 3.6, "max": 4.4}
+    assert datasheet.limit_text(row) == "at least 3.6, at most 4.4"
+    assert datasheet.holds(row, 4.0) and not datasheet.holds(row, 3.5)
+
+
+def test_mismatch_rows_keep_their_statistic():
+    row = {"samples": 30, "statistic": "sigma/mean"}
+    entries = [{"where": "tt, sigma/mean of 30 samples", "value": "0.03"}]
+    assert datasheet.row_figures(row, entries) == {"tt": 0.03}
+
+
+def test_table_marks_rows_met_pending_and_model(tmp_path):
+    write_values(tmp_path, "bogtally", [
+        ("dnl", "tt", 0.03), ("dnl", "ss_cold", 0.02), ("dnl", "ff_hot", 0.03),
+        ("coarse_ratio", "tt", 3.5), ("model_agreement", "tt", 0.8),
+    ])
+    table = datasheet.spec_table("signoff/bogtally.toml", "bogtally", tmp_path,
+                                 {"bogtally:spec:coarse_ratio": "reason"}, "schematic")
+    lines = {line.split("(`")[1].split("`)")[0]: line for line in table.splitlines() if "(`" in line}
+    assert lines["dnl"].endswith("| schematic | met |")
+    assert lines["coarse_ratio"].endswith("| missed, pending |")
+    assert "| model | met |" in lines["model_agreement"]
+    assert lines["fine_step"].endswith("| not measured |")
+    assert "\\|DNL\\|" in lines["dnl"]
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(tmp_path, "bogtally")

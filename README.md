@@ -24,7 +24,9 @@ drain puts the count on a shared column.
 Every block is transistors and the whole channel counts at every corner. The counter cell and
 the follower are drawn in Magic from the kit's device generators, clean in DRC and LVS, and the
 channel benches simulate them extracted. Quench, shaper, readout, column and bias stay
-schematic, with wire-load estimates.
+schematic, with wire-load estimates. A real-number SystemVerilog model of the channel takes its
+parameters from block runs at each corner, and the datasheet (doc/datasheet.md) gives every
+row with its figure and source.
 
 ## Pixel pins
 
@@ -104,6 +106,50 @@ follower runs out of headroom. The design review, with the follower trade-off, t
 and what covers each finding, is in the design review document under doc/, and each design
 failure met so far has a short note in doc/notes/.
 
+## Model
+
+`model/bogtally.sv` is a real-number model of the channel for records too long for the
+transistors. Each accepted avalanche moves int by
+
+    step(v) = [Cp Vs + (Cp + Cpp) (e(v) + g) + q(v) + dq/dVDD (VDD - VDD0)] / (Cint + Ci(v) + Cp + Cpp)
+
+where e is the follower error at the int level v, g what remains of guard's dip after the
+previous swing return, q the net charge of the switches and Ci the rest of the capacitance on
+int. In the coarse range the packet and its stray are those of the four cells. int leaks between
+counts, and an avalanche closer than T_dead to the last accepted one is lost, which gives the
+non-paralyzable response m = n/(1 + n T_dead) of section 3 of "Dynamic range extension for
+photon counting arrays".
+
+| port | type | use |
+|---|---|---|
+| avalanche | logic in | a rising edge is an avalanche |
+| clear, sel, range | logic in | as the pixel pins |
+| vdd | real in | supply, for the change of q with VDD |
+| int_v | real out | the integration node (V) |
+| col_v | real out | int_v plus the follower shift while sel is 1, else 0 |
+
+The parameters come from block runs at the same corner, made by the model bench
+(`signoff sim signoff/bogtally.toml model --corner X`, model/characterise.py). It runs the
+decks through the sign-off header and netlist, with the drawn core extracted:
+
+| parameter | run |
+|---|---|
+| Cint | 140 unit cells, from a lone unit cell's capacitance |
+| Cp, Cpp and their coarse values | a spare counter cell, driven at sw with pkt held, and at pkt |
+| Ci(v) | the capacitance of int at 10 kHz with guard following, at five levels |
+| e(v) | DC sweep of the OTA in its counter cell |
+| q(v) | zero-swing counts (vrefh = vrefl) at five levels, less the packet times e(v) |
+| dq/dVDD | the same counts at mid-level with VDD 50 mV higher |
+| leak | the current that holds int at the bottom and top levels |
+| T_dead, g and its time constant | a pair sweep in the fine range (3 to 8 ns, then 10 to 20 ns) |
+
+The bench writes `model.params` in its run folder, runs the model in Icarus Verilog and prints
+`inl_lsb` over the 512 arrivals of the count bench (measured as on the transistors),
+`step_error_pct` against the 16-count step run made in the same command, and
+`dead_time_error_pct` for a seeded Poisson train of 200000 avalanches at 30 MHz. The model stops
+with a non-zero exit on a missing, garbled, incomplete or repeated parameter, and the bench on an
+unknown logic level or a non-finite output (model/tests).
+
 ## Using the repository
 
 | command | what it does |
@@ -115,10 +161,12 @@ failure met so far has a short note in doc/notes/.
 | `make tradeoff` | the follower sizings side by side at ss_cold and ff_hot |
 | `make crossings` | the short benches at the five crossings of process, supply and temperature |
 | `make review` | the single VDD step, junction and int-level runs at the three corners |
+| `make highrate` | Poisson trains at 30 and 100 Mcounts/s through the whole channel, against both dead-time responses |
+| `make datasheet` | remakes doc/datasheet.md and its plots from the last `make signoff` and `make highrate` |
 
 The commands install the Python packages that they need. The project needs ngspice, Magic,
-Netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command, which simulates the benches at every corner and judges each row of the specification.
+Netgen, KLayout, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and
+pytest (and Matplotlib for the datasheet), and `signoff`, the sign-off command, which simulates the benches at every corner and judges each row of the specification.
 The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -126,9 +174,10 @@ means that everything that failed is on the pending list.
 |---|---|
 | spice/ | one subcircuit a block: quench, shaper, counter_cell, ota, readout, column, bias, and the parents pixel and channel |
 | benches/ | ngspice decks, the SPAD model, seeded arrival files and their generator |
-| tools/ | the staircase and pair measurements and their tests |
+| tools/ | the staircase, pair and high-rate measurements, the datasheet script, and their tests |
+| model/ | the real-number model, its testbench, the characterisation command and its decks, and their tests |
 | layout/ | the Magic script that draws the counter cell and the OTA, and the picture script |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, failure notes and the layout picture |
-| tests/cases/ | waveform files written for the tests |
+| doc/ | datasheet and its plots, design review, failure notes and the layout picture |
+| tests/cases/ | waveform and parameter files written for the tests |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |

@@ -47,10 +47,12 @@ follower's recovery after a swing return, which the plan budgets at 0.4 mV of gu
 
 ## State
 Fine range met at the three corners on the schematic core with the first-cut follower. On the
-drawn core with the 20/2 follower pair, the sign-off run of 2026-12-22 gives partial_steps 0 at
-tt and ff_hot and 13 at ss_cold, where the fine margin was already only 0.02 LSB. The cause is
-not isolated yet (the slower coarse and fine transfer of the extracted cell at ss_cold is the
-first suspect), so the row stands in the pending list after one attempt. Coarse pairs closer
-than about 20 ns are short by up to half a coarse step, because guard and the coarse packet
-node have not recovered from the first coarse swing return (4 fC). They are printed for the
-model and are not a row.
+drawn core with the 20/2 follower pair, the sign-off run of 2026-12-22 gave 13 partial steps
+at ss_cold: the deferred count of pairs 5.5 to 8.5 ns apart came out 0.87 of a step. The cause
+was the late swing of the note on the swing edge, which left part of the packet behind and put
+the swing return close to the deferred hold fall. With the swing latch's pull-ups at
+l = 0.25 um the sign-off run of 2026-12-23 gives 0 at the three corners. The margin at ss_cold
+is small (worst 0.094 LSB against 0.1 in the pairs bench at ss_cold, 2026-12-22), and it rests
+on the follower's recovery after a swing return. Coarse pairs closer than about 20 ns are
+short by up to half a coarse step, because guard and the coarse packet node have not recovered
+from the first coarse swing return (4 fC). They are printed for the model and are not a row.

@@ -48,9 +48,17 @@ schematic, so part of each coarse packet stays behind. The fine packet, with one
 one switch, is hardly affected. Each count leaves the transfer about 1.5 ns at ss_cold between
 the swing and the xfer fall.
 
+## The swing edge
+The drop at ss_cold on the drawn core with the latched shaper came from the swing, which
+finished too close to the xfer fall (design failure note on the swing edge). With the swing
+latch's pull-ups at l = 0.25 um the transfer is complete when xfer falls, and the sign-off run of
+2026-12-23 gives 3.58, 3.47 and 3.61 at tt, ss_cold and ff_hot.
+
 ## State
-Open at tt and ss_cold on the drawn core. The follower's trade-off (design review, follower trade-off) leaves no sizing
-that settles faster within the supply budget: three tail units more would give about 2 mV less
-residual but put the pixel at 4 uA. What is left is time: a longer wait between the swing and
-the xfer fall for the coarse transfer, and a shorter falling sequence at the slow corner for
-the return.
+Open at tt and ss_cold. What is left is the follower. Each 4 fC coarse return pulls guard down
+by about 20 mV, which decays with 6 to 8 ns, and guard is still 4 to 7 mV low at the next hold
+fall 20 ns after the arrival. The fine steps of the bench are taken at the bottom of the
+staircase, where guard sits 2 to 3 mV above int at their hold falls. The follower's trade-off
+(design review, follower trade-off) leaves no sizing that settles faster within the supply
+budget: three more tail units would give about 2 mV less residual but put the pixel above the
+4 uA row, which it meets at 3.91 uA.
