@@ -345,7 +345,8 @@ a device role.
      - minor
      - The model's decks run two at a time and the count bench has a 40 minute time-out.
      - The clean-clone CI run.
-     - CI_STATE
+     - The clean-clone CI run of 2026-12-23 ran the whole spec in 1834 s with no time-out,
+       and the CI script in 40 minutes, against the 30 minutes it aims at.
 
 Follower trade-off
 ------------------
@@ -903,7 +904,7 @@ same train:
 .. list-table::
    :header-rows: 1
 
-   * - photons (Mcounts/s)
+   * - train (Mcounts/s)
      - photons
      - channel counts
      - non-paralyzable, same train

@@ -254,7 +254,7 @@ def document(run, highrate_run, plot_names, date):
         cells = [digits.format(table[corner][key]) if key in table[corner] else "" for corner in CORNERS]
         return f"| {name} | {' | '.join(cells)} |"
 
-    text = f"""<!-- Generated file: {COMMAND} (tools/datasheet.py) writes it from the runs named below. -->
+    text = f"""<!-- Generated file: {COMMAND} (tools/datasheet.py) writes it and the plots in doc/plots/ from the runs named below. -->
 # Bogtally datasheet
 
 Bogtally is an in-pixel analog photon counter for a SPAD imager in SKY130. Each avalanche moves

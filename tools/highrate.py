@@ -101,7 +101,7 @@ def table(folder, corner):
     rows = [
         f"Dead time {dead_time * 1e9:g} ns from the model's pair sweep at {corner}.",
         "",
-        "| photons (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |",
+        "| train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |",
         "|---|---|---|---|---|---|---|",
     ]
     for rate in RATES_MHZ:

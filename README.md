@@ -57,42 +57,45 @@ bias line's slew and the charging of the follower's tail capacitor, which take a
 
 ## Results
 
-Figures of the whole channel from `signoff run signoff/bogtally.toml`, run on 2026-12-22 in a
+Figures of the whole channel from `signoff run signoff/bogtally.toml`, run on 2026-12-23 in a
 clean clone by the CI script. The counter cell and the OTA are simulated extracted from the
 drawn core (capacitance only), and the other blocks as schematics with wire-load estimates.
 signoff marks these figures "on the schematic", because in each bench some blocks have no
-layout. Mismatch rows use 30 fixed seeds at tt.
+layout. The model rows are figures of the real-number model against those runs. Mismatch rows
+use 30 fixed seeds at tt. The datasheet (doc/datasheet.md) gives every row with its limit.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| fine step, mean of 512 | 0.595 to 0.805 mV | 0.688 | 0.704 | 0.672 | met |
-| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.663 | 0.682 | 0.645 | met |
+| fine step, mean of 512 | 0.595 to 0.805 mV | 0.687 | 0.703 | 0.671 | met |
+| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.663 | 0.682 | 0.644 | met |
 | staircase top after 512 counts | 0.56 V max | 0.502 | 0.510 | 0.493 | met |
-| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.029 | 0.025 | 0.032 | met |
+| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.028 | 0.023 | 0.031 | met |
 | miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | met |
 | miscounts, 16 counts, 30 seeds | 0 | 0 | | | met |
 | step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.28 % | | | met, stretch missed |
-| coarse ratio at 20 ns | 3.6 to 4.4 | 3.53 | 3.07 | 3.60 | missed |
+| coarse ratio at 20 ns | 3.6 to 4.4 | 3.58 | 3.47 | 3.61 | missed at tt and ss_cold |
 | count shift, 50 mV VDD ripple | 1 LSB max | 0.65 | 0.40 | 0.91 | met |
 | droop, 100 us hold | 1 LSB max | 0.0013 | 0.0011 | 0.0054 | met |
-| pixel supply current, 10 Mcounts/s | 4 uA max at tt | 3.95 | 3.79 | 4.18 | met at tt |
+| pixel supply current, 10 Mcounts/s | 4 uA max at tt | 3.91 | 3.75 | 4.12 | met at tt |
 | follower phase margin | 60 deg min | 83.6 | 84.2 | 83.1 | met |
 | follower error, int 0.15 to 0.56 V | 1 mV max | 8.14 | 8.52 | 8.47 | missed |
-| INL, 512 counts | 1 LSB max (stretch) | 5.59 | 4.90 | 6.25 | stretch missed |
-| shaped pulse width | 2 to 5 ns | 3.06 | 3.73 | 2.64 | met |
-| smallest phase gap | 0.3 ns min | 0.67 | 0.93 | 0.49 | met |
-| count shift, row deselected while counting | 0.5 LSB max | 0.027 | 0.009 | 0.055 | met |
-| partial steps of close pairs | 0 | 0 | 13 | 0 | missed at ss_cold |
+| INL, 512 counts | 1 LSB max (stretch) | 5.59 | 4.86 | 6.24 | stretch missed |
+| shaped pulse width | 2 to 5 ns | 3.07 | 3.73 | 2.64 | met |
+| smallest phase gap | 0.3 ns min | 0.44 | 0.61 | 0.34 | met |
+| count shift, row deselected while counting | 0.5 LSB max | 0.026 | 0.010 | 0.053 | met |
+| partial steps of close pairs | 0 | 0 | 0 | 0 | met |
+| model INL, 512 counts | 1.5 LSB max | 5.34 | 4.63 | 5.31 | missed |
+| model mean step against the transistors | 5 % max | 0.78 % | 0.68 % | 2.20 % | met |
+| model dead-time response at 30 MHz | 2 % max | 0.002 % | 0.018 % | 0.024 % | met |
 
-The model rows (INL, agreement with the transistors, dead time) have no bench yet. The drawn
-core's own configuration, `signoff run signoff/bogtally_core.toml`, gives:
+The drawn core's own configuration, `signoff run signoff/bogtally_core.toml`, gives:
 
 | item | counter_cell | ota |
 |---|---|---|
 | area | 1650.4 um2 (39.38 x 41.91 um) | 698.2 um2 (15.73 x 44.40 um) |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the step bench, extracted core in the channel | 0.723, 0.735, 0.712 mV at tt, ss_cold, ff_hot | |
+| fine step of the step bench, extracted core in the channel | 0.722, 0.734, 0.711 mV at tt, ss_cold, ff_hot | |
 | follower phase margin, extracted core | | 83.6, 84.2, 83.1 deg |
 
 Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
@@ -100,9 +103,14 @@ capacitor array, and the core with both is 39.38 x 44.94 um
 (`make layout`, measured on build/layout/core.gds, clean in Magic's full rules by a hand run).
 A picture of it is doc/layout.png.
 
-Rows not met stand in `signoff/pending` with their reasons and figures, together with the parts
-that are not built yet (the real-number model and its fault) and the fs crossing, where the
-follower runs out of headroom. The design review, with the follower trade-off, the crossings
+Rows not met stand in `signoff/pending` with their reasons and figures, together with the fs
+crossing, where the follower runs out of headroom. The model INL follows the follower error,
+since the model carries the step against the int level as the transistors do.
+
+At high rates the channel follows the paralyzable response m = n exp(-n T_dead) that a passive
+quench gives, not the non-paralyzable one of the model: 318 counts for 475 photons at 95
+Mcounts/s, against 321 and 346 counts of the two responses on the same train with
+T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with the follower trade-off, the crossings
 and what covers each finding, is in the design review document under doc/, and each design
 failure met so far has a short note in doc/notes/.
 

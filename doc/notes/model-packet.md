@@ -9,7 +9,7 @@ counter cell, and the zero-swing step (vrefh = vrefl) at five int levels. The sw
 of the step then comes from capacitances alone, and the rest from the zero-swing runs.
 
 ## Failures met
-Both are the model bench at tt on the drawn core, 2026-12-22, against the 16-count step run
+Both are the model bench at tt on the drawn core, 2026-12-23, against the 16-count step run
 made inside the same command (0.7217 mV).
 
 - With Cp taken from a lone unit MIM cell (10.125 fF), the model gave 0.682 mV, 5.5% low. The

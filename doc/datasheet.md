@@ -1,0 +1,138 @@
+<!-- Generated file: make datasheet (tools/datasheet.py) writes it and the plots in doc/plots/ from the runs named below. -->
+# Bogtally datasheet
+
+Bogtally is an in-pixel analog photon counter for a SPAD imager in SKY130. Each avalanche moves
+one charge packet, a 10 fF MIM cell swung by 0.1 V, into a 1.4 pF integration capacitor Cint.
+The pixel voltage int climbs by about 0.7 mV a count from the 0.15 V reset level, for 512 counts
+in the fine range. The range pin adds three packet cells for a coarse step of about four fine
+steps. A five-transistor follower holds the switches' well at the int level, and a pfet source
+follower with row select drives a shared column.
+
+The figures below come from `signoff run signoff/bogtally.toml` and
+`signoff run signoff/bogtally_core.toml` (2026-12-23), with the counter cell and the OTA extracted
+from their layout (capacitance only) and the other blocks as schematics with wire-load
+estimates. signoff counts such a figure as schematic, because part of the channel has no
+layout. The count response comes from `make highrate` (2026-12-23). Mismatch rows use 30 fixed
+seeds at tt.
+
+## Pins
+
+| pin | kind | level | use |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, 0 V | every transistor of the pixel |
+| vnw | bias | VDD level, quiet | deep n-well and the follower's input wells |
+| anode | analog in | 0 to 1.5 V | SPAD anode, cathode at breakdown plus 1.5 V |
+| vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
+| vrst | reference | 0.15 V | reset level of Cint |
+| vrefl, vrefh | reference | vrefh - vrefl = 0.100 V | swing of the packet cells |
+| clear | digital in | 1 resets, at least 200 ns | sel must be high when clear falls |
+| range | digital in | 1 selects the coarse step | changed at least 100 ns before the next avalanche |
+| sel | digital in | 1 selects the row | may go low while counting |
+| col | analog out | about int + 0.6 V | shared column line |
+
+## Operation
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fine step, mean of 512 counts (mV) | 0.687 | 0.703 | 0.671 |
+| int after 512 fine counts (V) | 0.502 | 0.51 | 0.493 |
+| fine step in the coarse bench (mV) | 0.715 | 0.724 | 0.706 |
+| coarse step at 20 ns spacing (mV) | 2.56 | 2.51 | 2.55 |
+| pixel supply current at 10 Mcounts/s (uA) | 3.91 | 3.75 | 4.12 |
+
+The fine range holds 512 counts and the coarse range about 128 over the same swing. The pixel
+supply current excludes the column source and the shared bias masters.
+
+## Area
+
+| block | area (um2) |
+|---|---|
+| counter_cell | 1650.4 |
+| ota | 698.2 |
+
+The drawn core with both blocks is 39.38 x 44.94 um (1769.7 um2, `make layout`). Quench, shaper
+and readout are not drawn. A pixel estimate adds their 60 transistors at about 3 um2 each
+with their wiring, 180 um2, for about 1950 um2 in all.
+
+![Drawn core](layout.png)
+
+## Specification
+
+Each row at each corner, on the channel with the extracted core unless it says model. A row
+marked pending stands in the pending list with its reason and best figure.
+
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| mean fine step on Cint over 512 counts (`fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.6873 | 0.7034 | 0.6711 | schematic, core extracted | met |
+| mean of the last 64 of the 512 fine steps (`fine_unsaturated`) | at least 0.595 mV, at most 0.805 mV | 0.6625 | 0.6818 | 0.6441 | schematic, core extracted | met |
+| Cint voltage after 512 fine counts from reset (`staircase_top`) | at most 0.56 V | 0.5015 | 0.5099 | 0.493 | schematic, core extracted | met |
+| largest \|DNL\| over 128 fine counts at 20 ns pulse spacing (`dnl`) | at most 0.5 LSB | 0.02792 | 0.02263 | 0.03116 | schematic, core extracted | met |
+| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity`) | at most 0.04 | 0.03279 |  |  | schematic, core extracted | met |
+| mean coarse step over mean fine step (`coarse_ratio`) | at least 3.6, at most 4.4 | 3.582 | 3.472 | 3.609 | schematic, core extracted | missed, pending |
+| \|final count shift\| from 50 mV pk-pk square VDD ripple with 1 ns edges during 64 counts (`supply_ripple`) | at most 1 LSB | 0.6483 | 0.4018 | 0.9108 | schematic, core extracted | met |
+| \|Cint change\| over a 100 us hold (`droop`) | at most 1 LSB |  |  | 0.005377 | schematic, core extracted | met |
+| pixel VDD current at 10 Mcounts/s, column source excluded (`supply_current`) | at most 4 uA | 3.907 |  |  | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, over 512 counts (`function_typical`) | at most 0 | 0 |  |  | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, over 512 counts (`function`) | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, 16 counts, in each of 30 mismatch seeds (`function_mismatch`) | at most 0 | 0 |  |  | schematic, core extracted | met |
+| OTA follower loop phase margin with its guard load, worse of fine and coarse range (`ota_stability`) | at least 60 deg | 83.62 | 84.24 | 83.13 | schematic, core extracted | met |
+| model: largest \|INL\| over 512 fine counts (`model_inl`) | at most 1.5 LSB | 5.342 | 4.629 | 5.312 | model | missed, pending |
+| \|model mean step - transistor mean step\| over transistor mean step (`model_agreement`) | at most 5 % | 0.7791 | 0.6781 | 2.195 | model | met |
+| model: \|m - n/(1+n T_dead)\| over n/(1+n T_dead) for a Poisson train at a known rate (`model_dead_time`) | at most 2 % | 0.002283 | 0.01847 | 0.02376 | model | met |
+| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity_stretch`) | at most 0.02 | 0.03279 |  |  | schematic, core extracted | stretch, missed |
+| largest \|INL\| over 512 fine counts, extracted core (`inl_stretch`) | at most 1 LSB | 5.586 | 4.861 | 6.242 | schematic, core extracted | stretch, missed |
+| shaped pulse width, so the switch edges stay slow and the guard settles at 20 ns spacing (`pulse_width`) | at least 2 ns, at most 5 ns | 3.067 | 3.729 | 2.641 | schematic, core extracted | met |
+| smallest gap between consecutive switch phases (`phase_gaps`) | at least 0.3 ns | 0.438 | 0.611 | 0.335 | schematic, core extracted | met |
+| largest \|guard - int\| over int = 0.15 to 0.56 V (`follower_error`) | at most 1 mV | 8.144 | 8.525 | 8.466 | schematic, core extracted | missed, pending |
+| \|count shift\| when the row is deselected while counting, sel high at clear and at readout (`select_shift`) | at most 0.5 LSB | 0.02598 | 0.01042 | 0.05342 | schematic, core extracted | met |
+| fine-range avalanche pairs 0 to 25 ns apart that leave more than 0.1 LSB from a whole number of steps (`partial_steps`) | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| \|Cint change\| over a 100 us hold, every corner (`droop_corners`) | at most 1 LSB | 0.001343 | 0.001149 | 0.005377 | schematic, core extracted | met |
+| pixel VDD current at 10 Mcounts/s, every corner (`supply_current_corners`) | at most 4 uA | 3.907 | 3.755 | 4.122 | schematic, core extracted | stretch, missed |
+
+The drawn core's own configuration:
+
+| row | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|
+| mean fine step on Cint over 16 counts, extracted counter cell in the channel (`core_fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.7217 | 0.7343 | 0.711 | schematic, core extracted | met |
+| follower loop phase margin with its guard load, extracted OTA, worse of fine and coarse range (`core_ota_stability`) | at least 60 deg | 83.62 | 84.24 | 83.13 | schematic, core extracted | met |
+
+## Staircase and linearity
+
+![Staircase and INL](plots/staircase.png)
+
+The end-point INL of 5 to 6 LSB follows the follower's error, which falls by about 8 mV from
+the bottom of the staircase to the top, and each count carries the packet's capacitance times
+that error. The step against the int level shows the same slope.
+
+![Step against the int level](plots/step_level.png)
+
+## Supply ripple
+
+![Count shift from VDD ripple](plots/ripple.png)
+
+A 50 mV square ripple with 1 ns edges, in four phases against the pulses, during 64 counts.
+
+## Model
+
+`model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
+at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
+0.7161 mV against 0.7217 mV on the transistors, with a
+dead time of 4.5 ns and an end-point INL of 5.34 LSB over 512 counts.
+
+## Count response
+
+![Count rate against photon rate](plots/count_response.png)
+
+Dead time 4.5 ns from the model's pair sweep at tt.
+
+| train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |
+|---|---|---|---|---|---|---|
+| 30 | 293 | 259 | 261 | 259 | 258.9 | 256.8 |
+| 100 | 475 | 318 | 346 | 321 | 332.7 | 309.8 |
+
+The channel follows the paralyzable response: at 100 Mcounts/s it counts 318 of 475 photons, against 321 paralyzable and 346 non-paralyzable counts of the same train with T_dead = 4.5 ns. A photon that arrives while the anode recovers after the passive quench starts a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair.
+
+Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
+response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,
+m = n/(1 + n T_dead), for active event-driven recharge. The model applies the non-paralyzable
+response, so above about 30 Mcounts/s it counts more than the channel.
