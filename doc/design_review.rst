@@ -6,7 +6,7 @@ files, and then fixed. A second reading of the fixed plan found two more cases, 
 simulated once the channel was built. The changes after the first cut were reviewed once more
 before any work (R1 to R5), and the one new device role of the follower work, the capacitor on
 the OTA's tail node, had a review of its own (T1 to T3). A last pass went over the model and
-the swing latch (S3, M1 to M5). Each finding is kept below with the run that covers it. Figures without a named run come from the sign-off run listed under Results in
+the swing latch (S3, M1 to M6). Each finding is kept below with the run that covers it. Figures without a named run come from the sign-off run listed under Results in
 the README.
 
 Findings of the plan review
@@ -307,7 +307,7 @@ a device role.
      - Cp is the charge that a spare counter cell takes at pkt when its sw is driven, in
        both ranges (note on the model step).
      - model_agreement at every corner.
-     - Met: 0.7, 0.7 and 2.2% at tt, ss_cold and ff_hot.
+     - Met: 0.8, 0.7 and 2.2% at tt, ss_cold and ff_hot.
    * - M2
      - The switch charge was taken out of the zero-swing step with guard - int at the hold
        fall, which is caught in the hold edge's kick, while the model adds the follower's DC
@@ -322,8 +322,8 @@ a device role.
        the array's top plate and its grounded bottom plates, and the packet cell carries a
        like share (0.8 fF of 10.1 fF), so the step hardly moves.
      - minor
-     - None in the circuit. The model takes the measured capacitance, and the step bench on
-       the drawn core stays within 3% of the schematic.
+     - None in the circuit. The model takes the measured capacitance and still predicts the
+       step within 2.2% (M1).
      - Model bench (ci parameters), core_fine_step.
      - Open against the budget. Whether the extraction counts the plate overlap twice has
        not been checked.
@@ -347,6 +347,14 @@ a device role.
      - The clean-clone CI run.
      - The clean-clone CI run of 2026-12-23 ran the whole spec in 1834 s with no time-out,
        and the CI script in 40 minutes, against the 30 minutes it aims at.
+   * - M6
+     - In the first clean-clone CI run of 2026-12-23 the 512-count bench at ss_cold wrote two
+       time points that differ below wrdata's six digits, and the staircase post rejected the
+       file, so five rows had no value at ss_cold.
+     - minor
+     - Every bench that writes a waveform sets numdgt = 12 first, so time has 13 digits.
+     - The clean-clone CI run.
+     - Done: the next CI run measured every row.
 
 Follower trade-off
 ------------------

@@ -131,7 +131,6 @@ def plots(run, highrate_run, folder):
 
     folder.mkdir(parents=True, exist_ok=True)
     spec = Path(run) / "bogtally" / "spec"
-    made = []
 
     # STAIRCASE AND INL
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
@@ -153,7 +152,6 @@ def plots(run, highrate_run, folder):
     lower.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "staircase.png", dpi=80)
-    made.append("staircase.png")
 
     # STEP AGAINST THE INT LEVEL
     def smoothed(levels, width=16):
@@ -170,7 +168,6 @@ def plots(run, highrate_run, folder):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "step_level.png", dpi=80)
-    made.append("step_level.png")
 
     # RIPPLE SHIFT IN FOUR PHASES
     figure, axes = pyplot.subplots(figsize=(6, 3))
@@ -185,7 +182,6 @@ def plots(run, highrate_run, folder):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "ripple.png", dpi=80)
-    made.append("ripple.png")
 
     # COUNT RESPONSE
     model_figures = read_figures(Path(highrate_run) / "spec" / "model" / "tt" / "command.log")
@@ -207,9 +203,7 @@ def plots(run, highrate_run, folder):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "count_response.png", dpi=80)
-    made.append("count_response.png")
     pyplot.close("all")
-    return made
 
 
 # DOCUMENT
@@ -239,7 +233,7 @@ def pixel_devices():
     return total
 
 
-def document(run, highrate_run, plot_names, date):
+def document(run, highrate_run, date):
     waiting = pending("signoff/pending")
     spec = Path(run) / "bogtally" / "spec"
     model = read_figures(spec / "model" / "tt" / "command.log")
@@ -374,8 +368,8 @@ def main(argv=None):
 
             report = Path(args.run) / "bogtally" / "report.json"
             args.date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
-        names = plots(args.run, args.highrate, args.out / "plots")
-        text = document(args.run, args.highrate, names, args.date)
+        plots(args.run, args.highrate, args.out / "plots")
+        text = document(args.run, args.highrate, args.date)
     except (DatasheetError, WaveError, OSError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

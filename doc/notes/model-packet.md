@@ -30,5 +30,6 @@ made inside the same command (0.7217 mV).
 
 ## Note
 The int node's extra capacitance Ci is 221 fF on the drawn core, against the 50 fF budget. Most
-of it (160 fF) is the extracted wiring of the Cint array's top plate to the grounded bottom
-plates, which scales Cint by 11% and is part of the step.
+of it (160 fF) is wiring that the extraction reports between the Cint array's top plate and its
+grounded bottom plates. The packet cell carries a like share (0.8 fF of 10.1 fF), so the step
+hardly moves. Whether the extraction counts the plate overlap twice has not been checked.
