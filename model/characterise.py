@@ -100,27 +100,19 @@ def pair_deck():
 
 # RUNNING
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+def run(command, folder, log):
+    """Runs a tool in the run folder and keeps its output in log."""
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=1200)
+    log.write_text(result.stdout + result.stderr)
+    return result
 
 
 def simulate(folder, deck):
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200
-    )
     log = deck.with_suffix(".log")
-    log.write_text(result.stdout + result.stderr)
+    result = run(["ngspice", "-b", str(deck)], folder, log)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.MULTILINE):
         raise CharacterisationError(f"ngspice failed on {deck.name}; see {log}")
-    return parse_figures(result.stdout)
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
+    return staircase.parse_figures(result.stdout)
 
 
 def need(figures, name, deck):
@@ -267,25 +259,24 @@ def write_parameters(path, values, corner):
 
 def compile_model(folder):
     binary = folder / "bogtally.vvp"
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), str(ROOT / "model/bogtally.sv"), str(ROOT / "model/bogtally_tb.sv")],
-        capture_output=True, text=True,
-    )
-    (folder / "iverilog.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CharacterisationError(f"iverilog failed; see {folder / 'iverilog.log'}")
+    sources = [str(ROOT / "model/bogtally.sv"), str(ROOT / "model/bogtally_tb.sv")]
+    log = folder / "iverilog.log"
+    if run(["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), *sources], folder, log).returncode != 0:
+        raise CharacterisationError(f"iverilog failed; see {log}")
     return binary
 
 
 def run_model(folder, binary, name, plusargs):
-    result = subprocess.run(
-        ["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True, timeout=1200
-    )
     log = folder / f"model_{name}.log"
-    log.write_text(result.stdout + result.stderr)
+    result = run(["vvp", "-n", str(binary), *plusargs], folder, log)
     if result.returncode != 0:
         raise CharacterisationError(f"the model bench failed in its {name} run; see {log}")
-    return parse_figures(result.stdout)
+    return staircase.parse_figures(result.stdout)
+
+
+def staircase_levels(path, counts):
+    wave, arrivals = staircase.load(path, ("int",), counts)
+    return staircase.sample_levels(wave, "int", arrivals)
 
 
 def write_arrivals(path, arrivals):
@@ -322,8 +313,7 @@ def main(argv=None):
         values = parameters(vdd, runs["levels"], runs["follower"], pair)
         write_parameters(folder / "model.params", values, corner)
 
-        transistor_wave, transistor_arrivals = staircase.load(folder / "stair.txt", ("int",), 16)
-        transistor_step = staircase.mean_step(staircase.sample_levels(transistor_wave, "int", transistor_arrivals))
+        transistor_step = staircase.mean_step(staircase_levels(folder / "stair.txt", 16))
 
         binary = compile_model(folder)
         write_arrivals(folder / "step_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/step.inc"))
@@ -335,10 +325,8 @@ def main(argv=None):
             "+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}",
         ])
 
-        model_wave, model_arrivals = staircase.load(folder / "model_step.txt", ("int",), 16)
-        model_step = staircase.mean_step(staircase.sample_levels(model_wave, "int", model_arrivals))
-        count_wave, count_arrivals = staircase.load(folder / "model_count.txt", ("int",), 512)
-        count_levels = staircase.sample_levels(count_wave, "int", count_arrivals)
+        model_step = staircase.mean_step(staircase_levels(folder / "model_step.txt", 16))
+        count_levels = staircase_levels(folder / "model_count.txt", 512)
         count_step = staircase.positive(staircase.mean_step(count_levels), "model mean step")
         inl, dnl = staircase.linearity(count_levels, count_step)
         dead_error = need(dead, "dead_time_error_pct", "the model's Poisson run")

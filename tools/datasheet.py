@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import datetime
+import json
 import math
 import re
 import sys
@@ -56,10 +58,6 @@ def pending(path):
             key, _, reason = line.partition(" ")
             rows[key] = reason.strip()
     return rows
-
-
-def read_figures(path):
-    return highrate.read_figures(path)
 
 
 def limit_text(row):
@@ -124,6 +122,7 @@ def spec_table(config, name, run, waiting, source):
 # PLOTS
 
 def plots(run, highrate_run, folder):
+    # Imported here, so the tests of the tables run without Matplotlib.
     import matplotlib
 
     matplotlib.use("Agg")
@@ -133,18 +132,23 @@ def plots(run, highrate_run, folder):
     spec = Path(run) / "bogtally" / "spec"
 
     # STAIRCASE AND INL
-    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for corner in CORNERS:
-        wave, arrivals = staircase.load(spec / "count" / corner / "stair.txt", ("int", "col"), 512)
-        levels = staircase.sample_levels(wave, "int", arrivals)
+    # Each 512-count file is read once, for both plots.
+    def count_levels(path, needed):
+        wave, arrivals = staircase.load(path, needed, 512)
+        return staircase.sample_levels(wave, "int", arrivals)
+
+    staircases = {corner: count_levels(spec / "count" / corner / "stair.txt", ("int", "col")) for corner in CORNERS}
+    model = count_levels(spec / "model" / "tt" / "model_count.txt", ("int",))
+
+    def inl(levels):
         step = staircase.mean_step(levels)
-        line = levels[0] + step * np.arange(len(levels))
+        return (levels - levels[0] - step * np.arange(len(levels))) / step
+
+    figure, (upper, lower) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner, levels in staircases.items():
         upper.plot(levels, label=corner)
-        lower.plot((levels - line) / step, label=corner)
-    model = staircase.load(spec / "model" / "tt" / "model_count.txt", ("int",), 512)
-    levels = staircase.sample_levels(model[0], "int", model[1])
-    step = staircase.mean_step(levels)
-    lower.plot((levels - levels[0] - step * np.arange(len(levels))) / step, "k--", label="model, tt")
+        lower.plot(inl(levels), label=corner)
+    lower.plot(inl(model), "k--", label="model, tt")
     upper.set_ylabel("int (V)")
     lower.set_ylabel("end-point INL (LSB)")
     lower.set_xlabel("count")
@@ -159,10 +163,9 @@ def plots(run, highrate_run, folder):
         return np.convolve(levels[:-1], kernel, "valid"), np.convolve(np.diff(levels), kernel, "valid") * 1e3
 
     figure, axes = pyplot.subplots(figsize=(6, 3.5))
-    for corner in CORNERS:
-        wave, arrivals = staircase.load(spec / "count" / corner / "stair.txt", ("int", "col"), 512)
-        axes.plot(*smoothed(staircase.sample_levels(wave, "int", arrivals)), label=corner)
-    axes.plot(*smoothed(staircase.sample_levels(model[0], "int", model[1])), "k--", label="model, tt")
+    for corner, levels in staircases.items():
+        axes.plot(*smoothed(levels), label=corner)
+    axes.plot(*smoothed(model), "k--", label="model, tt")
     axes.set_xlabel("int (V)")
     axes.set_ylabel("fine step (mV), mean of 16")
     axes.legend(fontsize=8)
@@ -173,7 +176,7 @@ def plots(run, highrate_run, folder):
     figure, axes = pyplot.subplots(figsize=(6, 3))
     width = 0.25
     for offset, corner in enumerate(CORNERS):
-        found = read_figures(spec / "ripple" / corner / "post.log")
+        found = highrate.read_figures(spec / "ripple" / corner / "post.log")
         shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, 5)]
         axes.bar(np.arange(4) + (offset - 1) * width, shifts, width, label=corner)
     axes.axhline(1.0, color="k", linewidth=0.8)
@@ -184,7 +187,7 @@ def plots(run, highrate_run, folder):
     figure.savefig(folder / "ripple.png", dpi=80)
 
     # COUNT RESPONSE
-    model_figures = read_figures(Path(highrate_run) / "spec" / "model" / "tt" / "command.log")
+    model_figures = highrate.read_figures(Path(highrate_run) / "spec" / "model" / "tt" / "command.log")
     if "dead_time_ns" not in model_figures:
         raise DatasheetError("the high-rate run has no dead time from the model")
     dead_time = model_figures["dead_time_ns"] * 1e-9
@@ -194,7 +197,7 @@ def plots(run, highrate_run, folder):
     axes.loglog(rates * 1e-6, rates / (1 + rates * dead_time) * 1e-6, label="non-paralyzable")
     axes.loglog(rates * 1e-6, rates * np.exp(-rates * dead_time) * 1e-6, label="paralyzable")
     for rate in highrate.RATES_MHZ:
-        found = read_figures(Path(highrate_run) / "spec" / f"highrate_{rate}" / "tt" / "post.log")
+        found = highrate.read_figures(Path(highrate_run) / "spec" / f"highrate_{rate}" / "tt" / "post.log")
         if "rate_counted_mhz" in found:
             axes.loglog(found["rate_in_mhz"], found["rate_counted_mhz"], "ko")
     axes.set_xlabel("photon rate n (Mcounts/s)")
@@ -209,8 +212,6 @@ def plots(run, highrate_run, folder):
 # DOCUMENT
 
 def area_rows(run):
-    import json
-
     path = Path(run) / "bogtally_core" / "report.json"
     if not path.exists():
         raise DatasheetError(f"{path} is missing; run signoff on the core first")
@@ -236,12 +237,12 @@ def pixel_devices():
 def document(run, highrate_run, date):
     waiting = pending("signoff/pending")
     spec = Path(run) / "bogtally" / "spec"
-    model = read_figures(spec / "model" / "tt" / "command.log")
+    model = highrate.read_figures(spec / "model" / "tt" / "command.log")
     rate_table = highrate.table(highrate_run, "tt")
     follows = highrate.follows(highrate_run, "tt")
-    power = {corner: read_figures(spec / "power" / corner / "run.log").get("idd_ua") for corner in CORNERS}
-    coarse = {corner: read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
-    count = {corner: read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
+    power = {corner: highrate.read_figures(spec / "power" / corner / "run.log").get("idd_ua") for corner in CORNERS}
+    coarse = {corner: highrate.read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
+    count = {corner: highrate.read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
     devices = pixel_devices()
 
     def corner_row(name, table, key, digits="{:.3g}"):
@@ -364,8 +365,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.date is None:
-            import datetime
-
             report = Path(args.run) / "bogtally" / "report.json"
             args.date = datetime.date.fromtimestamp(report.stat().st_mtime).isoformat()
         plots(args.run, args.highrate, args.out / "plots")

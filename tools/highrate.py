@@ -12,7 +12,6 @@ from staircase import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 RATES_MHZ = (30, 100)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 # TRAIN
@@ -81,38 +80,49 @@ def count_sequences(name, train):
 # TABLE
 
 def read_figures(path):
-    figures = {}
     try:
-        lines = Path(path).read_text(errors="replace").splitlines()
+        return staircase.parse_figures(Path(path).read_text(errors="replace"))
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error.strerror or error}")
-    for line in lines:
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return figures
 
 
-def table(folder, corner):
+def results(folder, corner):
+    """Dead time of the model run, and each train's photons, channel counts and both responses."""
     model = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
     if "dead_time_ns" not in model:
         raise WaveError(f"the model run at {corner} printed no dead_time_ns")
     dead_time = model["dead_time_ns"] * 1e-9
+    trains = []
+    for rate in RATES_MHZ:
+        channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")
+        if "counts" not in channel:
+            raise WaveError(f"the highrate_{rate} run at {corner} printed no counts")
+        photons, duration = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
+        trains.append({
+            "rate_mhz": rate,
+            "photons": photons,
+            "duration": duration,
+            "counts": channel["counts"],
+            "non-paralyzable": non_paralyzable(photons, dead_time),
+            "paralyzable": paralyzable(photons, dead_time),
+        })
+    return dead_time, trains
+
+
+def table(folder, corner):
+    dead_time, trains = results(folder, corner)
     rows = [
         f"Dead time {dead_time * 1e9:g} ns from the model's pair sweep at {corner}.",
         "",
         "| train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |",
         "|---|---|---|---|---|---|---|",
     ]
-    for rate in RATES_MHZ:
-        channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")
-        if "counts" not in channel:
-            raise WaveError(f"the highrate_{rate} run at {corner} printed no counts")
-        photons, duration = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
-        rate_in = len(photons) / duration
+    for train in trains:
+        duration = train["duration"]
+        rate_in = len(train["photons"]) / duration
         rows.append(
-            f"| {rate} | {len(photons)} | {channel['counts']:.0f} "
-            f"| {non_paralyzable(photons, dead_time)} | {paralyzable(photons, dead_time)} "
+            f"| {train['rate_mhz']} | {len(train['photons'])} | {train['counts']:.0f} "
+            f"| {train['non-paralyzable']} | {train['paralyzable']} "
             f"| {rate_in / (1 + rate_in * dead_time) * duration:.1f} "
             f"| {rate_in * math.exp(-rate_in * dead_time) * duration:.1f} |"
         )
@@ -121,17 +131,13 @@ def table(folder, corner):
 
 def follows(folder, corner):
     """A sentence on the response that the channel follows at the highest rate."""
-    model = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
-    dead_time = model["dead_time_ns"] * 1e-9
-    rate = max(RATES_MHZ)
-    channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")["counts"]
-    photons, _ = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
-    responses = {"non-paralyzable": non_paralyzable(photons, dead_time), "paralyzable": paralyzable(photons, dead_time)}
-    nearer = min(responses, key=lambda name: abs(responses[name] - channel))
-    other = next(name for name in responses if name != nearer)
+    dead_time, trains = results(folder, corner)
+    train = max(trains, key=lambda entry: entry["rate_mhz"])
+    channel = train["counts"]
+    nearer, other = sorted(("non-paralyzable", "paralyzable"), key=lambda name: abs(train[name] - channel))
     return (
-        f"The channel follows the {nearer} response: at {rate} Mcounts/s it counts {channel:.0f} of "
-        f"{len(photons)} photons, against {responses[nearer]} {nearer} and {responses[other]} {other} "
+        f"The channel follows the {nearer} response: at {train['rate_mhz']} Mcounts/s it counts {channel:.0f} of "
+        f"{len(train['photons'])} photons, against {train[nearer]} {nearer} and {train[other]} {other} "
         f"counts of the same train with T_dead = {dead_time * 1e9:g} ns. A photon that arrives while "
         "the anode recovers after the passive quench starts a new avalanche and restarts the recovery, "
         "so the channel is dead for longer than T_dead after a close pair."

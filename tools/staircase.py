@@ -19,6 +19,19 @@ class WaveError(Exception):
 
 # READING
 
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def parse_figures(text):
+    """Figures printed as name = number, by a bench, a post script or a command."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
 def short_name(vector):
     match = re.fullmatch(r"v\((.*)\)", vector, re.IGNORECASE)
     inner = match.group(1) if match else vector
