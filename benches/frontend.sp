@@ -20,7 +20,9 @@ xspad cathode anode trig spad vbd={vbd}
 x1 anode vq 0 quench
 
 * SHAPER
-x2 anode hold xfer swh swl vdd_shaper 0 shaper
+* Fine range. The coarse timer only delays a start and leaves the phases as they are.
+vrange range 0 0
+x2 anode range vq vbp hold xfer swh swl vdd_shaper 0 shaper
 
 * SWITCH GATE LOADS
 * The counter cell switches, with their channels held at a mid-range Cint level, plus 3 fF of wire.

@@ -5,8 +5,10 @@
 .include benches/pwl/pairs.pwl
 vsupply vsrc 0 {vdd}
 .include benches/fixture.sp
-* The range changes in the 200 ns pause between the two sweeps.
-.param trange=5800n coarse=1
+* The range changes in the 200 ns pause between the two sweeps. The second run repeats the fine
+* sweep from the top of the staircase, started by an initial condition on int with no clear.
+.param top=0 trange=5800n coarse={1-top} clearon={1-top}
+.ic v(xchan.xpix.int)={0.15 + top*0.30}
 
 .control
 set num_threads=1
@@ -17,5 +19,10 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range)
+
+alterparam top = 1
+reset
+tran 0.5n 5.75u
+wrdata pairs_top.txt v(trig) v(xchan.xpix.int) v(range)
 .endc
 .end

@@ -29,7 +29,7 @@ module bogtally #(
   real q_c[1:LEVELS];
   real e_v[1:LEVELS];
   real dq_dvdd_c_per_v, ileak_bottom_a, ileak_top_a;
-  real g0_v, tau_guard_s, t_return_s, t_dead_s, t_step_s, col_shift_v;
+  real g0_v, tau_guard_s, t_return_s, t_dead_s, t_dead_coarse_s, t_step_s, col_shift_v;
   logic loaded = 1'b0;
   logic leaky = 1'b0;
 
@@ -82,6 +82,7 @@ module bogtally #(
     add_name("tau_guard_s");
     add_name("t_return_s");
     add_name("t_dead_s");
+    add_name("t_dead_coarse_s");
     add_name("t_step_s");
     add_name("col_shift_v");
   endtask
@@ -181,6 +182,7 @@ module bogtally #(
     tau_guard_s = value_of("tau_guard_s");
     t_return_s = value_of("t_return_s");
     t_dead_s = value_of("t_dead_s");
+    t_dead_coarse_s = value_of("t_dead_coarse_s");
     t_step_s = value_of("t_step_s");
     col_shift_v = value_of("col_shift_v");
 
@@ -193,8 +195,8 @@ module bogtally #(
     if (!(cpc_f > 0.0)) $fatal(1, "bogtally: %s: cpc_f must be positive", path);
     if (!(cint_f > 0.0)) $fatal(1, "bogtally: %s: cint_f must be positive", path);
     if (!(tau_guard_s > 0.0)) $fatal(1, "bogtally: %s: tau_guard_s must be positive", path);
-    if (t_return_s < 0.0 || t_dead_s < 0.0 || t_step_s < 0.0)
-      $fatal(1, "bogtally: %s: t_return_s, t_dead_s and t_step_s must not be negative", path);
+    if (t_return_s < 0.0 || t_dead_s < 0.0 || t_dead_coarse_s < 0.0 || t_step_s < 0.0)
+      $fatal(1, "bogtally: %s: t_return_s, t_dead_s, t_dead_coarse_s and t_step_s must not be negative", path);
   endtask
 
   // LEVEL TABLES
@@ -300,11 +302,16 @@ module bogtally #(
   end
 
   // COUNTING
+  // Each range has its own dead time, the coarse one set by the wait for guard's recovery.
+  function real dead_time();
+    return range ? t_dead_coarse_s : t_dead_s;
+  endfunction
+
   always @(posedge avalanche) begin : accept
     real now, delta;
     int units;
     now = now_s();
-    if (loaded && !clear && (!counted || now - count_s >= t_dead_s - TIME_SLACK_S)) begin
+    if (loaded && !clear && (!counted || now - count_s >= dead_time() - TIME_SLACK_S)) begin
       settle(now);
       units = range ? COARSE_UNITS : 1;
       delta = count_step(v, units, vdd, guard_disturbance(now));

@@ -208,11 +208,13 @@ module bogtally_tb #(
     real start_ns, next_ns;
     real active_s = 0.0;
     real rate_in_hz, rate_counted_hz, rate_expected_hz;
+    int coarse = 0;
 
     if (!$value$plusargs("rate=%f", rate_hz)) $fatal(1, "bogtally_tb: poisson needs +rate=HZ");
     if (!$value$plusargs("events=%d", events)) $fatal(1, "bogtally_tb: poisson needs +events=N");
     if (!$value$plusargs("seed=%d", rng_state)) $fatal(1, "bogtally_tb: poisson needs +seed=S");
     void'($value$plusargs("frame=%d", frame));
+    if ($value$plusargs("range=%d", coarse)) range = coarse != 0;
     if (!(rate_hz > 0.0) || !finite(rate_hz)) $fatal(1, "bogtally_tb: +rate must be positive");
     if (events < 1 || frame < 1) $fatal(1, "bogtally_tb: +events and +frame must be positive");
 
@@ -243,7 +245,7 @@ module bogtally_tb #(
     // rates
     rate_in_hz = events / active_s;
     rate_counted_hz = rises / active_s;
-    rate_expected_hz = rate_in_hz / (1.0 + rate_in_hz * dut.t_dead_s);
+    rate_expected_hz = rate_in_hz / (1.0 + rate_in_hz * dut.dead_time());
     $display("rate_in_hz = %.9e", rate_in_hz);
     $display("rate_counted_hz = %.9e", rate_counted_hz);
     $display("rate_expected_hz = %.9e", rate_expected_hz);

@@ -25,12 +25,13 @@ SWING_V = 0.1  # vrefh - vrefl of every bench
 RESET_V = 0.15
 
 # PAIR SWEEP
-# Fine range only. The close spacings find the dead time, the wide ones the follower's recovery
-# after a swing return.
+# Fine range, then coarse. The close spacings find each range's dead time, the wide fine ones the
+# follower's recovery after a swing return.
 PAIR_SPACINGS_NS = [3.0 + 0.25 * index for index in range(21)] + [10.0, 12.0, 15.0, 20.0]
 RECOVERY_SPACINGS_NS = (10.0, 12.0, 15.0, 20.0)
 PAIR_FIRST_NS = 500.0
 PAIR_SLOT_NS = 80.0
+PAIR_RANGE_PAUSE_NS = 200.0
 
 # MODEL RUNS
 POISSON_RATE_HZ = 30e6
@@ -71,12 +72,16 @@ def pair_deck():
     slots.append([0.0])
     points = ["+ 0 0"]
     start = PAIR_FIRST_NS
-    for slot in slots:
-        points += [f"+ {pairs.pulse(start + offset)}" for offset in slot]
-        start += PAIR_SLOT_NS
+    for section in ("fine", "coarse"):
+        if section == "coarse":
+            range_ns = start + PAIR_RANGE_PAUSE_NS / 2 - PAIR_SLOT_NS
+            start += PAIR_RANGE_PAUSE_NS
+        for slot in slots:
+            points += [f"+ {pairs.pulse(start + offset)}" for offset in slot]
+            start += PAIR_SLOT_NS
     stop_ns = start + 20.0
     return "\n".join([
-        "* close avalanche pairs in the fine range, for the model",
+        "* close avalanche pairs in the fine range, then in the coarse range, for the model",
         ".include spice/channel.sp",
         ".include spice/pixel.sp",
         ".include benches/spad.sp",
@@ -85,6 +90,7 @@ def pair_deck():
         "+ )",
         "vsupply vsrc 0 {vdd}",
         ".include benches/fixture.sp",
+        f".param trange={range_ns:.0f}n coarse=1",
         ".control",
         "save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
         f"tran 0.5n {stop_ns:.0f}n",
@@ -146,28 +152,43 @@ def recovery_fit(spacings_ns, deficits):
     return math.exp(intercept), -1.0 / slope
 
 
-def pair_parameters(folder):
-    wave = pairs.read_wave(folder / "pairs.txt", ("int", "xfer", "swl"))
-    arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
-    slots = pairs.group(arrivals)
-    steps = pairs.slot_steps(wave, slots)
+def counted_pairs(slots, steps):
+    """Steps of each pair over the single count around it, by spacing in ns."""
     single = np.array([len(slot) == 1 for slot in slots])
     positions = np.arange(len(slots))
     lsb = np.interp(positions, positions[single], steps[single])
-
     counted = {}
     for slot, step, local in zip(slots, steps, lsb):
         if len(slot) == 2:
             counted[round((slot[1] - slot[0]) * 1e9, 2)] = step / local
+    return counted
 
-    # The dead time is the least spacing from which every pair gives two counts.
-    dead_time_ns = None
+
+def dead_time(counted, name):
+    """The least spacing from which every pair gives two counts."""
+    found = None
     for spacing in sorted(counted, reverse=True):
         if round(counted[spacing]) != 2:
             break
-        dead_time_ns = spacing
-    if dead_time_ns is None:
-        raise CharacterisationError("no pair of the sweep counted twice")
+        found = spacing
+    if found is None:
+        raise CharacterisationError(f"no {name} pair of the sweep counted twice")
+    return found
+
+
+def pair_parameters(folder):
+    wave = pairs.read_wave(folder / "pairs.txt", ("int", "range", "xfer", "swl"))
+    arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
+    slots = pairs.group(arrivals)
+    steps = pairs.slot_steps(wave, slots)
+    select = wave["range"]
+    coarse = np.array([np.interp(slot[0], wave["time"], select) > (select.min() + select.max()) / 2 for slot in slots])
+    if coarse.all() or not coarse.any():
+        raise CharacterisationError("the pair sweep has slots in one range only")
+    counted = counted_pairs([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse])
+    counted_coarse = counted_pairs([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse])
+    dead_time_ns = dead_time(counted, "fine")
+    dead_time_coarse_ns = dead_time(counted_coarse, "coarse")
 
     # Phase times of the first single count.
     first = slots[0][0]
@@ -190,6 +211,7 @@ def pair_parameters(folder):
     amplitude, tau = recovery_fit(RECOVERY_SPACINGS_NS, deficits)
     return {
         "dead_time_ns": dead_time_ns,
+        "dead_time_coarse_ns": dead_time_coarse_ns,
         "t_step_s": t_step,
         "t_return_s": t_return,
         "deficit_amplitude": amplitude,
@@ -244,6 +266,7 @@ def parameters(vdd, levels, follower, pair):
     values["tau_guard_s"] = pair["tau_guard_s"]
     values["t_return_s"] = pair["t_return_s"]
     values["t_dead_s"] = pair["dead_time_ns"] * 1e-9
+    values["t_dead_coarse_s"] = pair["dead_time_coarse_ns"] * 1e-9
     values["t_step_s"] = pair["t_step_s"]
     values["col_shift_v"] = 0.0
     return values
@@ -321,15 +344,16 @@ def main(argv=None):
         common = [f"+params={folder / 'model.params'}"]
         run_model(folder, binary, "step", common + ["+mode=staircase", "+arrivals=step_arrivals.txt", "+out=model_step.txt"])
         run_model(folder, binary, "count", common + ["+mode=staircase", "+arrivals=count_arrivals.txt", "+out=model_count.txt"])
-        dead = run_model(folder, binary, "poisson", common + [
-            "+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}",
-        ])
+        poisson = ["+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}"]
+        dead = run_model(folder, binary, "poisson", common + poisson + ["+range=0"])
+        dead_coarse = run_model(folder, binary, "poisson_coarse", common + poisson + ["+range=1"])
 
         model_step = staircase.mean_step(staircase_levels(folder / "model_step.txt", 16))
         count_levels = staircase_levels(folder / "model_count.txt", 512)
         count_step = staircase.positive(staircase.mean_step(count_levels), "model mean step")
         inl, dnl = staircase.linearity(count_levels, count_step)
         dead_error = need(dead, "dead_time_error_pct", "the model's Poisson run")
+        dead_error_coarse = need(dead_coarse, "dead_time_error_pct", "the model's coarse Poisson run")
     except (CharacterisationError, WaveError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -338,12 +362,15 @@ def main(argv=None):
         "inl_lsb": inl,
         "dnl_lsb": dnl,
         "step_error_pct": 100 * abs(model_step - transistor_step) / transistor_step,
-        "dead_time_error_pct": dead_error,
+        "dead_time_error_pct": max(dead_error, dead_error_coarse),
+        "dead_time_error_fine_pct": dead_error,
+        "dead_time_error_coarse_pct": dead_error_coarse,
         "model_step_mv": model_step * 1e3,
         "transistor_step_mv": transistor_step * 1e3,
         "model_count_step_mv": count_step * 1e3,
         "model_top_v": count_levels[-1],
         "dead_time_ns": pair["dead_time_ns"],
+        "dead_time_coarse_ns": pair["dead_time_coarse_ns"],
         "tau_guard_ns": values["tau_guard_s"] * 1e9,
         "g0_mv": values["g0_v"] * 1e3,
         "cp_ff": values["cp_f"] * 1e15,

@@ -1,4 +1,4 @@
-.subckt shaper anode hold xfer swh swl vdd vss
+.subckt shaper anode range vq vbp hold xfer swh swl vdd vss
 
 * SQUARING
 * The anode tops out near 1.5 V and discharges slowly, so the first stage is long and weak to
@@ -21,23 +21,28 @@ xreq_bn req req_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xreq_bp req req_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * RUN LATCH
-* Set by the pulse or by a request once the swing has returned (swl up). Held until the swing
-* is up (swh, seen through done_n) and the pulse is low, so every sequence runs to its end.
+* Set by the pulse or by a request once the swing has returned (swl up) and, in the coarse range,
+* the timer has run out (ready). Held until the swing is up (swh, seen through done_n) and the
+* pulse is low, so every sequence runs to its end.
 xrun_sr run_n req run_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_sp run_n p run_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, an isolated count skips the request stage
-xrun_ss run_s swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, loses to xrun_us until swl is near the top
+xrun_ss run_s swl run_t vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on swl
+xrun_sl run_t vdd run_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, always on, loses to xrun_us until swl is near the top
+xrun_sy run_r ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hr run_n run run_h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hd run_h done_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_hp run_h p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_up1 run_w p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_ur run_u req run_w vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_us run_u swl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xrun_uy run_u ready vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_uh run_n run run_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_ud run_v done_n run_u vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_up run_n p run_v vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_bn run run_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xrun_bp run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xdone_n done_n swh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, done only once swh is well up
+xdone_n done_n swh done_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on swh
+xdone_lim done_s vq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ quench unit, 2 uA, holds a deferred sequence until the coarse packet is across
 xdone_p done_n swh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * HOLD, NOR OF RUN AND DELAYED XFER
@@ -59,15 +64,19 @@ xxfer_up xfer run_n xfer_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 
 * HOLD AND XFER SENSE DELAYS
 * Each phase is sensed at its own output, so the next one cannot start before the slow fall
-* has passed the sense threshold. The weak pull-ups set the gaps.
+* has passed the sense threshold. The weak pull-ups set the gaps. The slow rises come from a
+* long pfet with its gate on vss above a minimum switch, which keeps the long gate off hold_b
+* and xfer_b.
 xhold_bn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low threshold on the slow fall
 xhold_bp hold_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays xfer after hold falls
 xhold_dn hold_d hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhold_dp hold_d hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swing return after hold rises
+xhold_dp hold_d hold_b hold_dl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on hold_b
+xhold_dlim hold_dl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, always on, delays the swing return after hold rises
 xxfer_bn xfer_b xfer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low threshold on the slow fall
 xxfer_bp xfer_b xfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays hold after xfer falls
 xxfer_dn xfer_d xfer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xxfer_dp xfer_d xfer_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swing after xfer rises
+xxfer_dp xfer_d xfer_b xfer_dl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on xfer_b
+xxfer_dlim xfer_dl vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, always on, delays the swing after xfer rises
 
 * SWING LATCH
 * A NOR latch set by xfer and reset by hold drives the swing pair directly. Falls are fast and
@@ -83,6 +92,21 @@ xswl_h swl swh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xswl_ux swl_m xfer_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
 xswl_uh swl swh swl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, delays the swl rise
 
+* COARSE TIMER
+* In the coarse range slow is pulled to vdd while hold is low, and after the sequence a long
+* device on the quench bias discharges it. ready rises once slow falls to about an nfet threshold, so the
+* wait grows with vdd - Vth and is longest hot, where guard recovers slowest. The sense pull-up
+* is a tail unit in series with its pfet, which limits the crowbar current on the slow ramp to
+* 0.5 uA. In the fine range slow is never reset and ready stays high.
+xrng_p range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xrng_n range_n range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xtmr_hold slow_r hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets slow during the sequence
+xtmr_range slow range_n slow_r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, coarse range only
+xtmr_sink slow vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long on the quench bias, a single device so that no inner node keeps charge from the last count
+xtmr_src ready_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail unit, 0.5 uA
+xtmr_up ready slow ready_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtmr_dn ready slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the threshold
+
 * WIRE LOAD ESTIMATES
 cw_anode_b anode_b vss 0.3f
 cw_p p vss 0.5f
@@ -95,4 +119,6 @@ cw_hold_b hold_b vss 0.3f
 cw_hold_d hold_d vss 0.5f
 cw_xfer_b xfer_b vss 0.3f
 cw_xfer_d xfer_d vss 0.5f
+cw_slow slow vss 0.5f
+cw_ready ready vss 0.5f
 .ends

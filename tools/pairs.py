@@ -22,6 +22,7 @@ EDGE_NS = 0.1
 PAIR_WINDOW = 30e-9  # arrivals closer than this belong to one slot (s)
 AFTER = 70e-9  # level after a slot, sampled this long after its first arrival (s)
 WHOLE = 0.1  # largest distance from a whole number of steps (LSB)
+SECOND_STEP = 1.5  # a pair's second step is timed where the level passes 1.5 single steps
 
 
 def spacings():
@@ -127,7 +128,16 @@ def slot_steps(wave, slots):
     return after - before
 
 
-def measure_range(slots, steps, name):
+def second_step_time(wave, slot, before, lsb):
+    """Time from a pair's first arrival to the middle of its second step."""
+    window = (wave["time"] > slot[0]) & (wave["time"] < slot[0] + AFTER)
+    above = np.flatnonzero(wave["int"][window] >= before + SECOND_STEP * lsb)
+    if len(above) == 0:
+        return np.nan
+    return wave["time"][window][above[0]] - slot[0]
+
+
+def measure_range(slots, steps, name, wave=None):
     single = np.array([len(slot) == 1 for slot in slots])
     if single.sum() < 2:
         raise WaveError(f"the {name} range has fewer than two single counts")
@@ -147,6 +157,15 @@ def measure_range(slots, steps, name):
 
     # smallest spacing from which every pair counts two whole steps
     whole_two = (np.round(counted) == 2) & (distance <= WHOLE)
+
+    # A pair that arrives inside the coarse wait is deferred, so its second step comes late.
+    second = np.nan
+    if wave is not None and whole_two.any():
+        pair_slots = [slot for slot, flag in zip(slots, pairs) if flag]
+        before = np.interp([slot[0] - SETTLE for slot in pair_slots], wave["time"], wave["int"])
+        times = [second_step_time(wave, slot, level, step)
+                 for slot, level, step, whole in zip(pair_slots, before, lsb[pairs], whole_two) if whole]
+        second = np.nanmax(times) if not np.all(np.isnan(times)) else np.nan
     order = np.argsort(spacing_ns)
     dead_time = np.nan
     for index in range(len(order) - 1, -1, -1):
@@ -158,17 +177,22 @@ def measure_range(slots, steps, name):
         "partial_steps": int(np.count_nonzero(distance > WHOLE)),
         "worst_lsb": distance.max(),
         "dead_time_ns": dead_time,
+        "second_step_ns": second * 1e9,
         "pairs": int(pairs.sum()),
     }
 
 
-def measure(name):
+def load_slots(name):
     wave = read_wave(name, ("int", "range"))
     arrivals = find_arrivals(wave["time"], wave["trig"])
     if len(arrivals) < 3:
         raise WaveError(f"{wave['path']} has {len(arrivals)} arrivals")
     slots = group(arrivals)
-    steps = slot_steps(wave, slots)
+    return wave, slots, slot_steps(wave, slots)
+
+
+def measure(name, top=None):
+    wave, slots, steps = load_slots(name)
 
     select = wave["range"]
     threshold = (select.min() + select.max()) / 2
@@ -177,11 +201,26 @@ def measure(name):
         raise WaveError(f"{wave['path']} has slots in one range only")
 
     fine = measure_range([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse], "fine")
-    rough = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse], "coarse")
+    rough = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse], "coarse", wave)
     if np.isnan(fine["dead_time_ns"]):
         raise WaveError("no fine pair counted two whole steps at the widest spacing")
+    del fine["second_step_ns"]
 
     figures = dict(fine)
+    if top is not None:
+        # The top run holds the fine sweep alone, from the top of the staircase.
+        top_wave, top_slots, top_steps = load_slots(top)
+        if top_wave["range"].max() > threshold:
+            raise WaveError(f"{top_wave['path']} is not in the fine range")
+        high = measure_range(top_slots, top_steps, "top fine")
+        if np.isnan(high["dead_time_ns"]):
+            raise WaveError("no fine pair at the top counted two whole steps at the widest spacing")
+        figures["partial_steps"] = fine["partial_steps"] + high["partial_steps"]
+        figures["worst_lsb"] = max(fine["worst_lsb"], high["worst_lsb"])
+        figures["dead_time_ns"] = max(fine["dead_time_ns"], high["dead_time_ns"])
+        for key in ("lsb_mv", "partial_steps", "worst_lsb", "dead_time_ns", "pairs"):
+            figures[f"bottom_{key}"] = fine[key]
+            figures[f"top_{key}"] = high[key]
     for key, value in rough.items():
         figures[f"coarse_{key}"] = value
     return figures
@@ -194,6 +233,7 @@ def main(argv=None):
     modes = parser.add_subparsers(dest="mode", required=True)
     sub = modes.add_parser("measure")
     sub.add_argument("file")
+    sub.add_argument("--top", help="fine sweep from the top of the staircase")
     sub = modes.add_parser("pwl")
     sub.add_argument("file")
     args = parser.parse_args(argv)
@@ -202,7 +242,7 @@ def main(argv=None):
         write_pwl(args.file)
         return 0
     try:
-        figures = measure(args.file)
+        figures = measure(args.file, args.top)
     except WaveError as error:
         print(f"pairs: {error}", file=sys.stderr)
         return 1

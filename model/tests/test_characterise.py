@@ -51,3 +51,29 @@ def test_includes_are_made_absolute():
     text = characterise.absolute_includes(".include spice/channel.sp\n.include /abs/file.sp\n")
     assert f".include {ROOT / 'spice/channel.sp'}" in text
     assert ".include /abs/file.sp" in text
+
+
+def test_dead_time_needs_every_wider_pair():
+    counted = {3.0: 1.0, 4.0: 1.98, 5.0: 1.0, 6.0: 2.01, 10.0: 1.97, 20.0: 2.0}
+    assert characterise.dead_time(counted, "fine") == 6.0
+    counted[5.0] = 2.0
+    assert characterise.dead_time(counted, "fine") == 4.0
+
+
+def test_dead_time_without_a_double_count_stops_the_run():
+    with pytest.raises(characterise.CharacterisationError, match="no coarse pair"):
+        characterise.dead_time({3.0: 1.0, 20.0: 1.0}, "coarse")
+
+
+def test_pair_deck_changes_range_between_the_sweeps(tmp_path):
+    deck = tmp_path / "pairs.sp"
+    deck.write_text(characterise.pair_deck())
+    arrivals = characterise.pwl_arrivals(deck) * 1e9
+    change = float(deck.read_text().split(".param trange=")[1].split("n")[0])
+    before = arrivals[arrivals < change]
+    after = arrivals[arrivals > change]
+    assert len(before) == len(after) > 0
+
+    # no sequence or coarse wait in flight at the change, and 100 ns before the next avalanche
+    assert change - before.max() >= 50.0
+    assert after.min() - change >= 100.0

@@ -44,11 +44,12 @@ def reference_steps(params, arrivals_ns, range_from=None, vdd=None):
     steps = []
     for index, arrival_ns in enumerate(arrivals_ns, start=1):
         now = arrival_ns * 1e-9
-        if last is not None and now - last[0] < params["t_dead_s"]:
+        units = COARSE_UNITS if range_from and index >= range_from else 1
+        dead = params["t_dead_coarse_s"] if units > 1 else params["t_dead_s"]
+        if last is not None and now - last[0] < dead:
             steps.append(0.0)
             continue
 
-        units = COARSE_UNITS if range_from and index >= range_from else 1
         guard = 0.0
         if last is not None:
             recovery = now - last[0] - params["t_return_s"]
@@ -107,9 +108,9 @@ def run_staircase(image, folder, params, arrivals_ns, range_from=None, extra=())
     return wave, found, np.diff(staircase.sample_levels(wave, "int", found))
 
 
-def run_poisson(image, folder, params, rate_hz, events, seed):
+def run_poisson(image, folder, params, rate_hz, events, seed, coarse=False):
     result = simulate(image, folder, f"+params={CASES / params}", "+mode=poisson",
-                      f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}")
+                      f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}", f"+range={int(coarse)}")
     assert result.returncode == 0, result.stdout + result.stderr
     pairs = [line.split(" = ") for line in result.stdout.splitlines()[-4:]]
     return {name: float(value) for name, value in pairs}
@@ -176,6 +177,18 @@ def test_dead_time_is_not_extended_by_rejected_avalanches(image, tmp_path):
     assert np.allclose(steps, expected, rtol=1e-6, atol=1e-9)
 
 
+def test_coarse_range_takes_its_own_dead_time(image, tmp_path):
+    params = read_params("params_dead.txt")
+    # 5 ns fine dead time, 12 ns coarse: the coarse pair 8 ns apart loses its second avalanche,
+    # the fine pair at the same spacing keeps it.
+    arrivals_ns = [500.0, 508.0, 540.0, 800.0, 808.0, 840.0, 853.0]
+    _, _, steps = run_staircase(image, tmp_path, "params_dead.txt", arrivals_ns, range_from=4)
+
+    expected = reference_steps(params, arrivals_ns, range_from=4)
+    assert list(expected > 0) == [True, True, True, True, False, True, True]
+    assert np.allclose(steps, expected, rtol=1e-6, atol=1e-9)
+
+
 # LEAK
 
 def test_leak_follows_its_slope_over_a_long_hold(image, tmp_path):
@@ -225,6 +238,19 @@ def test_poisson_dead_time_and_seed(image, tmp_path):
     rate_in = events / active_s
     assert first["rate_in_hz"] == pytest.approx(rate_in, rel=1e-9)
     assert first["rate_expected_hz"] == pytest.approx(rate_in / (1 + rate_in * params["t_dead_s"]), rel=1e-9)
+
+
+def test_poisson_dead_time_in_the_coarse_range(image, tmp_path):
+    params = read_params("params_dead.txt")
+    rate_hz, events = 30e6, 200000
+    fine = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=1)
+    coarse = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=1, coarse=True)
+
+    assert coarse["rate_in_hz"] == fine["rate_in_hz"]
+    assert coarse["rate_expected_hz"] == pytest.approx(
+        coarse["rate_in_hz"] / (1 + coarse["rate_in_hz"] * params["t_dead_coarse_s"]), rel=1e-9)
+    assert coarse["rate_counted_hz"] < 0.9 * fine["rate_counted_hz"]
+    assert coarse["dead_time_error_pct"] < 2.0
 
 
 # FAILURES

@@ -188,3 +188,61 @@ def test_committed_train_matches_generator(tmp_path):
     pairs.write_pwl(fresh)
     expected = fresh.read_text().replace(str(fresh), "benches/pwl/pairs.pwl")
     assert committed.read_text() == expected
+
+
+# TOP OF THE STAIRCASE
+
+def top_rows(counted, level=0.45):
+    """The fine sweep alone, raised to the top of the staircase, as the second run writes it."""
+    rows = sweep_rows(counted)
+    fine = rows[rows[:, 3] == 0.0].copy()
+    fine[:, 2] += level - START
+    return fine
+
+
+def test_top_sweep_is_added(tmp_path):
+    bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(4.5)))
+    top = write_rows(tmp_path / "pairs_top.txt", top_rows(dead_time_steps(6.0)))
+    result = figures(run("measure", bottom, "--top", top))
+    assert result["partial_steps"] == 0
+    assert result["bottom_dead_time_ns"] == 4.5
+    assert result["top_dead_time_ns"] == 6.0
+    assert result["dead_time_ns"] == 6.0
+    assert result["top_pairs"] == pair_count()
+
+
+def test_top_partial_steps_are_counted(tmp_path):
+    counted = [2.0] * pair_count()
+    counted[-3] = 1.8
+    counted[-7] = 2.15
+    bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
+    top = write_rows(tmp_path / "pairs_top.txt", top_rows(counted))
+    result = figures(run("measure", bottom, "--top", top))
+    assert result["top_partial_steps"] == 2
+    assert result["bottom_partial_steps"] == 0
+    assert result["partial_steps"] == 2
+    assert abs(result["worst_lsb"] - 0.2) < 1e-6
+
+
+def test_top_in_the_coarse_range_fails(tmp_path):
+    bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
+    rows = top_rows(dead_time_steps(3.0))
+    rows[:, 3] = 1.8
+    top = write_rows(tmp_path / "pairs_top.txt", rows)
+    assert_fails(run("measure", bottom, "--top", top), "not in the fine range")
+
+
+def test_missing_top_file_fails(tmp_path):
+    bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
+    assert_fails(run("measure", bottom, "--top", tmp_path / "absent.txt"), "cannot read")
+
+
+# COARSE SECOND STEP
+
+def test_coarse_second_step_time(tmp_path):
+    # The synthetic level takes both steps 3 ns after the last arrival, so the widest pair
+    # (25 ns) gives the latest second step.
+    wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
+    result = figures(run("measure", wave))
+    assert 27.9 < result["coarse_second_step_ns"] < 28.1
+    assert "second_step_ns" not in result
