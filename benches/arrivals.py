@@ -12,6 +12,14 @@ WIDTH_NS = 0.5
 EDGE_NS = 0.1
 HIGH_V = 1.0
 
+# COARSE TRAIN
+SPACING_NS = 30.0
+FINE_GROUP = 5
+COARSE_GROUP = 27
+COARSE_BANDS = 4
+RANGE_DELAY_NS = 60.0  # last count of a group to the range change
+PAUSE_NS = 180.0  # last count of a group to the first of the next
+
 
 def even(count, spacing_ns, first_ns=FIRST_NS):
     return [first_ns + index * spacing_ns for index in range(count)]
@@ -44,8 +52,27 @@ def pulses(times):
 
 
 def coarse():
-    fine = even(16, 20.0)
-    return fine + even(128, 20.0, fine[-1] + 200.0)
+    # Fine groups open and close the train, so the fine counts sit at the mean level of the
+    # coarse ones. The range pin needs 100 ns before the next avalanche and guard about 60 ns
+    # to settle after a change.
+    times = []
+    changes = []
+    first_ns = FIRST_NS
+    for group in range(2 * COARSE_BANDS + 1):
+        times += even(COARSE_GROUP if group % 2 else FINE_GROUP, SPACING_NS, first_ns)
+        changes.append(times[-1] + RANGE_DELAY_NS)
+        first_ns = times[-1] + PAUSE_NS
+    return times, changes[:-1]
+
+
+def range_source(changes):
+    # Levels are in units of vdd, which the fixture's range source scales.
+    lines = ["vrangewave rangewave 0 pwl(", "+ 0 0"]
+    for index, time_ns in enumerate(changes):
+        level = (index + 1) % 2
+        lines.append(f"+ {time_ns:.2f}n {1 - level} {time_ns + 1.0:.2f}n {level}")
+    lines.append("+ )")
+    return lines
 
 
 def pulse(start_ns):
@@ -56,7 +83,7 @@ def pulse(start_ns):
     return " ".join(f"{time_ns:.2f}n {volts:g}" for time_ns, volts in points)
 
 
-def write(folder, name, times, about, photons=()):
+def write(folder, name, times, about, photons=(), sources=()):
     lines = [
         f"* generated file, do not edit: {COMMAND} (seed {SEED})",
         f"* {about}",
@@ -66,6 +93,7 @@ def write(folder, name, times, about, photons=()):
     lines += ["vtrig trig 0 pwl(", "+ 0 0"]
     lines += [f"+ {pulse(start_ns)}" for start_ns in times]
     lines.append("+ )")
+    lines += sources
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
@@ -81,8 +109,11 @@ def main():
           "spacings uniform from 20 to 100 ns")
     write(folder, "dnl.inc", even(128, 20.0), "spacing 20 ns")
     write(folder, "step.inc", even(16, 50.0), "spacing 50 ns")
-    write(folder, "coarse.inc", coarse(),
-          "16 then 128 at 20 ns, 200 ns pause after the 16th for the range change")
+    times, changes = coarse()
+    write(folder, "coarse.inc", times,
+          f"fine and coarse groups of {FINE_GROUP} and {COARSE_GROUP} in turn at {SPACING_NS:g} ns, "
+          f"{2 * COARSE_BANDS + 1} groups, {PAUSE_NS:g} ns pause for each of the {len(changes)} range changes",
+          sources=range_source(changes))
     write(folder, "ripple.inc", even(64, 50.0), "spacing 50 ns")
     write(folder, "droop.inc", even(16, 50.0), "spacing 50 ns")
     write(folder, "power.inc", even(32, 100.0), "spacing 100 ns, 10 Mcounts/s")

@@ -30,7 +30,11 @@ ciref iref 0 50f
 * DIGITAL PINS
 vclearsrc clearsrc 0 pwl(0 {vdd*clearon} {tclear} {vdd*clearon} {tclear+1n} 0)
 rclear clearsrc clear 1k
-vrangesrc rangesrc 0 pwl(0 0 {trange} 0 {trange+1n} {vdd*coarse})
+vrangesrc rangestep 0 pwl(0 0 {trange} 0 {trange+1n} {vdd*coarse})
+* A deck that toggles range several times drives rangewave from 0 to 1. It rests at 0 V in
+* the others, where this source adds nothing.
+erangewave rangesrc rangestep rangewave 0 {vdd}
+rrangewave rangewave 0 1meg
 rrange rangesrc range 1k
 vselsrc selsrc 0 pwl(0 {vdd} {tseloff} {vdd} {tseloff+1n} 0 {tselon} 0 {tselon+1n} {vdd})
 rsel selsrc sel 1k

@@ -172,15 +172,17 @@ def plots(run, highrate_run, folder):
     figure.tight_layout()
     figure.savefig(folder / "step_level.png", dpi=80)
 
-    # RIPPLE SHIFT IN FOUR PHASES
+    # RIPPLE SHIFT IN SIX PHASES
+    phases = ["rise\n2 ns before", "fall\n2 ns before", "rise\nmid", "fall\nmid",
+              "rise\n10 ns before", "fall\n10 ns before"]
     figure, axes = pyplot.subplots(figsize=(6, 3))
     width = 0.25
     for offset, corner in enumerate(CORNERS):
         found = highrate.read_figures(spec / "ripple" / corner / "post.log")
-        shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, 5)]
-        axes.bar(np.arange(4) + (offset - 1) * width, shifts, width, label=corner)
+        shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, len(phases) + 1)]
+        axes.bar(np.arange(len(phases)) + (offset - 1) * width, shifts, width, label=corner)
     axes.axhline(1.0, color="k", linewidth=0.8)
-    axes.set_xticks(range(4), ["rise before", "fall before", "rise mid", "fall mid"])
+    axes.set_xticks(range(len(phases)), phases, fontsize=7)
     axes.set_ylabel("count shift (LSB)")
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -288,7 +290,7 @@ seeds at tt.
 {corner_row("fine step, mean of 512 counts (mV)", count, "step_mv")}
 {corner_row("int after 512 fine counts (V)", count, "top_v")}
 {corner_row("fine step in the coarse bench (mV)", coarse, "fine_step_mv")}
-{corner_row("coarse step at 20 ns spacing (mV)", coarse, "coarse_step_mv")}
+{corner_row("coarse step at 30 ns spacing (mV)", coarse, "coarse_step_mv")}
 | pixel supply current at 10 Mcounts/s (uA) | {' | '.join(f'{power[corner]:.3g}' if power[corner] else '' for corner in CORNERS)} |
 
 The fine range holds 512 counts and the coarse range about 128 over the same swing. The pixel
@@ -331,7 +333,7 @@ that error. The step against the int level shows the same slope.
 
 ![Count shift from VDD ripple](plots/ripple.png)
 
-A 50 mV square ripple with 1 ns edges, in four phases against the pulses, during 64 counts.
+A 50 mV square ripple with 1 ns edges, in six phases against the pulses, during 64 counts.
 
 ## Model
 

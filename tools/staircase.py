@@ -161,19 +161,67 @@ def run_step(args):
     return {"step_mv": step * 1e3, "miscounts": count_miscounts(wave, arrivals, step)}
 
 
+def find_groups(coarse):
+    edges = np.flatnonzero(np.diff(coarse.astype(int))) + 1
+    return list(zip(np.concatenate(([0], edges)), np.concatenate((edges, [len(coarse)]))))
+
+
+def group_levels(wave, arrivals, start, end, threshold):
+    """Int before the second count of a group and one spacing after its last count."""
+    times = arrivals[start:end]
+    if len(times) < 2:
+        raise WaveError(f"{wave['path']} has a single arrival at {times[0] * 1e9:.1f} ns "
+                        "between two range changes, at least 2 are needed")
+
+    # The last count is read one spacing after its arrival, so the range change and the pause
+    # that follow it stay out of the group's steps.
+    finish = times[-1] + np.median(np.diff(times)) - SETTLE
+    if end < len(arrivals) and finish >= arrivals[end] - SETTLE:
+        raise WaveError(f"{wave['path']} has no pause after the group ending at {times[-1] * 1e9:.1f} ns")
+    if finish > wave["time"][-1]:
+        raise WaveError(f"{wave['path']} ends less than one spacing after its last arrival")
+    inside = (wave["time"] >= times[0] - SETTLE) & (wave["time"] <= finish)
+    selected = wave["range"][inside] > threshold
+    if selected.any() and not selected.all():
+        raise WaveError(f"{wave['path']} changes range within one spacing of the group "
+                        f"starting at {times[0] * 1e9:.1f} ns")
+    return np.interp([times[1] - SETTLE, finish], wave["time"], wave["int"])
+
+
 def run_coarse(args):
     wave, arrivals = load(args.file, ("int", "range"), args.counts)
-    steps = np.diff(sample_levels(wave, "int", arrivals))
     select = wave["range"]
-    coarse = np.interp(arrivals, wave["time"], select) > (select.min() + select.max()) / 2
+    threshold = (select.min() + select.max()) / 2
+    coarse = np.interp(arrivals, wave["time"], select) > threshold
     if coarse.all() or not coarse.any():
         raise WaveError(f"{wave['path']} has steps in one range only")
-    fine_step = positive(steps[~coarse].mean(), "mean fine step")
-    coarse_step = positive(steps[coarse].mean(), "mean coarse step")
+    groups = find_groups(coarse)
+    if args.groups is not None and len(groups) != args.groups:
+        raise WaveError(f"{wave['path']} has {len(groups)} range groups, expected {args.groups}")
+
+    # GROUP MEANS
+    # The first count of a group follows a pause or carries the other range's residual, so it
+    # is left out. Both means pool the steps of every group in their range.
+    rise = {False: 0.0, True: 0.0}
+    steps = {False: 0, True: 0}
+    bottom = None
+    for start, end in groups:
+        low, top = group_levels(wave, arrivals, start, end, threshold)
+        in_coarse = bool(coarse[start])
+        rise[in_coarse] += top - low
+        steps[in_coarse] += end - start - 1
+        if not in_coarse and (bottom is None or low < bottom[0]):
+            bottom = (low, (top - low) / (end - start - 1))
+
+    fine_step = positive(rise[False] / steps[False], "mean fine step")
+    coarse_step = positive(rise[True] / steps[True], "mean coarse step")
+    bottom_step = positive(bottom[1], "mean step of the bottom fine group")
     return {
         "fine_step_mv": fine_step * 1e3,
         "coarse_step_mv": coarse_step * 1e3,
         "ratio": coarse_step / fine_step,
+        "ratio_bottom": coarse_step / bottom_step,
+        "groups": len(groups),
     }
 
 
@@ -231,6 +279,8 @@ def parse(argv):
         sub = modes.add_parser(mode, parents=[common])
         sub.add_argument("file")
         sub.set_defaults(run=run)
+        if mode == "coarse":
+            sub.add_argument("--groups", type=int, help="fail unless exactly this many range groups are found")
 
     sub = modes.add_parser("ripple", parents=[common])
     sub.add_argument("quiet")

@@ -177,25 +177,131 @@ def test_double_step(tmp_path):
 
 # COARSE RANGE
 
-def coarse_figures(tmp_path, ratio):
-    steps = np.concatenate((np.full(8, LSB), np.full(8, ratio * LSB)))
-    ranges = np.concatenate((np.zeros(8), np.full(8, 1.8)))
-    wave = write_staircase(tmp_path / "coarse.txt", steps, ranges=ranges)
-    return figures(run("coarse", wave, "--counts", 16))
+COARSE_LSB = 2.8e-3
+SPACING = 30e-9
+PAUSE = 180e-9
+RANGE_DELAY = 60e-9
+RANGE_HIGH = 1.8
 
 
-def test_coarse_ratio_4(tmp_path):
-    result = coarse_figures(tmp_path, 4.0)
+def group_rows(groups, jump=0.0, delay=RANGE_DELAY):
+    """Rows of groups of counts, each a range and its steps, with a pause and a range change
+    between groups that moves int by jump."""
+    level = START
+    arrival = FIRST
+    rows = [(0.0, 0.0, level, level + COL_SHIFT, RANGE_HIGH * groups[0][0])]
+    for index, (coarse, steps) in enumerate(groups):
+        selected = RANGE_HIGH * coarse
+        for step in steps:
+            after = level + step
+            for offset, trig, value in ((0.0, 0.0, level), (0.05e-9, 1.0, level), (0.3e-9, 1.0, level),
+                                        (0.4e-9, 1.0, after), (1.0e-9, 1.0, after), (1.05e-9, 0.0, after)):
+                rows.append((arrival + offset, trig, value, value + COL_SHIFT, selected))
+            level = after
+            arrival += SPACING
+        last = arrival - SPACING
+        if index + 1 < len(groups):
+            change = last + delay
+            following = RANGE_HIGH * groups[index + 1][0]
+            rows.append((change, 0.0, level, level + COL_SHIFT, selected))
+            level += jump
+            rows.append((change + 1e-9, 0.0, level, level + COL_SHIFT, following))
+            arrival = last + PAUSE
+    rows.append((last + 2 * SPACING, 0.0, level, level + COL_SHIFT, selected))
+    return np.array(rows)
+
+
+def group(coarse, count, step, first=None):
+    steps = np.full(count, step)
+    steps[0] = step if first is None else first
+    return (coarse, steps)
+
+
+def banded(order, fine=LSB, coarse=COARSE_LSB, fine_count=5, coarse_count=27):
+    # The first count of every group is 60% off, and must be left out.
+    groups = []
+    for index, kind in enumerate(order):
+        if kind == "f":
+            step = fine[index // 2] if np.ndim(fine) else fine
+            groups.append(group(0, fine_count, step, first=1.6 * step))
+        else:
+            groups.append(group(1, coarse_count, coarse, first=0.4 * coarse))
+    return groups
+
+
+def coarse_run(tmp_path, groups, *options, **rows):
+    wave = write_rows(tmp_path / "coarse.txt", group_rows(groups, **rows))
+    return run("coarse", wave, *options)
+
+
+def test_coarse_known_ratio_fine_first(tmp_path):
+    result = figures(coarse_run(tmp_path, banded("fcfcfcfcf"), "--counts", 133, "--groups", 9))
     assert close(result["fine_step_mv"], 0.7)
     assert close(result["coarse_step_mv"], 2.8)
     assert close(result["ratio"], 4.0)
+    assert close(result["ratio_bottom"], 4.0)
+    assert result["groups"] == 9
 
 
-def test_coarse_ratio_3_5(tmp_path):
-    result = coarse_figures(tmp_path, 3.5)
+def test_coarse_known_ratio_coarse_first(tmp_path):
+    result = figures(coarse_run(tmp_path, banded("cfcfcfc"), "--groups", 7))
     assert close(result["fine_step_mv"], 0.7)
-    assert close(result["coarse_step_mv"], 2.45)
-    assert close(result["ratio"], 3.5)
+    assert close(result["coarse_step_mv"], 2.8)
+    assert close(result["ratio"], 4.0)
+    assert result["groups"] == 7
+
+
+def test_coarse_pools_unequal_groups(tmp_path):
+    # 4 fine counts at 0.8 mV and 8 at 0.6 mV pool to 2/3 mV, where a mean of the group
+    # means would give 0.7 mV.
+    groups = [group(0, 5, 0.8e-3, first=0.1e-3), group(1, 10, COARSE_LSB), group(0, 9, 0.6e-3, first=2e-3)]
+    result = figures(coarse_run(tmp_path, groups))
+    assert close(result["fine_step_mv"], 2 / 3)
+    assert close(result["ratio"], 4.2)
+    assert close(result["ratio_bottom"], 3.5)
+
+
+def test_coarse_bottom_group(tmp_path):
+    # The fine step falls up the staircase, and the bottom group is the lowest, not the first.
+    for order, fine in (("fcfcf", [0.72e-3, 0.70e-3, 0.68e-3]), ("cfcfc", [0.72e-3, 0.68e-3])):
+        result = figures(coarse_run(tmp_path, banded(order, fine=fine)))
+        assert close(result["fine_step_mv"], np.mean(fine) * 1e3)
+        assert close(result["ratio"], 2.8e-3 / np.mean(fine))
+        assert close(result["ratio_bottom"], 2.8 / 0.72)
+
+
+def test_coarse_pause_stays_out(tmp_path):
+    # A 3 mV jump at every range change must enter neither mean.
+    result = figures(coarse_run(tmp_path, banded("fcfcfcfcf"), jump=3e-3))
+    assert close(result["fine_step_mv"], 0.7)
+    assert close(result["coarse_step_mv"], 2.8)
+
+
+def test_coarse_half_step_and_swapped_ranges(tmp_path):
+    result = figures(coarse_run(tmp_path, banded("fcfcfcfcf", coarse=1.4e-3)))
+    assert close(result["ratio"], 2.0)
+
+    # Coarse steps shorter than fine ones give a ratio below one, not its inverse.
+    result = figures(coarse_run(tmp_path, banded("fcfcfcfcf", fine=COARSE_LSB, coarse=LSB)))
+    assert close(result["ratio"], 0.25)
+    assert close(result["fine_step_mv"], 2.8)
+
+
+def test_coarse_missing_group(tmp_path):
+    groups = banded("fcfcfcfcf")
+    del groups[-2:]
+    assert_fails(coarse_run(tmp_path, groups, "--groups", 9), "7 range groups, expected 9")
+
+
+def test_coarse_single_arrival_group(tmp_path):
+    groups = banded("fcfcf")
+    groups[2] = group(0, 1, LSB)
+    assert_fails(coarse_run(tmp_path, groups), "single arrival")
+
+
+def test_coarse_range_change_too_soon(tmp_path):
+    # A range change less than one spacing after the last count would land in its step.
+    assert_fails(coarse_run(tmp_path, banded("fcf"), delay=20e-9), "changes range")
 
 
 def test_coarse_needs_both_ranges(tmp_path):

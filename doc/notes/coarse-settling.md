@@ -54,11 +54,52 @@ finished too close to the xfer fall (design failure note on the swing edge). Wit
 latch's pull-ups at l = 0.25 um the transfer is complete when xfer falls, and the sign-off run of
 2026-12-23 gives 3.58, 3.47 and 3.61 at tt, ss_cold and ff_hot.
 
+## Fine steps at the bottom of the staircase
+The coarse bench of the sign-off runs took its 16 fine counts at int = 0.150 to 0.161 V and its
+128 coarse counts from there to 0.49 V, all at 20 ns, and gave 3.58 at tt (`signoff sim
+signoff/bogtally.toml coarse --corner tt`, 2026-12-23). The fine step falls up the staircase as
+the follower error changes, from 0.722 mV in the bottom fine group to 0.666 mV at 0.46 V in the
+new bench at tt. The old bench therefore divided by the longest fine steps and read the ratio
+about 4% low. Its 16th fine step also spanned the range change (0.745 mV against 0.713 mV for
+the 15th).
+
+The bench now alternates five fine groups of 5 counts with four coarse groups of 27, fine first
+and last, at 30 ns inside a group. The range changes 60 ns after the last count of a group and
+120 ns before the first count of the next. The post leaves out the first count of each group,
+which follows the pause, and reads the last count one spacing after its arrival, so neither the
+pause nor the range change enters a mean. `ratio` pools every group of each range, and
+`ratio_bottom` divides the same coarse mean by the bottom fine group alone. The deck prints the
+mean guard - int at the hold falls of each range and their difference (`guard_residual_mv`),
+which is what the coarse swing returns leave on guard at the same levels.
+
+We ran `signoff sim signoff/bogtally.toml coarse --corner X` on 2026-12-23, drawn core
+extracted:
+
+| corner | fine step (mV) | coarse step (mV) | ratio | ratio_bottom | guard_residual_mv |
+|---|---|---|---|---|---|
+| tt | 0.692 | 2.701 | 3.90 | 3.74 | -0.71 |
+| ss_cold | 0.708 | 2.696 | 3.81 | 3.67 | -1.30 |
+| ff_hot | 0.677 | 2.664 | 3.94 | 3.74 | -0.24 |
+| fs_hot | 0.723 | 2.705 | 3.74 | 3.22 | -2.18 |
+
+The wider spacing moves the figure about as much as the levels do. At 30 ns the follower has
+10 ns more to recover from each coarse return, and at tt the coarse step is 2.70 mV against
+2.56 mV at 20 ns, with guard - int at the coarse hold falls at -0.96 mV against -5.5 mV. A
+coarse range used at 20 ns spacing still has the shorter steps of the old bench.
+
+Two versions of the bench gave no value. In the ngspice control language `>` in a `let` line
+redirects the output, so the range test went to a file and no fine hold fall was counted, and
+the deck now compares with `gt`. An `.if` on a deck parameter in the fixture would have left the
+other benches' netlists as they were, but with the kit's models loaded any `.if` made ngspice
+lose the kit's parameters (`Undefined parameter [rrdl]`) and stop. The fixture instead has a
+controlled source in series with its range step, at 0 V unless a deck drives rangewave. The
+four older phases of the ripple bench at tt moved by 0.00014 LSB at most with it, which is
+numerical noise from the larger matrix.
+
 ## State
-Open at tt and ss_cold. What is left is the follower. Each 4 fC coarse return pulls guard down
-by about 20 mV, which decays with 6 to 8 ns, and guard is still 4 to 7 mV low at the next hold
-fall 20 ns after the arrival. The fine steps of the bench are taken at the bottom of the
-staircase, where guard sits 2 to 3 mV above int at their hold falls. The follower's trade-off
-(design review, follower trade-off) leaves no sizing that settles faster within the supply
-budget: three more tail units would give about 2 mV less residual but put the pixel above the
-4 uA row, which it meets at 3.91 uA.
+Met at the four corners with the bench above. The follower residual is still there: each 4 fC
+coarse return pulls guard down by about 20 mV, which decays with 6 to 8 ns, and at 20 ns spacing
+guard is still 4 to 7 mV low at the next hold fall. The follower's trade-off (design review,
+follower trade-off) leaves no sizing that settles faster within the supply budget: three more
+tail units would give about 2 mV less residual but put the pixel above the 4 uA row, which it
+meets at 3.91 uA.
