@@ -355,637 +355,3 @@ a device role.
      - Every bench that writes a waveform sets numdgt = 12 first, so time has 13 digits.
      - The clean-clone CI run.
      - Done: the next CI run measured every row.
-
-Follower trade-off
-------------------
-
-The five-transistor follower has to give loop gain (follower error and its span over the
-staircase), speed (the guard residual after a coarse swing return), little capacitance on int
-(Ci) and headroom for the int-side input device at int = 0.15 V, from at most about 2.6 uA of
-tail. We swept the sizings below at ss_cold and ff_hot with `make tradeoff` (2026-12-22). The
-follower sits in its counter cell with the real guard load. gm is the short-circuit
-transconductance of a second copy of the OTA, Cguard is gm over the unity-gain frequency, the
-mirror pole is where that transconductance falls to 0.79 gm, Ci is the OTA input's share of
-the capacitance on int that does not follow int, headroom is the int-side device's source-drain
-voltage at int = 0.15 V, span is the follower error span over 0.15 to 0.56 V, and the residual
-is guard - int 14.5 ns after a 4 fC coarse return.
-
-.. list-table::
-   :header-rows: 1
-
-   * - sizing
-     - pair
-     - mirror
-     - tail uA
-     - tail cap
-     - corner
-     - gain dB
-     - UGF MHz
-     - gm uS
-     - Cguard fF
-     - mirror pole MHz
-     - Ci fF
-     - headroom mV
-     - span mV
-     - residual mV
-   * - tail_2ua
-     - 30/2
-     - 8/2
-     - 2
-     - none
-     - ss_cold
-     - 31.6
-     - 13.9
-     - 19.3
-     - 220
-     - 23.3
-     - 83.3
-     - 338
-     - 7.91
-     - -7.99
-   * - tail_2ua
-     - 30/2
-     - 8/2
-     - 2
-     - none
-     - ff_hot
-     - 30.1
-     - 12.9
-     - 16.8
-     - 207
-     - 20
-     - 76.2
-     - 184
-     - 9.12
-     - -6.44
-   * - pair_60um2
-     - 30/2
-     - 8/2
-     - 2.5
-     - none
-     - ss_cold
-     - 31.6
-     - 16.9
-     - 23.7
-     - 223
-     - 28.2
-     - 83.3
-     - 339
-     - 7.69
-     - -5.31
-   * - pair_60um2
-     - 30/2
-     - 8/2
-     - 2.5
-     - none
-     - ff_hot
-     - 29.8
-     - 15.4
-     - 20.4
-     - 211
-     - 24.4
-     - 76.4
-     - 184
-     - 9.15
-     - -4.49
-   * - pair_40um2
-     - 20/2
-     - 8/2
-     - 2.5
-     - none
-     - ss_cold
-     - 31.6
-     - 19.3
-     - 22.9
-     - 189
-     - 28.9
-     - 55.5
-     - 356
-     - 7.53
-     - -4.36
-   * - pair_40um2
-     - 20/2
-     - 8/2
-     - 2.5
-     - none
-     - ff_hot
-     - 29.7
-     - 17.4
-     - 19.4
-     - 177
-     - 24.8
-     - 51
-     - 205
-     - 8.97
-     - -3.92
-   * - pair_30um2
-     - 15/2
-     - 8/2
-     - 2.5
-     - none
-     - ss_cold
-     - 31.6
-     - 20.5
-     - 22.1
-     - 171
-     - 29.3
-     - 41.6
-     - 369
-     - 7.48
-     - -3.79
-   * - pair_30um2
-     - 15/2
-     - 8/2
-     - 2.5
-     - none
-     - ff_hot
-     - 29.5
-     - 18.5
-     - 18.6
-     - 160
-     - 25
-     - 38.2
-     - 221
-     - 8.93
-     - -3.56
-   * - short_mirror
-     - 15/2
-     - 8/1
-     - 2.5
-     - none
-     - ss_cold
-     - 31.1
-     - 23.2
-     - 22
-     - 151
-     - 58.8
-     - 41.6
-     - 379
-     - 7.9
-     - -2.93
-   * - short_mirror
-     - 15/2
-     - 8/1
-     - 2.5
-     - none
-     - ff_hot
-     - 29.4
-     - 21.8
-     - 18.5
-     - 136
-     - 53.8
-     - 38.2
-     - 230
-     - 9.27
-     - -2.37
-   * - long_mirror
-     - 15/2
-     - 8/4
-     - 2.5
-     - none
-     - ss_cold
-     - 32.6
-     - 16
-     - 22.3
-     - 221
-     - 13.4
-     - 41.6
-     - 354
-     - 5.9
-     - -6.5
-   * - long_mirror
-     - 15/2
-     - 8/4
-     - 2.5
-     - none
-     - ff_hot
-     - 29.3
-     - 13.7
-     - 18.6
-     - 216
-     - 11.4
-     - 38.6
-     - 195
-     - 8.01
-     - -5.7
-   * - long_pair
-     - 20/3
-     - 8/4
-     - 2.5
-     - none
-     - ss_cold
-     - 33.4
-     - 12.6
-     - 21.8
-     - 276
-     - 13.5
-     - 82.1
-     - 354
-     - 4.86
-     - -8.12
-   * - long_pair
-     - 20/3
-     - 8/4
-     - 2.5
-     - none
-     - ff_hot
-     - 29.6
-     - 10.5
-     - 18.1
-     - 273
-     - 11.6
-     - 76.1
-     - 201
-     - 6.84
-     - -6.73
-   * - short_pair
-     - 30/1
-     - 8/2
-     - 2.5
-     - none
-     - ss_cold
-     - 28.7
-     - 21.6
-     - 23.5
-     - 173
-     - 27.2
-     - 42.6
-     - 297
-     - 12.9
-     - -3.16
-   * - short_pair
-     - 30/1
-     - 8/2
-     - 2.5
-     - none
-     - ff_hot
-     - 27.4
-     - 20.8
-     - 20.9
-     - 159
-     - 23.4
-     - 39.7
-     - 133
-     - 17
-     - -2.34
-   * - pair_30um2_tailcap
-     - 15/2
-     - 8/2
-     - 2.5
-     - 8/8
-     - ss_cold
-     - 31.6
-     - 18.9
-     - 22.1
-     - 186
-     - 29.5
-     - 41.6
-     - 369
-     - 7.48
-     - -5.29
-   * - pair_30um2_tailcap
-     - 15/2
-     - 8/2
-     - 2.5
-     - 8/8
-     - ff_hot
-     - 29.5
-     - 16.9
-     - 18.6
-     - 175
-     - 25.1
-     - 38.2
-     - 221
-     - 8.93
-     - -4.54
-   * - chosen
-     - 20/2
-     - 8/2
-     - 2.5
-     - 7/9
-     - ss_cold
-     - 31.6
-     - 17.6
-     - 22.9
-     - 207
-     - 29.1
-     - 55.5
-     - 356
-     - 7.53
-     - -5.43
-   * - chosen
-     - 20/2
-     - 8/2
-     - 2.5
-     - 7/9
-     - ff_hot
-     - 29.7
-     - 15.8
-     - 19.4
-     - 196
-     - 24.9
-     - 51
-     - 205
-     - 8.97
-     - -4.58
-
-What the sweep shows:
-
-- Loop gain stays at 29.4 to 33.4 dB for every sizing. Longer devices buy 2 dB and halve the
-  mirror pole, which then falls below the loop's unity gain and doubles the residual. The
-  52 dB of the 1 mV error budget and the 44 dB that the model INL needs are out of reach for
-  five transistors, so follower_error stays pending.
-- The tail current is the strongest lever on the residual (-8.0 to -5.3 mV at ss_cold from 2 to
-  2.5 uA). Three more units would halve it again but put the pixel at the 4 uA row, so the tail
-  is 2.5 uA from five 0.5 uA units.
-- A smaller pair lowers Cguard and Ci. The 30 um2 pair (residual -3.8 mV, Ci 42 fF) gave a step
-  nonuniformity of 4.4% on the drawn core with the latched shaper, so the pair is 20/2: 3.3%
-  over 30 seeds (`signoff sim signoff/bogtally.toml step --corner tt`, 2026-12-22).
-- The tail capacitor costs about 1 mV of residual at both corners. Without it a VDD edge reaches
-  guard through the tail node and the ripple row fails (T1, note on the tail node).
-- The headroom of the int-side device is 205 mV at ff_hot with the chosen pair, enough for
-  weak-inversion saturation. It falls to about 107 mV at fs, 70 C, 1.7 V (T3), where the
-  follower error grows.
-
-Crossings
----------
-
-Each block's shortest bench ran once at the crossings of process, supply and temperature that
-the specification allows, with `make crossings` (2026-12-22) on the drawn core in the channel:
-sf at -20 C and 1.7 V (sf_cold), ff at 70 C and 1.7 V (ff_hot_lowvdd), fs at 70 C and 1.7 V
-(fs_hot), ss at -20 C and 1.7 V with res and cap low (ss_cold_rclow), and ff at 70 C and 1.9 V
-with res and cap high (ff_hot_rchigh). The step bench's fine step and miscount rows exist only
-in the crossings configuration.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - figure
-     - sf_cold
-     - ff_hot_lowvdd
-     - fs_hot
-     - ss_cold_rclow
-     - ff_hot_rchigh
-   * - frontend
-     - pulse width, ns
-     - 3.827
-     - 3.073
-     - 2.918
-     - 3.726
-     - 2.638
-   * - frontend
-     - smallest phase gap, ns
-     - 0.799
-     - 0.611
-     - 0.662
-     - 0.932
-     - 0.492
-   * - stability
-     - follower error, mV
-     - 7.798
-     - 9.282
-     - 21.87
-     - 8.525
-     - 8.466
-   * - stability
-     - follower error span, mV
-     - 7.437
-     - 9.799
-     - 21.65
-     - 7.455
-     - 8.973
-   * - stability
-     - phase margin, deg
-     - 84.57
-     - 82.87
-     - 83.59
-     - 84.5
-     - 82.95
-   * - stability
-     - loop gain, dB
-     - 31.72
-     - 29.86
-     - 30.53
-     - 31.82
-     - 29.87
-   * - step
-     - fine step, mV
-     - 0.7171
-     - 0.7279
-     - 0.8384
-     - 0.7229
-     - 0.7243
-   * - step
-     - miscounts
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - coarse
-     - coarse ratio
-     - 3.56
-     - 3.497
-     - 2.733
-     - 3.363
-     - 3.515
-   * - coarse
-     - coarse bench fine step, mV
-     - 0.7096
-     - 0.7206
-     - 0.8243
-     - 0.716
-     - 0.7143
-   * - coarse
-     - guard - int at a fine hold fall, mV
-     - 1.665
-     - 2.863
-     - 12.99
-     - 2.94
-     - 0.8239
-   * - coarse
-     - guard - int at the second coarse hold fall, mV
-     - 2.965
-     - 2.089
-     - 6.192
-     - 1.668
-     - 5.362
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Least
-     - Greatest
-     - Status
-   * - mean coarse step over mean fine step
-     - at least 3.6, at most 4.4
-     - 2.7333
-     - 
-     - fs_hot
-     - 2.7333
-     - 3.5599
-     - missed on the schematic
-   * - OTA follower loop phase margin with its guard load, worse of fine and coarse range
-     - at least 60
-     - 82.875
-     - deg
-     - ff_hot_lowvdd
-     - 82.875
-     - 84.569
-     - met on the schematic
-   * - shaped pulse width, so the switch edges stay slow and the guard settles at 20 ns spacing
-     - at least 2, at most 5
-     - 2.638
-     - ns
-     - ff_hot_rchigh
-     - 2.638
-     - 3.827
-     - met on the schematic
-   * - smallest gap between consecutive switch phases
-     - at least 0.3
-     - 0.492
-     - ns
-     - ff_hot_rchigh
-     - 0.492
-     - 0.932
-     - met on the schematic
-   * - largest \
-     - guard - int\
-     - over int = 0.15 to 0.56 V
-     - at most 1
-     - 21.87
-     - mV
-     - fs_hot
-     - 7.7979
-     - 21.87
-     - missed on the schematic
-   * - mean fine step on Cint over 16 counts
-     - at least 0.595, at most 0.805
-     - 0.83837
-     - mV
-     - fs_hot
-     - 0.71706
-     - 0.83837
-     - missed on the schematic
-   * - avalanches not read out as exactly one step at the column, over 16 counts
-     - at most 0
-     - 0
-     - 
-     - sf_cold
-     - 0
-     - 0
-     - met on the schematic
-
-The front end keeps its pulse width and phase gaps, and the follower its phase margin, at every
-crossing. fs_hot is the crossing that breaks rows the locked corners meet: with a fast pfet and
-a slow nfet at 70 C and 1.7 V, the int-side input device has about 0.1 V across it at
-int = 0.15 V (T3), the follower error reaches 21.9 mV at the bottom of the staircase, and the
-fine step there is 0.838 mV against 0.805 mV. This is the failing case of DR1 at a crossing.
-It stands in the pending list with its figures. The fix needs more headroom for that device,
-for example a mirror with a lower gate-source voltage, traded against the mirror pole.
-The coarse ratio is below 3.6 at every crossing, as at the locked corners.
-
-Runs outside sign-off
----------------------
-
-These are make targets, not part of sign-off, and each prints its table:
-
-- `make tradeoff`: the follower sizings above.
-- `make crossings`: the table above.
-- `make review`: the single VDD step (DR5), the junction forward bias (DR6) and the zero-swing
-  and normal steps at five int levels, which give q and Ci (DR4, DR10). Results below.
-- `signoff sim signoff/bogtally.toml zeroswing --corner X`: one VDD edge swept across a count
-  at zero swing (R3), in the note on the ripple path.
-- `signoff sim signoff/bogtally.toml pairs --corner X`: two avalanches 0 to 25 ns apart in both
-  ranges (DR7, R4), also a sign-off bench.
-- `make highrate`: seeded Poisson trains at 30 and 100 Mcounts/s through the whole channel at
-  tt, with the counts beside the non-paralyzable and paralyzable responses (M4). Results
-  below.
-
-
-Results of `make highrate` (2026-12-23, tt, drawn core in the channel). Photons closer than a
-trigger pulse share one pulse, and both responses are counted on the photon times of the
-same train:
-
-.. list-table::
-   :header-rows: 1
-
-   * - train (Mcounts/s)
-     - photons
-     - channel counts
-     - non-paralyzable, same train
-     - paralyzable, same train
-     - n/(1 + n T)
-     - n exp(-n T)
-   * - 30
-     - 293
-     - 259
-     - 261
-     - 259
-     - 258.9
-     - 256.8
-   * - 100
-     - 475
-     - 318
-     - 346
-     - 321
-     - 332.7
-     - 309.8
-
-Results of `make review` on the signed-off circuits (2026-12-22, drawn core in the channel):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - budget
-     - tt
-     - ss_cold
-     - ff_hot
-   * - guard - int at the next hold fall after one 50 mV VDD step, worst lead, mV
-     - 0.4
-     - 1.39
-     - 1.35
-     - 1.41
-   * - forward bias of a switch-held node in the guarded well, mV
-     - 100
-     - 8.1
-     - 8.5
-     - 8.5
-   * - forward bias of pktc after a fine staircase, mV
-     - 100
-     - 386
-     - 390
-     - 351
-   * - Cp + Cpp at pkt minus one unit cell, fF
-     - 3
-     - 5.0
-     - 5.1
-     - 4.9
-   * - q over five int levels, fC
-     - -0.03 to +0.05
-     - 0.005 to 0.009
-     - -0.002 to 0.010
-     - 0.001 to 0.022
-   * - change of q over the staircase, fC
-     - 0.02
-     - 0.004
-     - 0.012
-     - 0.021
-   * - Ci over five int levels, fF
-     - 50
-     - 12 to 15
-     - 16 to 23
-     - 11 to 14
-   * - change of Ci, fF
-     - 10
-     - 2.4
-     - 7.1
-     - 2.8
-
-Open against their budgets: the VDD step (the ripple row is met, so the residual is in the
-budget's margin, not a row), pktc's forward bias (N2), Cpp on the drawn cell (the fringe of
-the fine cell to its neighbours, note on the pkt parasitics) and the change of q at ff_hot by
-0.001 fC.

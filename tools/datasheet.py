@@ -16,7 +16,7 @@ import staircase
 from staircase import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 COMMAND = "make datasheet"
 
 # Rows judged on a model, on the drawn core alone, or in the channel with the core extracted.
@@ -95,8 +95,8 @@ def spec_table(config, name, run, waiting, source):
     rows = limits(config)
     found = values(run, name)
     lines = [
-        "| row | limit | tt | ss_cold | ff_hot | source | state |",
-        "|---|---|---|---|---|---|---|",
+        f"| row | limit | {' | '.join(CORNERS)} | source | state |",
+        "|---|---|" + "---|" * len(CORNERS) + "---|---|",
     ]
     for row in rows:
         entries = found.get(row["name"], [])
@@ -176,11 +176,11 @@ def plots(run, highrate_run, folder):
     phases = ["rise\n2 ns before", "fall\n2 ns before", "rise\nmid", "fall\nmid",
               "rise\n10 ns before", "fall\n10 ns before"]
     figure, axes = pyplot.subplots(figsize=(6, 3))
-    width = 0.25
+    width = 0.8 / len(CORNERS)
     for offset, corner in enumerate(CORNERS):
         found = highrate.read_figures(spec / "ripple" / corner / "post.log")
         shifts = [found.get(f"shift_lsb_phase{index}", math.nan) for index in range(1, len(phases) + 1)]
-        axes.bar(np.arange(len(phases)) + (offset - 1) * width, shifts, width, label=corner)
+        axes.bar(np.arange(len(phases)) + (offset - (len(CORNERS) - 1) / 2) * width, shifts, width, label=corner)
     axes.axhline(1.0, color="k", linewidth=0.8)
     axes.set_xticks(range(len(phases)), phases, fontsize=7)
     axes.set_ylabel("count shift (LSB)")
@@ -242,7 +242,8 @@ def document(run, highrate_run, date):
     model = highrate.read_figures(spec / "model" / "tt" / "command.log")
     rate_table = highrate.table(highrate_run, "tt")
     follows = highrate.follows(highrate_run, "tt")
-    power = {corner: highrate.read_figures(spec / "power" / corner / "run.log").get("idd_ua") for corner in CORNERS}
+    power = {corner: highrate.read_figures(spec / "power" / corner / "run.log") for corner in CORNERS}
+    pairs = {corner: highrate.read_figures(spec / "pairs" / corner / "post.log") for corner in CORNERS}
     coarse = {corner: highrate.read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
     count = {corner: highrate.read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
     devices = pixel_devices()
@@ -285,16 +286,26 @@ seeds at tt.
 
 ## Operation
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
+| figure | {' | '.join(CORNERS)} |
+|---|{'---|' * len(CORNERS)}
 {corner_row("fine step, mean of 512 counts (mV)", count, "step_mv")}
 {corner_row("int after 512 fine counts (V)", count, "top_v")}
 {corner_row("fine step in the coarse bench (mV)", coarse, "fine_step_mv")}
 {corner_row("coarse step at 30 ns spacing (mV)", coarse, "coarse_step_mv")}
-| pixel supply current at 10 Mcounts/s (uA) | {' | '.join(f'{power[corner]:.3g}' if power[corner] else '' for corner in CORNERS)} |
+{corner_row("fine dead time (ns)", pairs, "dead_time_ns")}
+{corner_row("coarse dead time (ns)", pairs, "coarse_dead_time_ns")}
+{corner_row("latest second step of a coarse pair (ns)", pairs, "coarse_second_step_ns")}
+{corner_row("pixel supply current at 10 Mcounts/s, fine range (uA)", power, "idd_fine_ua")}
+{corner_row("pixel supply current at 10 Mcounts/s, coarse range (uA)", power, "idd_coarse_ua")}
 
 The fine range holds 512 counts and the coarse range about 128 over the same swing. The pixel
 supply current excludes the column source and the shared bias masters.
+
+A dead time is the least spacing from which every pair of avalanches counts two whole steps.
+In the coarse range the shaper holds each sequence until the follower has recovered from the
+last coarse swing return, so a second avalanche inside that wait is counted when the wait ends,
+up to the latest second step above, and a third one inside it is lost. The coarse range keeps up
+with avalanches 30 ns apart.
 
 ## Area
 
@@ -340,7 +351,9 @@ A 50 mV square ripple with 1 ns edges, in six phases against the pulses, during 
 `model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
 at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
 {model.get('model_step_mv', math.nan):.4g} mV against {model.get('transistor_step_mv', math.nan):.4g} mV on the transistors, with a
-dead time of {model.get('dead_time_ns', math.nan):g} ns and an end-point INL of {model.get('inl_lsb', math.nan):.3g} LSB over 512 counts.
+fine dead time of {model.get('dead_time_ns', math.nan):g} ns, a coarse dead time of {model.get('dead_time_coarse_ns', math.nan):g} ns and an end-point INL of
+{model.get('inl_lsb', math.nan):.3g} LSB over 512 counts. The model drops an avalanche closer than the dead time
+of its range to the last one it counted, and does not hold back a coarse avalanche for the wait.
 
 ## Count response
 

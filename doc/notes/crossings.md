@@ -18,25 +18,23 @@ fine step and function limits), since the locked rows on that bench are mismatch
 `signoff sim`, and the list of benches is one variable.
 
 ## Results
-Schematic, from `make crossings` on the present circuits:
+From `make crossings` on the drawn core in the channel, 2026-12-22, before the fs corner was
+locked and before the coarse wait, the fair coarse bench and the follower's 4/1 mirror:
 
 | bench | figure | sf_cold | ff_hot_lowvdd | fs_hot | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| frontend | pulse width (ns) | 3.73 | 3.14 | 3.01 | 3.68 | 2.69 |
-| frontend | smallest phase gap (ns) | 0.78 | 0.61 | 0.63 | 0.93 | 0.47 |
-| stability | follower error (mV) | 8.03 | 9.10 | 21.87 | 8.77 | 8.32 |
-| stability | follower error span (mV) | 7.89 | 9.92 | 21.96 | 7.91 | 9.12 |
-| stability | phase margin (deg) | 72.3 | 70.6 | 73.0 | 72.0 | 70.7 |
-| stability | loop gain (dB) | 31.5 | 30.1 | 30.7 | 31.6 | 30.1 |
-| step | mean fine step (mV) | 0.710 | 0.709 | 0.807 | 0.714 | 0.717 |
+| frontend | pulse width, ns | 3.827 | 3.073 | 2.918 | 3.726 | 2.638 |
+| frontend | smallest phase gap, ns | 0.799 | 0.611 | 0.662 | 0.932 | 0.492 |
+| stability | follower error, mV | 7.798 | 9.282 | 21.87 | 8.525 | 8.466 |
+| stability | follower error span, mV | 7.437 | 9.799 | 21.65 | 7.455 | 8.973 |
+| stability | phase margin, deg | 84.57 | 82.87 | 83.59 | 84.5 | 82.95 |
+| stability | loop gain, dB | 31.72 | 29.86 | 30.53 | 31.82 | 29.87 |
+| step | fine step, mV | 0.7171 | 0.7279 | 0.8384 | 0.7229 | 0.7243 |
 | step | miscounts | 0 | 0 | 0 | 0 | 0 |
-| coarse | coarse ratio | 3.61 | 3.60 | 3.16 | 3.60 | 3.57 |
-| coarse | guard - int at a fine hold fall (mV) | 3.7 | 4.6 | 14.7 | 5.0 | 2.9 |
-
-The front end keeps its pulse width (2 to 5 ns) and phase gaps (0.3 ns or more) at every
-crossing, and the phase margin stays above 60 degrees. The follower error misses its 1 mV budget
-everywhere, as it does at the locked corners, and the coarse ratio is under 3.6 at four of five
-crossings, as at the locked corners. Both rows are pending for that reason.
+| coarse | coarse ratio | 3.56 | 3.497 | 2.733 | 3.363 | 3.515 |
+| coarse | coarse bench fine step, mV | 0.7096 | 0.7206 | 0.8243 | 0.716 | 0.7143 |
+| coarse | guard - int at a fine hold fall, mV | 1.665 | 2.863 | 12.99 | 2.94 | 0.8239 |
+| coarse | guard - int at the second coarse hold fall, mV | 2.965 | 2.089 | 6.192 | 1.668 | 5.362 |
 
 ## Failure at fs_hot
 fs_hot is the one crossing that fails rows that the locked corners meet. The follower error
