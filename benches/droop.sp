@@ -12,7 +12,7 @@ vsupply vsrc 0 {vdd}
 .ic v(xchan.xpix.int)={0.15 + top*0.36}
 
 .control
-save v(trig) v(xchan.xpix.int) v(col) v(xchan.xpix.guard)
+save v(trig) v(xchan.xpix.int) v(col) v(xchan.xpix.guard) v(xchan.xpix.xcell.pktc)
 * Time is written with 13 digits, since six repeat a time point in a long run.
 set numdgt=12
 set wr_singlescale
@@ -28,10 +28,13 @@ tran 1n 101.4u 0 20n
 wrdata top.txt v(trig) v(xchan.xpix.int) v(col)
 meas tran guard_top find v(xchan.xpix.guard) at=101.3u
 meas tran int_top find v(xchan.xpix.int) at=101.3u
+meas tran pktc_top find v(xchan.xpix.xcell.pktc) at=101.3u
 
 * GUARD AT THE END OF THE HOLD
+* pktc starts at guard in the top run, as the tie holds it after a fine staircase.
 let guard_bottom_mv = 1000*abs(tran1.guard_bottom - tran1.int_bottom)
 let guard_top_mv = 1000*abs(guard_top - int_top)
-print guard_bottom_mv guard_top_mv
+let pktc_top_mv = 1000*abs(pktc_top - guard_top)
+print guard_bottom_mv guard_top_mv pktc_top_mv
 .endc
 .end

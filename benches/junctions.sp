@@ -5,7 +5,7 @@
 
 * With clear held, int follows vrst through the reset pair and guard follows int, so a DC sweep
 * or a slow ramp of vrst walks the whole staircase. The ramp climbs 0.41 V in 10.24 us, the
-* time of 512 counts at 20 ns, which is the fastest that the floating pktc must follow.
+* time of 512 counts at 20 ns, which is the fastest that the tie must hold pktc at guard.
 .param ramp=1 tclear=1 coarse=0 tramp=10.24u
 
 * SUPPLIES
@@ -69,11 +69,13 @@ let dc_fine_pkt_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.pkt))
 let dc_fine_int_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.int))
 let dc_fine_mid_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.mid))
 let dc_fine_pktc_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.pktc))
+let dc_fine_offset_mv = 1000*vecmax(abs(v(xchan.xpix.xcell.pktc) - v(xchan.xpix.guard)))
 compose dc_fine_held values $&dc_fine_pkt_mv $&dc_fine_int_mv $&dc_fine_mid_mv
 let dc_fine_held_mv = vecmax(dc_fine_held)
-print dc_fine_pkt_mv dc_fine_int_mv dc_fine_mid_mv dc_fine_pktc_mv
+print dc_fine_pkt_mv dc_fine_int_mv dc_fine_mid_mv dc_fine_pktc_mv dc_fine_offset_mv
 set dc_fine_held_mv = "$&dc_fine_held_mv"
 set dc_fine_pktc_mv = "$&dc_fine_pktc_mv"
+set dc_fine_offset_mv = "$&dc_fine_offset_mv"
 
 alterparam coarse = 1
 reset
@@ -89,7 +91,6 @@ set dc_coarse_held_mv = "$&dc_coarse_held_mv"
 set dc_coarse_pktc_mv = "$&dc_coarse_pktc_mv"
 
 * RAMP IN THE FINE RANGE
-* pktc floats here and keeps the charge that it had at the bottom.
 alterparam coarse = 0
 reset
 tran 5n 13u 0 5n
@@ -97,16 +98,19 @@ let ramp_pkt_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.pkt))
 let ramp_int_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.int))
 let ramp_mid_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.mid))
 let ramp_pktc_mv = 1000*vecmax(v(xchan.xpix.guard) - v(xchan.xpix.xcell.pktc))
+let ramp_offset_mv = 1000*vecmax(abs(v(xchan.xpix.xcell.pktc) - v(xchan.xpix.guard)))
 meas tran top_guard find v(xchan.xpix.guard) at=12u
-print ramp_pkt_mv ramp_int_mv ramp_mid_mv ramp_pktc_mv
+print ramp_pkt_mv ramp_int_mv ramp_mid_mv ramp_pktc_mv ramp_offset_mv
 
 * WORST OVER THE STAIRCASE
-* The held figure leaves out pktc, which no switch holds in the fine range.
+* The held figure leaves out pktc, which the tie and not a count switch holds in the fine range.
 compose held values $dc_fine_held_mv $dc_coarse_held_mv $&ramp_pkt_mv $&ramp_int_mv $&ramp_mid_mv
 let forward_bias_held_mv = vecmax(held)
 compose every values $&forward_bias_held_mv $dc_fine_pktc_mv $dc_coarse_pktc_mv $&ramp_pktc_mv
 let forward_bias_mv = vecmax(every)
-print forward_bias_mv forward_bias_held_mv
+compose offsets values $dc_fine_offset_mv $&ramp_offset_mv
+let pktc_offset_mv = vecmax(offsets)
+print forward_bias_mv forward_bias_held_mv pktc_offset_mv
 
 * COUNTS AT THE BOTTOM
 * The swing return pulls pkt below guard for a moment while the injection switch restores it.

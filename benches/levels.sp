@@ -33,20 +33,52 @@ vsupply vsrc 0 {vdd}
 
 * CAPACITANCE PROBES
 * A lone unit MIM cell gives Cp, and Cint is 140 of them. A second counter cell with every
-* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current. The source reaches
-* the inner pkt node by its flattened name. The probes share only the quiet vdd and vnw with the
-* channel and draw no current from them.
+* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current. The sources reach
+* the inner pkt and sw nodes by their flattened names. The probes share only the quiet vdd and
+* vnw with the channel and draw no current from them.
+.param acpkt=1 acswing=0
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 vprobelevel probelevel 0 {level*1m}
 vprobeon probeon 0 {vdd}
 vprobel probel 0 0.2
 vprobeh probeh 0 0.3
-vprobepkt xprobe.pkt 0 dc {level*1m} ac 1
+vprobepkt xprobe.pkt 0 dc {level*1m} ac {acpkt}
+vprobesw xprobe.sw 0 dc 0.2 ac {acswing}
 xprobe 0 0 0 probeon 0 0 probelevel probel probeh probelevel probelevel vnw vdd 0 counter_cell
+
+* PACKET PROBE IN THE COARSE RANGE
+* Driven at sw with pkt held, like the fine probe, it gives the coupling of all four cells.
+vprobepktc xprobec.pkt 0 dc {level*1m} ac 0
+vprobeswc xprobec.sw 0 dc 0.2 ac {acswing}
+xprobec 0 0 0 probeon 0 probeon probelevel probel probeh probelevel probelevel vnw vdd 0 counter_cell
 
 .control
 save v(xchan.xpix.guard) v(xchan.xpix.int) v(xchan.xpix.hold)
+
+* PACKET RATIO AND CPP AT MID-LEVEL
+* The ratio is the coarse over the fine charge that the swing moves into the held pkt. Cpp is
+* all of pkt's capacitance but that to sw, with pktc on its tie.
+alterparam level = 350
+alterparam acpkt = 0
+alterparam acswing = 1
+reset
+ac lin 1 1meg 1meg
+let cswing = imag(i(vprobepkt))/(2*pi*1e6)
+let cswingc = imag(i(vprobepktc))/(2*pi*1e6)
+let packet_ratio = cswingc/cswing
+set cswing = "$&cswing"
+set packet_ratio = "$&packet_ratio"
+alterparam acpkt = 1
+alterparam acswing = 0
+reset
+ac lin 1 1meg 1meg
+let cpp_ff = (imag(-i(vprobepkt))/(2*pi*1e6) - $cswing)*1e15
+let cswing_ff = $cswing*1e15
+let packet_ratio = $packet_ratio
+print packet_ratio cpp_ff cswing_ff
+
+setplot const
 let dvs = 0.1
 let q_least_fc = 1e9
 let q_most_fc = -1e9

@@ -205,12 +205,14 @@ cellname create counter_cell
 load counter_cell
 
 # CAPACITOR ARRAY
-# Column and row pitches of the unit cells (capm centres). The packet cells take the four
-# central places on their own bottom plate, so the gaps around them are wider (1.34 um from
-# any capm to other metal3), and the rows next to them leave room for the pkt and pktc landings.
-set col_pitch {3.06 3.06 3.06 3.06 4.4 2.94 4.4 3.06 3.06 3.06 3.06}
-set row_pitch {2.94 2.94 2.94 2.94 5.2 2.94 5.2 2.94 2.94 2.94 2.94}
-set col_x {1.25}
+# Column and row pitches of the unit cells (capm centres). The packet cells take columns 4
+# and 5 of rows 4 and 5: the fine cell at the lower left on its own plate (sw) and the three
+# coarse cells on a second plate (swc). A capm must keep 1.34 um from any metal3 that is not
+# its own plate, which sets the pitches around and between the two packet plates. The wide
+# row gap below them holds the int, pkt and pktc landings right over the guarded well.
+set col_pitch {3.06 3.06 3.06 4.30 3.64 4.30 3.06 3.06 3.06 3.06 3.06}
+set row_pitch {2.94 2.94 2.94 5.2 3.64 3.64 2.94 2.94 2.94 2.94 2.94}
+set col_x {0.75}
 foreach p $col_pitch { lappend col_x [expr {[lindex $col_x end] + $p}] }
 set row_y {3.0}
 foreach p $row_pitch { lappend row_y [expr {[lindex $row_y end] + $p}] }
@@ -224,7 +226,7 @@ for {set row 0} {$row < 12} {incr row} {
     for {set col 0} {$col < 12} {incr col} {
         set xc [lindex $col_x $col]
         set yc [lindex $row_y $row]
-        if {$col == 5} {
+        if {$col == 4} {
             place $unit c${col}_${row} [expr {$xc - $unit_offset}] $yc h
         } else {
             place $unit c${col}_${row} [expr {$xc + $unit_offset}] $yc
@@ -232,34 +234,40 @@ for {set row 0} {$row < 12} {incr row} {
     }
 }
 
+set x0 [lindex $col_x 0]
+set x3 [lindex $col_x 3]
 set x4 [lindex $col_x 4]
 set x5 [lindex $col_x 5]
 set x6 [lindex $col_x 6]
-set x7 [lindex $col_x 7]
 set y0 [lindex $row_y 0]
+set y1 [lindex $row_y 1]
+set y3 [lindex $row_y 3]
 set y4 [lindex $row_y 4]
 set y5 [lindex $row_y 5]
 set y6 [lindex $row_y 6]
-set y7 [lindex $row_y 7]
 set y11 [lindex $row_y 11]
 set right_edge [expr {[lindex $col_x 11] + 1.91}]
 
 # Cint bottom plate: one metal3 sheet on vss, open around the packet cells
-rect m3 0 [expr {$y0 - 1.25}] $right_edge [expr {$y11 + 1.25}]
-box values [um [expr {$x4 + 1.91}]] [um [expr {$y4 + 1.25}]] [um [expr {$x7 - 1.25}]] [um [expr {$y7 - 1.25}]]
+rect m3 [expr {$x0 - 1.25}] [expr {$y0 - 1.25}] $right_edge [expr {$y11 + 1.25}]
+box values [um [expr {$x3 + 1.91}]] [um [expr {$y3 + 1.25}]] [um [expr {$x6 - 1.25}]] [um [expr {$y6 - 1.25}]]
 erase m3
 
-# Packet bottom plate on sw
-rect m3 [expr {$x5 - 1.91}] [expr {$y5 - 1.25}] [expr {$x6 + 1.91}] [expr {$y6 + 1.25}]
+# Coarse bottom plate on swc: the three cells joined across their gaps
+# Each fill stops 0.45 um from the centre line of its gap, where the metal4 join of the coarse
+# top plates crosses. The fill edge trims the joins' coupling to swc, which sets the packet
+# ratio (4.04 over full fills in an earlier drawing).
+rect m3 [expr {$x5 + 0.45}] [expr {$y4 + 1.25}] [expr {$x5 + 1.91}] [expr {$y5 - 1.25}]
+rect m3 [expr {$x4 + 1.25}] [expr {$y5 + 0.45}] [expr {$x5 - 1.25}] [expr {$y5 + 1.25}]
 
 # Cint top plates: a metal4 strip on every column, joined by a bus below and above the array
 set bus_low [expr {$y0 - 1.75}]
 set bus_high [expr {$y11 + 1.75}]
 for {set col 0} {$col < 12} {incr col} {
     set xc [lindex $col_x $col]
-    if {$col in {5 6}} {
-        vwire m4 $xc $bus_low $y4 1.0
-        vwire m4 $xc $y7 $bus_high 1.0
+    if {$col in {4 5}} {
+        vwire m4 $xc $bus_low $y3 1.0
+        vwire m4 $xc $y6 $bus_high 1.0
     } else {
         vwire m4 $xc $bus_low $bus_high 1.0
     }
@@ -268,178 +276,243 @@ hwire m4 $bus_low [lindex $col_x 0] [lindex $col_x 11] 0.45
 hwire m4 $bus_high [lindex $col_x 0] [lindex $col_x 11] 0.45
 
 # Coarse top plates joined into pktc
-hwire m4 $y6 $x5 $x6 0.4
-vwire m4 $x6 $y5 $y6 0.4
+hwire m4 $y5 $x4 $x5 0.4
+vwire m4 $x5 $y4 $y5 0.4
 
-# pkt and pktc landings: metal3 islands in the wide row gaps, 1.34 um from every capm
-proc landing {x y} {
-    rect m3 [expr {$x - 0.5}] [expr {$y - 0.18}] [expr {$x + 0.5}] [expr {$y + 0.18}]
-    via3 [expr {$x + 0.2}] $y
-    via2 [expr {$x - 0.26}] $y
-}
-set pkt_y [expr {$y4 + 2.6}]
-set pktc_y [expr {$y6 + 2.6}]
-landing $x5 $pkt_y
-vwire m4 [expr {$x5 + 0.2}] $pkt_y $y5 0.34
-landing $x5 $pktc_y
-vwire m4 [expr {$x5 + 0.2}] $pktc_y $y6 0.4
-set pkt_x [expr {$x5 - 0.26}]
-set pktc_x [expr {$x5 + 0.76}]
-hwire m2 $pktc_y $pkt_x $pktc_x 0.38
+# ROW A: switches in the deep n-well, under the landings
+# The transfer and injection switches are the two fingers of one device and share its pkt
+# strip, which keeps pkt to two diffusions. Strips are given their nets so that int, pkt and
+# pktc rise straight from a strip to their landings.
+set ya 15.5
+set xm $x4                       ;# shared pkt strip, under the fine top plate
+set landing_y [expr {$y3 + 2.6}]
+mos xrsto sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 [expr {$xm - 6.05}] $ya
+mos xtie sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 [expr {$xm - 2.95}] $ya
+mos xrsti sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 [expr {$xm - 1.55}] $ya
+mos xrange sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 [expr {$xm + 1.3}] $ya
+mos xtiec sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 [expr {$xm + 2.7}] $ya
+set vrst_tap_x [expr {$xm - 6.95}]
+set guard_tap_x [expr {$xm - 3.75}]
 
-# int landing below the array, tied to the lower bus
-set int_land_y [expr {$y0 - 2.6}]
-landing 13.76 $int_land_y
-vwire m4 13.96 $int_land_y $bus_low 0.4
+# two-finger device: finger 0 (xfer) has its gate contact below, finger 1 (hold) above
+set pair [makecell sky130_fd_pr__nfet_01v8 w $switch_w l 0.15 nf 2 guard 0 topc 1 botc 1]
+place $pair xpair $xm $ya
+set pair_pitch 0.48
+set pair_int_x [expr {$xm - $pair_pitch}]
+set pair_guard_x [expr {$xm + $pair_pitch}]
+set xfer_pad_y [expr {$ya - $switch_w/2. - 0.275}]
+set hold_pad_y [expr {$ya + $switch_w/2. + 0.275}]
+rect m1 [expr {$xm - 0.44}] [expr {$xfer_pad_y - 0.115}] [expr {$xm - 0.04}] [expr {$xfer_pad_y + 0.115}]
+rect m1 [expr {$xm + 0.04}] [expr {$hold_pad_y - 0.115}] [expr {$xm + 0.44}] [expr {$hold_pad_y + 0.115}]
 
-# sw and vss drops to metal2, in gaps between capm cells
-set sw_x [expr {($x5 + $x6)/2.}]
-set sw_y [expr {($y5 + $y6)/2.}]
-via2 $sw_x $sw_y
-set vss_drop_y [expr {([lindex $row_y 0] + [lindex $row_y 1])/2.}]
-via2 1.25 $vss_drop_y
-
-# DEEP N-WELL: guarded p-well and the vrst p-well, under the pkt landing
-box values 5.9um 12.8um 18.9um 17.1um
+# deep n-well with the vrst p-well on the left and the guarded p-well on the right
+box values [um [expr {$xm - 8.45}]] 12.8um [um [expr {$xm + 4.45}]] 17.6um
 kit sky130::deep_nwell_draw
-rect nwell 9.05 12.4 10.05 17.5
-mcon 5.87 15.0
+rect nwell [expr {$xm - 5.3}] 12.4 [expr {$xm - 4.3}] 18.0
+set vnw_x [expr {$xm - 8.48}]
+mcon $vnw_x $ya
+tap p $vrst_tap_x [expr {$ya - 0.5}] [expr {$ya + 0.5}]
+tap p $guard_tap_x [expr {$ya - 0.5}] [expr {$ya + 0.5}]
 
-# ROW A: switches in the deep n-well
-# Strips are given their nets in the order that lets pkt, int and mid be shared by neighbours.
-set ya 15.0
-mos xrsto sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 8.3 $ya
-mos xtie sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 11.4 $ya
-mos xrsti sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 12.8 $ya
-mos xxfer sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 14.2 $ya
-mos xinj sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 15.6 $ya
-mos xrange sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 17.0 $ya
-tap p 7.4 14.5 15.5
-tap p 10.6 14.5 15.5
+set t_vrst 11.9
+set t_mid 12.4
+set t_guard 12.9
+set t_int 13.4
+set t_gate 16.5
+set t_range 17.0
+set t_clear 17.0
+set clear_x [expr {$xm - 8.2}]
+set clearn_x [expr {$xm - 4.93}]
+set xfer_x [expr {$xm - 0.95}]
+set hold_x [expr {$xm + 0.3}]
+set sw_x [expr {$xm + 3.5}]
+set range_x [expr {$xm + 4.0}]
+set rangen_x [expr {$xm + 4.4}]
+set swc_x [expr {$x5 + 1.3}]
 
-set t_vrst 11.6
-set t_pktc 12.1
-set t_mid 12.6
-set t_guard 13.1
-set t_int 13.6
-set t_pkt 14.1
-set t_hold 16.0
-set t_xfer 16.0
-set t_range 16.0
-set t_clearn 16.0
-set t_clear 16.5
-set int_x 13.5
-set clear_x 6.5
-set clearn_x 10.2
-
-track $t_vrst 7.4 [strip_x xrsto 0]
-track $t_pktc [strip_x xrange 1] $pktc_x
+track $t_vrst $vrst_tap_x [strip_x xrsto 0]
 track $t_mid [strip_x xrsto 1] [strip_x xrsti 0]
-track $t_guard 10.6 [strip_x xinj 1]
-track $t_int [strip_x xrsti 1] [strip_x xxfer 0]
-hwire m1 $t_pkt [strip_x xxfer 1] $pkt_x 0.14
-track $t_hold 15.6 15.6
-track $t_xfer 14.2 14.2
-track $t_range 17.0 17.0
-track $t_clear $clear_x 12.8
-track $t_clearn $clearn_x 11.4
+track $t_guard $guard_tap_x [strip_x xtiec 1]
+track $t_int [strip_x xrsti 1] $pair_int_x
+track $t_gate $clearn_x [lindex $mosinfo(xtie) 0]
+track $t_gate $xfer_x $xfer_x
+track $t_gate $hold_x $hold_x
+track $t_gate [lindex $mosinfo(xtiec) 0] $rangen_x
+track $t_range [lindex $mosinfo(xrange) 0] $range_x
+track $t_clear $clear_x [lindex $mosinfo(xrsti) 0]
 
 sd xrsto 0 $t_vrst
 sd xrsto 1 $t_mid
 gate xrsto $t_clear
 sd xtie 0 $t_guard
 sd xtie 1 $t_mid
-gate xtie $t_clearn
+gate xtie $t_gate
 sd xrsti 0 $t_mid
 sd xrsti 1 $t_int
 gate xrsti $t_clear
-sd xxfer 0 $t_int
-sd xxfer 1 $t_pkt
-gate xxfer $t_xfer
-sd xinj 0 $t_pkt
-sd xinj 1 $t_guard
-gate xinj $t_hold
-sd xrange 0 $t_pkt
-sd xrange 1 $t_pktc
 gate xrange $t_range
-link 7.4 15.0 $t_vrst
-link 10.6 15.0 $t_guard
+sd xtiec 1 $t_guard
+gate xtiec $t_gate
+link $vrst_tap_x $ya $t_vrst
+link $guard_tap_x $ya $t_guard
 
-# ROW B: swing pair and clear inverter, in the substrate
-set yb 4.5
-mos xswl sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 4.0 $yb
-mos xswh sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 5.5 $yb
-mos xcln sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 7.0 $yb
-mos xclp sky130_fd_pr__pfet_01v8 $switch_w 0.15 1 9.5 $yb
-tap p 3.0 4.0 5.0
-rect nwell 8.6 3.4 11.4 5.7
-tap n 10.6 4.0 5.0
+# the pair: strips down to their tracks, xfer out below finger 0, hold up from finger 1
+set strip_via_y [expr {$ya - $switch_w/2. + 0.16}]
+link $pair_int_x $strip_via_y $t_int
+link $pair_guard_x $strip_via_y $t_guard
+hwire m1 $xfer_pad_y $xfer_x [expr {$xm - 0.24}] 0.23
+link $xfer_x $xfer_pad_y $t_gate
+link $hold_x [expr {$hold_pad_y + 0.045}] $t_gate
 
-set t_vdd 0.8
-set t_vrefh 1.3
-set t_vrefl 1.8
-set t_clearn_b 2.3
-set t_sw 2.8
-set t_vss 3.3
-set t_swl 5.8
-set t_swh 6.3
-set t_clear_b 6.8
+# LANDINGS
+# Metal3 islands in the row gap, 1.34 um from every capm, each on the riser of its strip.
+# int and pkt stack via3 on via2 to keep the island small.
+proc stacked_landing {x y} {
+    rect m3 [expr {$x - 0.33}] [expr {$y - 0.2}] [expr {$x + 0.33}] [expr {$y + 0.2}]
+    via2 $x $y
+    via3 $x $y
+}
+# pkt joins the shared strip and the range switch on its island and rises into the fine cell
+set pkt_range_x [strip_x xrange 0]
+stacked_landing $xm $landing_y
+rect m3 $xm [expr {$landing_y - 0.2}] [expr {$pkt_range_x + 0.19}] [expr {$landing_y + 0.2}]
+foreach x [list $xm $pkt_range_x] {
+    via1 $x $strip_via_y
+    vwire m2 $x $strip_via_y $landing_y
+}
+via2 $pkt_range_x $landing_y
+vwire m4 $xm $landing_y [expr {$y4 - 0.5}] 0.34
 
-track $t_vdd [strip_x xclp 0] 10.6
+# pktc joins its two strips in metal1 between the devices and rises under the first coarse cell
+set pktc_via3_x [expr {$x5 - 0.62}]
+set pktc_range_x [strip_x xrange 1]
+set pktc_tie_x [strip_x xtiec 0]
+hwire m1 $ya $pktc_range_x $pktc_tie_x 0.23
+rect m3 [expr {$pktc_tie_x - 0.19}] [expr {$landing_y - 0.2}] [expr {$pktc_via3_x + 0.19}] [expr {$landing_y + 0.2}]
+via1 $pktc_tie_x $strip_via_y
+vwire m2 $pktc_tie_x $strip_via_y $landing_y
+via2 $pktc_tie_x $landing_y
+via3 $pktc_via3_x $landing_y
+vwire m4 $pktc_via3_x $landing_y [expr {$y4 - 0.5}] 0.34
+
+# int rises from its strip in xrsti to the top plate strip of column 3
+set int_x [strip_x xrsti 1]
+stacked_landing $int_x $landing_y
+hwire m4 $landing_y $x3 $int_x 0.34
+
+# SWING DROPS
+# sw leaves the fine plate on its contact side and runs above row A to the right-hand risers,
+# swc leaves the coarse plate beside the first coarse cell.
+set sw_drop_x [expr {$x4 - 1.3}]
+set sw_drop_y [expr {$y4 + 0.58}]
+via2 $sw_drop_x $sw_drop_y
+hwire m2 $sw_drop_y $sw_drop_x $sw_x
+set swc_drop_y [expr {$y4 - 0.6}]
+via2 $swc_x $swc_drop_y
+
+# ROW B: swing switches and the two inverters, in the substrate
+set yb 5.1
+mos xswl sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 3.5 $yb
+mos xswh sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 5.0 $yb
+mos xswcj sky130_fd_pr__nfet_01v8 $swing_w 0.15 1 6.5 $yb
+mos xswcl sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 8.6 $yb
+mos xcln sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 10.0 $yb
+mos xrngn sky130_fd_pr__nfet_01v8 $switch_w 0.15 1 11.4 $yb
+mos xclp sky130_fd_pr__pfet_01v8 $switch_w 0.15 1 13.9 $yb
+mos xrngp sky130_fd_pr__pfet_01v8 $switch_w 0.15 1 15.3 $yb
+tap p 2.5 [expr {$yb - 0.5}] [expr {$yb + 0.5}]
+rect nwell 13.0 [expr {$yb - 1.1}] 17.1 [expr {$yb + 1.2}]
+tap n 16.3 [expr {$yb - 0.5}] [expr {$yb + 0.5}]
+
+set t_vdd 0.4
+set t_vrefh 0.9
+set t_vrefl 1.4
+set t_sw 1.9
+set t_clearn_b 2.4
+set t_rangen_b 2.9
+set t_swc 3.4
+set t_vss 3.9
+set t_swing 6.4
+set t_clear_b 6.9
+set t_range_b 7.4
+set t_rangen_g 7.9
+set vss_drop_x $x0
+set vss_drop_y [expr {($y0 + $y1)/2.}]
+
+track $t_vdd [strip_x xclp 0] 16.3
 track $t_vrefh [strip_x xswh 0] [strip_x xswh 0]
-track $t_vrefl [strip_x xswl 0] [strip_x xswl 0]
-track $t_clearn_b [strip_x xcln 1] $clearn_x
+track $t_vrefl [strip_x xswl 0] [strip_x xswcl 1]
+track $t_clearn_b $clearn_x [strip_x xclp 1]
+track $t_rangen_b [strip_x xrngn 1] $rangen_x
 track $t_sw [strip_x xswl 1] $sw_x
-track $t_vss 1.25 [strip_x xcln 0]
-track $t_swl 4.0 4.0
-track $t_swh 5.5 5.5
-track $t_clear_b $clear_x 9.5
+track $t_swc [strip_x xswcj 1] $swc_x
+track $t_vss $vss_drop_x [strip_x xrngn 0]
+track $t_swing 3.5 3.5
+track $t_swing 5.0 5.0
+track $t_clear_b $clear_x [lindex $mosinfo(xclp) 0]
+track $t_range_b [lindex $mosinfo(xswcj) 0] $range_x
+track $t_rangen_g [lindex $mosinfo(xswcl) 0] $rangen_x
 
 sd xswl 0 $t_vrefl
 sd xswl 1 $t_sw
-gate xswl $t_swl
+gate xswl $t_swing
 sd xswh 0 $t_vrefh
 sd xswh 1 $t_sw
-gate xswh $t_swh
+gate xswh $t_swing
+sd xswcj 0 $t_sw
+sd xswcj 1 $t_swc
+gate xswcj $t_range_b
+sd xswcl 0 $t_swc
+sd xswcl 1 $t_vrefl
+gate xswcl $t_rangen_g
 sd xcln 0 $t_vss
 sd xcln 1 $t_clearn_b
 gate xcln $t_clear_b
+sd xrngn 0 $t_vss
+sd xrngn 1 $t_rangen_b
+gate xrngn $t_range_b
 sd xclp 0 $t_vdd
 sd xclp 1 $t_clearn_b
 gate xclp $t_clear_b
-link 3.0 4.5 $t_vss
-link 10.6 4.5 $t_vdd
+sd xrngp 0 $t_vdd
+sd xrngp 1 $t_rangen_b
+gate xrngp $t_range_b
+link 2.5 $yb $t_vss
+link 16.3 $yb $t_vdd
 
 # CROSS CONNECTIONS
 link $clear_x $t_clear_b $t_clear
-link $clearn_x $t_clearn_b $t_clearn
-vwire m2 $int_x $int_land_y $t_int
-via1 $int_x $t_int
-vwire m2 1.25 $vss_drop_y $t_vss
-via1 1.25 $t_vss
-vwire m2 $pkt_x $pkt_y $t_pkt 0.14
-via1 $pkt_x $t_pkt
-vwire m2 $pktc_x $pktc_y $t_pktc
-via1 $pktc_x $t_pktc
-vwire m2 $sw_x $sw_y $t_sw
+link $clearn_x $t_clearn_b $t_gate
+link $range_x $t_range_b $t_range
+link $rangen_x $t_rangen_b $t_rangen_g
+link $rangen_x $t_rangen_g $t_gate
+vwire m2 $vss_drop_x $vss_drop_y $t_vss
+via2 $vss_drop_x $vss_drop_y
+via1 $vss_drop_x $t_vss
+vwire m2 $sw_x $sw_drop_y $t_sw
 via1 $sw_x $t_sw
+vwire m2 $swc_x $swc_drop_y $t_swc
+via1 $swc_x $t_swc
 
 # PORTS
-label_port hold m1 15.6 $t_hold
-label_port xfer m1 14.2 $t_xfer
-label_port swh m1 5.5 $t_swh
-label_port swl m1 4.0 $t_swl
+label_port hold m1 $hold_x $t_gate
+label_port xfer m1 $xfer_x $t_gate
+label_port swh m1 5.0 $t_swing
+label_port swl m1 3.5 $t_swing
 label_port clear m1 [expr {$clear_x + 0.4}] $t_clear
-label_port range m1 17.0 $t_range
-label_port vrst m1 7.7 $t_vrst
+label_port range m1 [expr {$range_x - 0.4}] $t_range
+label_port vrst m1 [expr {$vrst_tap_x + 0.3}] $t_vrst
 label_port vrefl m1 [strip_x xswl 0] $t_vrefl
 label_port vrefh m1 [strip_x xswh 0] $t_vrefh
-label_port int m1 $int_x $t_int
-label_port guard m1 10.9 $t_guard
-label_port vnw m1 5.87 15.0
-label_port vdd m1 10.0 $t_vdd
-label_port vss m1 2.0 $t_vss
-label_net pkt m1 16.5 $t_pkt
+label_port int m1 [expr {$int_x + 0.4}] $t_int
+label_port guard m1 [expr {$guard_tap_x + 0.3}] $t_guard
+label_port vnw m1 $vnw_x $ya
+label_port vdd m1 14.5 $t_vdd
+label_port vss m1 1.6 $t_vss
+label_net pkt m3 [expr {$xm + 0.6}] $landing_y
+label_net pktc m3 [expr {$pktc_tie_x + 0.3}] $landing_y
+label_net sw m1 12.0 $t_sw
+label_net swc m1 12.0 $t_swc
 
 select top cell
 gds write $out_dir/counter_cell.gds

@@ -30,8 +30,9 @@ vhold holdsrc 0 {level*1m}
 * A lone unit MIM cell gives the unit capacitance. Two counter cells with every switch off, one
 * with range on, are driven at pkt to give all of its capacitance, and at sw to give the charge
 * that the swing moves into pkt, which in the drawn cell is more than one unit cell because of the
-* wiring between the plates and the floating coarse node. Each drive has its own ac run, since
-* the current into int moves vnw and vdd in the first.
+* wiring between the plates. With range on, swc follows sw through its join switch; with range
+* off it sits at vrefl and pktc at guard. Each drive has its own ac run, since the current into
+* int moves vnw and vdd in the first.
 vunit unit 0 dc 0 ac {acprobe}
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 vprobelevel probelevel 0 {level*1m}

@@ -38,3 +38,22 @@ With the follower pair at 20/2 and the drawn core in the channel, Ci is 12 to 15
 (`make review` on the signed-off circuits, 2026-12-22), inside both budgets. The extracted int
 wiring now counts as part of Cint in this method. q is -0.002 to +0.022 fC, and its change at
 ff_hot is 0.021 fC against 0.02 fC.
+
+## Coarse swing node
+With the coarse cells on their own swing node (Coarse swing node), the levels bench gives Ci of
+98.7 to 101.2 fF at tt and 103.0 to 106.0 fF at ss_cold, and q of -0.030 to -0.045 fC at tt
+and -0.034 to -0.053 fC at ss_cold (`signoff sim signoff/bogtally.toml levels --corner X`,
+2026-12-23). Both miss their budgets. The same bench on the cell before the change gave Ci of
+11.8 to 14.1 fF and q of +0.006 to +0.010 fC at tt.
+
+The method takes Cp as one unit cell (10.1 fF at tt). The swing of the drawn cell moves more
+than that into pkt through the wiring between the plates: 11.6 fF before the change, 0.65 fF of
+it through the floating pktc, and 10.9 fF now (cswing_ff). The step it sees is therefore too
+large for Cint + Cp + Cpp by that fraction, which hid about 200 fF of int wiring and follower
+input before and hides less of it now. The swing part of the step (normal minus zero-swing)
+fell by 5.6% at every level, as the coupling did, while the zero-swing step rose by 34 to 50 uV
+and kept the normal step within 2% of the old one (0.717 against 0.722 mV at 150 mV, 0.665
+against 0.654 mV at 550 mV).
+
+Open. The method needs the measured swing coupling in place of the unit cell, or budgets that
+allow for the wiring, before Ci and q can be judged on the drawn cell.

@@ -25,7 +25,14 @@ The extracted total on `pkt` is 3.79 fF:
 | gates (range, hold, xfer, clear) | 0.33 |
 
 ## State
-Open at the edge of the budget. The 0.80 fF to `sw` moves with the swing and acts as part of
-Cp, which leaves 2.99 fF of Cpp. Most of the rest is the fringe of the fine cell's own top
-plate to its neighbours in the common centroid (the coarse cells and the Cint plate), which
-narrower wiring did not change (3.84 fF to 3.79 fF).
+The 0.80 fF to `sw` moves with the swing and acts as part of Cp, which left 2.99 fF of Cpp.
+Most of the rest was the fringe of the fine cell's own top plate to its neighbours in the
+common centroid (the coarse cells and the Cint plate), which narrower wiring did not change
+(3.84 fF to 3.79 fF).
+
+With pktc tied to guard in the fine range, the 0.72 fF to pktc would have counted in full. The
+cell was redrawn with the coarse swing node (Coarse swing node): the pkt switches
+sit right under the fine cell, pkt has no track, and the coarse cells keep their distance. The
+levels bench now prints cpp_ff, all of pkt's capacitance but that to sw with pktc on its tie,
+junctions included: 2.57 fF at tt, 2.74 fF at fs_hot and 2.65 fF at ss_cold
+(`signoff sim signoff/bogtally.toml levels --corner X`, 2026-12-23).

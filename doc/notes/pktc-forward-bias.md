@@ -26,8 +26,9 @@ by some 60 mV. This is the coarse unit case already noted in the plan's changes 
 cut, now with a figure.
 
 ## State
-Open. We chose the range-change rule for the settling (the range bench, the README's pin table),
-which does not remove the forward bias: 386, 390 and 351 mV at tt, ss_cold and ff_hot on the
-signed-off circuits (`make review`, 2026-12-22). The other way out, an own swing node for the
-coarse cells with pktc held at guard in the fine range, changes the counter cell and its
-layout and is the next step.
+Closed by an own swing node for the coarse cells, with pktc tied to guard in the fine range
+(Coarse swing node). The junctions bench now prints pktc_offset_mv, the largest
+|pktc - guard| in the fine range over its DC sweep and its ramp: 0.005 mV at tt, 0.007 mV at
+fs_hot and 0.009 mV at ss_cold against a budget of 10 mV
+(`signoff sim signoff/bogtally.toml junctions --corner X`, 2026-12-23). Since the tie holds
+pktc, the range bench no longer starts it 0.3 V below guard.
