@@ -98,6 +98,13 @@ let follower_error_mv = vecmax(error)
 let error_span = 1000*(v(guard) - v(int))
 let follower_error_span_mv = vecmax(error_span) - vecmin(error_span)
 print follower_error_mv follower_error_span_mv
+meas dc follower_error_at150_mv find error_span at=0.15
+
+* INT-SIDE INPUT DEVICE HEADROOM
+* tail and diode are labelled in the drawn OTA, so the probe reaches them extracted too.
+let vsd = 1000*(v(xota.tail) - v(xota.diode))
+meas dc vsd_at150_mv find vsd at=0.15
+meas dc vsd_at560_mv find vsd at=0.56
 
 * FIGURES
 let pm_fine = 180 + ac2.phase_fine

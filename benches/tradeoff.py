@@ -10,28 +10,38 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 OUT = os.path.join(ROOT, "build/tradeoff")
 
-# name: pair W, L; mirror W, L; tail fingers of 0.5 uA; tail capacitor W, L (none for 0)
+# name: pair W, L; mirror unit W, L and units a side; tail fingers of 0.5 uA; tail capacitor
+# W, L (none for 0)
 SIZINGS = {
-    "tail_2ua": (30, 2, 8, 2, 4, (0, 0)),
-    "pair_60um2": (30, 2, 8, 2, 5, (0, 0)),
-    "pair_40um2": (20, 2, 8, 2, 5, (0, 0)),
-    "pair_30um2": (15, 2, 8, 2, 5, (0, 0)),
-    "short_mirror": (15, 2, 8, 1, 5, (0, 0)),
-    "long_mirror": (15, 2, 8, 4, 5, (0, 0)),
-    "long_pair": (20, 3, 8, 4, 5, (0, 0)),
-    "short_pair": (30, 1, 8, 2, 5, (0, 0)),
-    "pair_30um2_tailcap": (15, 2, 8, 2, 5, (8, 8)),
-    "chosen": (20, 2, 8, 2, 5, (7, 9)),
+    "tail_2ua": (30, 2, (4, 2, 2), 4, (0, 0)),
+    "pair_60um2": (30, 2, (4, 2, 2), 5, (0, 0)),
+    "pair_40um2": (20, 2, (4, 2, 2), 5, (0, 0)),
+    "pair_30um2": (15, 2, (4, 2, 2), 5, (0, 0)),
+    "short_mirror": (15, 2, (4, 1, 2), 5, (0, 0)),
+    "long_mirror": (15, 2, (4, 4, 2), 5, (0, 0)),
+    "long_pair": (20, 3, (4, 4, 2), 5, (0, 0)),
+    "short_pair": (30, 1, (4, 2, 2), 5, (0, 0)),
+    "pair_30um2_tailcap": (15, 2, (4, 2, 2), 5, (8, 8)),
+    "chosen": (20, 2, (4, 2, 2), 5, (7, 9)),
+    "wide_mirror": (20, 2, (4, 2, 5), 5, (7, 9)),
+    "mirror_2x4_1": (20, 2, (4, 1, 2), 5, (7, 9)),
+    "mirror_3x4_1": (20, 2, (4, 1, 3), 5, (7, 9)),
+    "mirror_5x4_1": (20, 2, (4, 1, 5), 5, (7, 9)),
+    "mirror_6x4_1": (20, 2, (4, 1, 6), 5, (7, 9)),
+    "mirror_4x4_1.5": (20, 2, (4, 1.5, 4), 5, (7, 9)),
+    "mirror_8x4_0.5": (20, 2, (4, 0.5, 8), 5, (7, 9)),
+    "mirror_4x4_1": (20, 2, (4, 1, 4), 5, (7, 9)),
 }
 
 CORNERS = {
     "ss_cold": ("ss", "high", -20, 1.7),
     "ff_hot": ("ff", "low", 70, 1.9),
     "tt": ("tt", "nom", 27, 1.8),
+    "fs_hot": ("fs", "low", 70, 1.7),
 }
 
 FIGURES = ["gain_db", "ugf_mhz", "gm_us", "cguard_ff", "mirror_pole_mhz", "ci_ff",
-           "headroom_mv", "span_mv", "residual_mv"]
+           "headroom_mv", "error_mv", "span_mv", "residual_mv"]
 
 
 def header(corner):
@@ -49,15 +59,17 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def ota(pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap):
+def ota(pair_w, pair_l, mirror, fingers, tail_cap):
     junction = lambda w: f"ad={0.29 * w:g} as={0.29 * w:g} pd={2 * w + 0.58:g} ps={2 * w + 0.58:g}"
     lines = [".subckt ota inp inn out vbp vnw vdd vss"]
     lines += [f"xtail{k} tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 {junction(4)}" for k in range(fingers)]
     lines.append(f"xdecap vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 {junction(4)}")
     lines.append(f"xinp diode inp tail vnw sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} {junction(pair_w)}")
     lines.append(f"xinn out inn tail vnw sky130_fd_pr__pfet_01v8_lvt w={pair_w} l={pair_l} {junction(pair_w)}")
-    lines.append(f"xmd diode diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
-    lines.append(f"xmo out diode vss vss sky130_fd_pr__nfet_01v8 w={mirror_w} l={mirror_l} {junction(mirror_w)}")
+    unit_w, unit_l, units = mirror
+    for k in range(units):
+        lines.append(f"xmd{k} diode diode vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} {junction(unit_w)}")
+        lines.append(f"xmo{k} out diode vss vss sky130_fd_pr__nfet_01v8 w={unit_w} l={unit_l} {junction(unit_w)}")
     if tail_cap[0]:
         cap_w, cap_l = tail_cap
         lines.append(f"xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w={cap_w} l={cap_l} {junction(cap_w)}")
@@ -66,7 +78,8 @@ def ota(pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap):
 
 # The follower in the counter cell with its real load. Small-signal figures come from the
 # double-injection loop gain, the mirror copy and a sense source in series with the OTA input.
-# The residual is guard - int 14.5 ns after a coarse swing return taken from guard.
+# The error is guard - int at int = 0.15 V, and the residual is guard - int 14.5 ns after a
+# coarse swing return taken from guard.
 DECK = """
 .include {root}/spice/counter_cell.sp
 .include {root}/spice/readout.sp
@@ -141,7 +154,8 @@ reset
 dc vrstsrc 0.15 0.56 0.01
 let error = 1000*(v(guard) - v(int))
 let span_mv = vecmax(error) - vecmin(error)
-print span_mv
+let error_mv = error[0]
+print span_mv error_mv
 reset
 tran 0.05n 240n
 let error = 1000*(v(guard) - v(int))
@@ -185,10 +199,11 @@ def main():
     print("| sizing | pair | mirror | tail uA | tail cap | corner | " + " | ".join(FIGURES) + " |")
     print("|" + "---|" * (6 + len(FIGURES)))
     for (name, corner), future in futures.items():
-        pair_w, pair_l, mirror_w, mirror_l, fingers, tail_cap = SIZINGS[name]
+        pair_w, pair_l, (unit_w, unit_l, units), fingers, tail_cap = SIZINGS[name]
         cap = f"{tail_cap[0]}/{tail_cap[1]}" if tail_cap[0] else "none"
         figures = " | ".join(f"{value:.3g}" for value in future.result())
-        print(f"| {name} | {pair_w}/{pair_l} | {mirror_w}/{mirror_l} | {fingers / 2:g} | {cap} | {corner} | {figures} |")
+        mirror = f"{units} x {unit_w}/{unit_l}"
+        print(f"| {name} | {pair_w}/{pair_l} | {mirror} | {fingers / 2:g} | {cap} | {corner} | {figures} |")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,51 @@ keeps the mirror's gate-source voltage high. The int-side input device then has 
 from source to drain at the bottom of the staircase, at the edge of saturation, and guard sits
 well above int for the first counts.
 
+## Fix
+The mirror's gate-source voltage had to come down without lowering its pole. A wider mirror of
+the same length (five 4/2 units a device) lowers the diode node by 46 mV (operating point at
+int = 0.15 V, fs_hot, schematic) but drops the mirror pole from 24 to 11 MHz. Four 4/1 units a
+device, with the same 16 um2 a side, lower it by 45 mV and raise the pole. We compared mirror
+sizings with the follower trade-off script (`python3 benches/tradeoff.py fs_hot tt`,
+2026-12-23, schematic), all with the 20/2 pair, the 7/9 tail capacitor and 2.5 uA:
+
+| mirror a device | gain dB | mirror pole MHz | headroom mV | error at 0.15 V, mV | residual mV |
+|---|---|---|---|---|---|
+| 2 x 4/2 (kept) | 30.5 | 24.2 | 88 | 21.8 | -4.90 |
+| 5 x 4/2 | 30.5 | 10.8 | 126 | 13.0 | -5.61 |
+| 2 x 4/1 | 29.2 | 55.1 | 97 | 19.9 | -4.34 |
+| 3 x 4/1 | 29.2 | 36.6 | 113 | 16.0 | -4.62 |
+| 4 x 4/1 | 29.1 | 27.9 | 126 | 14.1 | -4.86 |
+| 6 x 4/1 | 29.1 | 19.3 | 143 | 12.1 | -5.22 |
+| 4 x 4/1.5 | 30.1 | 18.0 | 122 | 13.8 | -5.23 |
+| 8 x 4/0.5 | 28.2 | 27.3 | 157 | 11.6 | -5.02 |
+
+The figures are at fs_hot. Fewer 4/1 units leave more error at the bottom of the staircase,
+and an odd count cannot be drawn in a common-centroid row. More units, or longer ones, lower
+the pole and lengthen the residual. Four 4/1 units give the former residual with a higher pole,
+and their eight fingers fit the width that the four 4/2 units took. Units of L = 1 cost 1.1 to
+1.4 dB of loop gain at every corner. The row was drawn as eight shared-diffusion fingers, clean
+in DRC and matched in LVS.
+
+On the extracted core at fs_hot (`signoff sim signoff/bogtally.toml BENCH --corner fs_hot`,
+2026-12-23):
+
+| figure | bench | 2 x 4/2 | 4 x 4/1 |
+|---|---|---|---|
+| int-side device Vsd at int = 0.15 V | stability | 87 mV | 126 mV |
+| follower error at int = 0.15 V | stability | 21.9 mV | 14.1 mV |
+| mirror pole | stability | 21.3 MHz | 24.3 MHz |
+| phase margin | stability | 83.6 deg | 82.9 deg |
+| fine step | step | 0.835 mV | 0.773 mV |
+| fine step over 512 counts | count | 0.704 mV | 0.693 mV |
+| coarse ratio | coarse | 3.09 | 3.30 |
+
 ## State
-Open, in the pending list. The fix is more headroom for that device, either a mirror with a
-lower gate-source voltage (wider, traded against the mirror pole and the guard residual) or a
-higher bottom of the staircase, which the specification fixes at 0.15 V.
+## State
+The 4/1 mirror was not kept. It raised the step nonuniformity over the 30 fixed seeds at tt from
+3.28% to 4.70% against the 4% row (note "Step nonuniformity with the 4/1 mirror"), and pixel
+uniformity weighs more than the bottom of the range at one corner. With the two 4/2 units a
+side, the locked fine step over 512 counts is met at fs_hot (0.704 mV above), and the 16-count
+step at the bottom of the staircase, which the drawn core's own row judges, is 0.815 mV on the
+present counter cell against 0.805 mV. That row stands in the pending list with this figure.
+The follower error at int = 0.15 V is 21.9 mV there.
