@@ -4,8 +4,9 @@ set pair_w 20                 ;# per device, um
 set pair_l 2
 set pair_nf 1                 ;# fingers of each of the two units per device
 set pair_well vnw             ;# tie net of the pair's n-well: vnw or tail
-set mirror_w 8                ;# per device, split into two units
-set mirror_l 2
+set mirror_w 4                ;# per unit
+set mirror_l 1
+set mirror_units 4            ;# per device
 set tail_w 4                  ;# per finger
 set tail_l 2
 set tail_fingers 5
@@ -540,56 +541,59 @@ proc bottom_gate {name {at ""}} {
     return $py
 }
 
-# MIRROR: two units a device, in the order d o o d
-set mirror_unit [expr {$mirror_w/2.}]
-set ym [expr {1.7 + [row_bottom $mirror_unit 0.275]}]
+# MIRROR: one row of shared-diffusion fingers, each a unit of its own
+# Drains sit on the even strips and alternate diode, out, diode, so the fingers run
+# d o o d d o o d. The strips between them are vss.
+set mirror_nf [expr {2*$mirror_units}]
+if {$mirror_units % 2} { error "ota: the mirror order needs an even number of units a side" }
+set ym [expr {1.7 + [row_bottom $mirror_w 0.275]}]
 set t_vss 0.4
 set t_diode_m 0.9
 set t_out_m 1.4
-set t_mirror_gate [expr {$ym + [row_top $mirror_unit 0.275] + 0.3}]
+set t_mirror_gate [expr {$ym + [row_top $mirror_w 0.275] + 0.3}]
 set t_out_jog [expr {$t_mirror_gate + 0.5}]
-set mirror_pitch [expr {$mirror_l + 1.0}]
-set xm [expr {0.31 + ($mirror_l + 0.29)/2.}]
-set mirror_names {xmd1 xmo1 xmo2 xmd2}
-foreach name $mirror_names {
-    mos $name sky130_fd_pr__nfet_01v8 $mirror_unit $mirror_l 1 $xm $ym
-    set xm [expr {$xm + $mirror_pitch}]
-}
-set m_diode [expr {[strip_x xmd2 1] + 0.45}]
+set xm [expr {0.31 + $mirror_nf*($mirror_l + 0.29)/2.}]
+mos xm sky130_fd_pr__nfet_01v8 $mirror_w $mirror_l $mirror_nf $xm $ym
+set m_diode [expr {[strip_x xm $mirror_nf] + 0.45}]
 set m_out [expr {$m_diode + 0.45}]
 set sub_tap_x [expr {$m_out + 0.6}]
 
-foreach name $mirror_names {
-    sd $name 0 $t_vss
-    gate $name $t_mirror_gate
+for {set k 0} {$k <= $mirror_nf} {incr k} {
+    if {$k % 2} {
+        sd xm $k $t_vss
+    } elseif {$k % 4} {
+        sd xm $k $t_out_m
+    } else {
+        sd xm $k $t_diode_m
+    }
 }
-sd xmd1 1 $t_diode_m
-sd xmd2 1 $t_diode_m
-sd xmo1 1 $t_out_m
-sd xmo2 1 $t_out_m
 tap p $sub_tap_x [expr {$ym - 1.0}] [expr {$ym + 1.0}]
 link $sub_tap_x $ym $t_vss
-track $t_vss [strip_x xmd1 0] $sub_tap_x
-track $t_diode_m [strip_x xmd1 1] $m_diode
-track $t_out_m [strip_x xmo1 1] $m_out
-track $t_mirror_gate [lindex $mosinfo(xmd1) 0] $m_diode
+track $t_vss [strip_x xm 1] $sub_tap_x
+track $t_diode_m [strip_x xm 0] $m_diode
+track $t_out_m [strip_x xm 2] $m_out
 link $m_diode $t_diode_m $t_mirror_gate
 link $m_out $t_out_m $t_out_jog
 
-# pair verticals: two on the left, three on the right, where the diode riser lands on the
-# gate riser of xmo2
+# pair verticals: two on the left, three on the right of the pair, where the diode riser
+# lands on the mirror's gate riser
+set pair_unit [expr {$pair_w/(2.*$pair_nf)}]
+set pair_span [expr {$pair_nf*($pair_l + 0.29)}]
 set v_inp 0.5
 set v_tail 0.95
-set v_diode [lindex $mosinfo(xmo2) 0]
+set xa [expr {$v_tail + 0.45 + $pair_span/2.}]
+set xb [expr {$xa + $pair_span + 1.0}]
+set v_diode [expr {$xb + $pair_span/2. + 0.45}]
 set v_out [expr {$v_diode + 0.45}]
 set v_inn [expr {$v_out + 0.45}]
 set well_right [expr {$v_inn + 0.4}]
-set v_vss [strip_x xmd2 0]
+set v_vss [strip_x xm [expr {$mirror_nf - 1}]]
+if {$v_vss < $v_inn + 0.6} { error "ota: the vss riser runs into the pair verticals" }
+gate xm $t_mirror_gate $v_diode
+track $t_mirror_gate $v_diode $m_diode
 track $t_out_jog $v_out $m_out
 
 # INPUT PAIR: two units a device, cross-coupled
-set pair_unit [expr {$pair_w/(2.*$pair_nf)}]
-set pair_span [expr {$pair_nf*($pair_l + 0.29)}]
 set well_bottom [expr {$t_mirror_gate + 0.6}]
 set t_tail_1 [expr {$well_bottom + 0.7}]
 set t_diode_1 [expr {$t_tail_1 + 0.5}]
@@ -605,13 +609,10 @@ set t_inp_2 [expr {$y2 + [row_top $pair_unit 0.32] + 0.3}]
 set t_inn_2 [expr {$t_inp_2 + 0.5}]
 set well_top [expr {$t_inn_2 + 0.4}]
 
-set xa [expr {$v_tail + 0.45 + $pair_span/2.}]
-set xb [expr {$xa + $pair_span + 1.0}]
 mos xinp1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y1
 mos xinn1 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y1
 mos xinn2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xa $y2
 mos xinp2 sky130_fd_pr__pfet_01v8_lvt $pair_unit $pair_l $pair_nf $xb $y2
-if {$v_diode < [strip_x xinn1 $pair_nf] + 0.45} { error "ota: the pair runs into the diode riser" }
 
 box values [um 0.2] [um $well_bottom] [um $well_right] [um $well_top]
 kit sky130::nwell_draw

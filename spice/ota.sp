@@ -26,8 +26,15 @@ xtailcap vss tail vss vss sky130_fd_pr__nfet_01v8 w=7 l=9 ad=2.03 as=2.03 pd=14.
 
 * MIRROR
 * Split into the units the layout draws, so the schematic runs in the same model width bin.
-xmd1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two 4/2 units a device, 16 um2, drawn d o o d
-xmd2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo1 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L = 1 puts the diode node 45 mV lower at fs_hot than 4/2 units of the same area would, which
+* gives the int-side input device its headroom at int = 0.15 V, and the pole is no lower. The
+* drawn row shares its diffusion strips, and the junction areas follow it.
+xmd1 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29   ; four 4/1 units a device, 16 um2, drawn d o o d d o o d
+xmd2 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; inner finger, drain strip shared with its neighbour
+xmd3 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; inner finger, drain strip shared with its neighbour
+xmd4 diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=0.58 pd=8.58 ps=4.29   ; other end of the row, own drain strip
+xmo1 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; matches the diode units, inner finger
+xmo2 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; matches the diode units, inner finger
+xmo3 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; matches the diode units, inner finger
+xmo4 out diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=0.58 as=0.58 pd=4.29 ps=4.29   ; matches the diode units, inner finger
 .ends

@@ -54,8 +54,13 @@ Results below are of the cell before the coarse swing node.
 
 ## OTA
 
-The OTA fills the room from x = 25.0 to the counter cell's right edge, 14.4 um wide.
-- The mirror is four units in the order d o o d along the bottom, in the substrate.
+The OTA is placed at x = 25.0 and fills the room up to the counter cell's right edge, 14.4 um.
+Only the tail capacitor and its substrate tap reach 1.35 um further left.
+- The mirror is one row of eight 4/1 fingers along the bottom, in the substrate, four a device
+  in the order d o o d d o o d. Neighbouring fingers share their diffusion: the even strips are
+  the drains (diode, out, diode, out, diode from the left) and the odd strips are vss. Magic
+  extracts every finger as its own 4/1 device, and the schematic repeats the same units with
+  the junction areas of the shared strips.
 - The input pair is four lvt units of 10 um, one finger each, cross-coupled in one n-well
   whose tie net is `pair_well` (vnw now). A 10 um finger stays in the kit's 7 to 100 um
   width bin with the 20 um device of the schematic.
@@ -67,8 +72,10 @@ The OTA fills the room from x = 25.0 to the counter cell's right edge, 14.4 um w
   its own substrate tap. The decap is lifted so that its n-well keeps its spacing from the top
   corner of the pair's n-well. Its gate is wired at the bottom contact so that tail and vss stay below it.
 
-The internal nets `tail` and `diode` are labelled on metal1 (not ports), so benches can probe
-them in the extracted netlist. Sizes are the variables at the top of the script.
+The pair's diode riser lands on the mirror's gate bar, and the vss riser to the tail capacitor
+runs up from the last vss strip of the mirror, between the pair and the tail column. The
+internal nets `tail` and `diode` are labelled on metal1 (not ports), so benches can probe them
+in the extracted netlist. Sizes are the variables at the top of the script.
 
 ## Results
 
@@ -95,5 +102,7 @@ is 39.38 x 44.94 um, clean in Magic's full rules by a hand run.
 
 Well junctions of the deep n-well are not extracted and stay as estimates in `pixel`.
 
-The mirror units are 4 um wide, and the schematic now splits each mirror device into the same
-two 4/2 units, so schematic and extraction run in the same model width bin.
+With the mirror in 4/1 fingers, `signoff run signoff/bogtally_core.toml --only drc` is clean
+and `--only lvs` matches, 2026-12-23. The OTA is 15.73 x 44.40 um (698.2 um2, from the LVS
+run's figures) and the core is still 39.38 x 44.94 um, with no error in Magic's full rules
+(`drc(full)` on build/layout/core.gds).

@@ -21,11 +21,11 @@ sizings with the follower trade-off script (`python3 benches/tradeoff.py fs_hot 
 
 | mirror a device | gain dB | mirror pole MHz | headroom mV | error at 0.15 V, mV | residual mV |
 |---|---|---|---|---|---|
-| 2 x 4/2 (kept) | 30.5 | 24.2 | 88 | 21.8 | -4.90 |
+| 2 x 4/2 (former) | 30.5 | 24.2 | 88 | 21.8 | -4.90 |
 | 5 x 4/2 | 30.5 | 10.8 | 126 | 13.0 | -5.61 |
 | 2 x 4/1 | 29.2 | 55.1 | 97 | 19.9 | -4.34 |
 | 3 x 4/1 | 29.2 | 36.6 | 113 | 16.0 | -4.62 |
-| 4 x 4/1 | 29.1 | 27.9 | 126 | 14.1 | -4.86 |
+| 4 x 4/1 (chosen) | 29.1 | 27.9 | 126 | 14.1 | -4.86 |
 | 6 x 4/1 | 29.1 | 19.3 | 143 | 12.1 | -5.22 |
 | 4 x 4/1.5 | 30.1 | 18.0 | 122 | 13.8 | -5.23 |
 | 8 x 4/0.5 | 28.2 | 27.3 | 157 | 11.6 | -5.02 |
@@ -35,12 +35,12 @@ and an odd count cannot be drawn in a common-centroid row. More units, or longer
 the pole and lengthen the residual. Four 4/1 units give the former residual with a higher pole,
 and their eight fingers fit the width that the four 4/2 units took. Units of L = 1 cost 1.1 to
 1.4 dB of loop gain at every corner. The row was drawn as eight shared-diffusion fingers, clean
-in DRC and matched in LVS.
+in DRC and matched in LVS (section OTA of the drawn core's notes).
 
 On the extracted core at fs_hot (`signoff sim signoff/bogtally.toml BENCH --corner fs_hot`,
 2026-12-23):
 
-| figure | bench | 2 x 4/2 | 4 x 4/1 |
+| figure | bench | 2 x 4/2 | 4 x 4/1 (chosen) |
 |---|---|---|---|
 | int-side device Vsd at int = 0.15 V | stability | 87 mV | 126 mV |
 | follower error at int = 0.15 V | stability | 21.9 mV | 14.1 mV |
@@ -51,11 +51,12 @@ On the extracted core at fs_hot (`signoff sim signoff/bogtally.toml BENCH --corn
 | coarse ratio | coarse | 3.09 | 3.30 |
 
 ## State
-## State
-The 4/1 mirror was not kept. It raised the step nonuniformity over the 30 fixed seeds at tt from
-3.28% to 4.70% against the 4% row (note "Step nonuniformity with the 4/1 mirror"), and pixel
-uniformity weighs more than the bottom of the range at one corner. With the two 4/2 units a
-side, the locked fine step over 512 counts is met at fs_hot (0.704 mV above), and the 16-count
-step at the bottom of the staircase, which the drawn core's own row judges, is 0.815 mV on the
-present counter cell against 0.805 mV. That row stands in the pending list with this figure.
-The follower error at int = 0.15 V is 21.9 mV there.
+The 4/1 mirror is kept. On the first try it raised the step nonuniformity over the 30 fixed seeds
+at tt from 3.28% to 4.70% (note "Step nonuniformity with the 4/1 mirror"), and with the coarse
+wait in the shaper and the redrawn counter cell it reads 3.48%, against 3.11% with the 4/2
+mirror (`signoff sim signoff/bogtally.toml step --corner tt --samples 30`, 2026-12-23). With the
+4/2 mirror on the same circuits the model's mean step missed the transistors' by 9.97% at fs_hot
+and the 16-count step there was 0.817 mV (clean-clone sign-off run, 2026-12-23). With the 4/1
+mirror they are 4.97% and within the step row (model bench at fs_hot, same date). The follower
+error at int = 0.15 V is still 14.1 mV at fs_hot, against 1 mV, as the five-transistor
+follower's gain allows.

@@ -24,6 +24,22 @@ lengths at 2.5 uA:
 - On the first cut: pair 15/4 with mirror 16/4 (5 mV span, 10 MHz), pair 40/1.5 (10.6 mV span),
   pair wells on the tail (21.8 mV span, input device out of saturation at the bottom).
 
+## The 4/1 mirror
+The mirror moved from two 4/2 units a device to four 4/1 units to give the int-side input
+device headroom at fs_hot (note "Follower headroom at the fs crossing"). The shorter units cost
+loop gain. On the extracted core (`signoff sim signoff/bogtally.toml stability --corner
+CORNER`, 2026-12-23):
+
+| corner | gain dB, 2 x 4/2 | gain dB, 4 x 4/1 | error mV, 2 x 4/2 | error mV, 4 x 4/1 | span mV, 2 x 4/2 | span mV, 4 x 4/1 |
+|---|---|---|---|---|---|---|
+| tt | 30.8 | 29.7 | 8.1 | 8.6 | 7.9 | 9.2 |
+| ss_cold | 31.8 | 30.4 | 8.5 | 9.3 | 7.5 | 8.8 |
+| ff_hot | 29.9 | 29.0 | 8.5 | 8.3 | 9.0 | 9.8 |
+| fs_hot | 30.5 | 29.1 | 21.9 | 14.1 | 21.6 | 14.7 |
+
+The error is the largest |guard - int| over the sweep, which is at int = 0.15 V at every
+corner.
+
 ## State
 Open. No five-transistor sizing in this kit reaches the 52 dB of the 1 mV budget, or the 44 dB
 that the model INL needs, without a mirror pole below the loop's unity gain. The follower_error

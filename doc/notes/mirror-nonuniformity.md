@@ -33,10 +33,13 @@ found, every change to the device list moves the reading of the fixed seeds by s
 of a percent.
 
 ## State
-The 4/1 mirror was not kept, and the follower has two 4/2 units a device again. Its expected
-figure is about 4.0% by the estimate above, so the row stays close to its limit whatever the
-mirror. The pair is two thirds of the offset variance, so the lever is pair area. A third pair
-column (30/2 a device) would bring the expected figure to about 3.8% (estimate from the figures
-above). It fits only if the OTA grows past the array's right edge, where the core has 5.6 um to
-spare, and the follower trade-off puts its cost at about 1 mV more coarse residual, 28 fF more
-Ci and 17 mV less headroom for the int-side device.
+Met with the 4/1 mirror on the present circuits. With the coarse wait in the shaper and the
+redrawn counter cell the same 30 seeds read 3.48% with the 4/1 mirror and 3.11% with the 4/2
+one (`signoff sim signoff/bogtally.toml step --corner tt --samples 30` and the clean-clone
+sign-off run, 2026-12-23), so the reading of the fixed seeds moved again with the device list.
+The expected figure is about 4.2% by the estimate above, so the row stays close to its limit.
+The pair is two thirds of the offset variance, so the lever is pair area. A third pair column
+(30/2 a device) would bring the expected figure to about 3.8% (estimate from the figures above).
+It fits only if the OTA grows past the array's right edge, where the core has 5.6 um to spare,
+and the follower trade-off puts its cost at about 1 mV more coarse residual, 28 fF more Ci and
+17 mV less headroom for the int-side device.

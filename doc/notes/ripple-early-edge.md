@@ -15,7 +15,16 @@ The worst single-step shift at tt (1.39 mV in the review runs of 2026-12-22) is 
 packet, and every count of the phase carries it with the same sign, which adds up to about one
 LSB over 64 counts.
 
+## Fix
+The tail current of the follower follows vbp, and vbp's line couples to vss, so a VDD edge
+steps the tail current until the bias master pulls vbp back. The column's bias block now holds
+ten 5/4 pfets in inversion, about 2 pF, from vbp to vdd. In copies of the bench with only the
+two 10 ns phases at ss_cold, the shift was 1.079 LSB as before, 0.776 LSB with 1 pF and
+0.645 LSB with 2 pF in the bias block, and 0.997 and 0.871 LSB with two and four times the
+pixel's own vbp decap instead (development decks, 2026-12-23).
+
 ## State
-Open. The four older phases missed the worst lead, so the row was met on a phase choice. The
-path is the follower's response to VDD through vbp, which the note on the single VDD step
-traces, and no circuit was changed here.
+Met. With 2 pF in the bias block the ripple bench gives 0.596, 0.589, 0.586 and 0.492 LSB at tt,
+ss_cold, ff_hot and fs_hot, the 10 ns phases still the worst (`signoff sim
+signoff/bogtally.toml ripple --corner X`, 2026-12-23). The 2 pF slow the bias line at power-up,
+so the first clear waits 3 us after VDD and iref come up (project README, pin table).

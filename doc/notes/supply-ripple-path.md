@@ -63,10 +63,9 @@ about a tenth while xfer charges from it, so xfer turns off from a lower level t
 was not checked further, and the rail was removed.
 
 ## State
-Open. Ripple figures with the final shaper are 1.15 LSB at tt, 1.44 LSB at ss_cold and 1.19 LSB
-at ff_hot (`signoff sim signoff/bogtally.toml ripple --corner X`). The first-cut shaper gave
-0.98 LSB at tt with the present follower, so the latch cost about 0.17 LSB there. The reason
-is not isolated. The hold fall now comes about 0.3 ns later after each edge. The two terms
-above are what is left to fix: the follower's response to a vdd edge, and the static vdd
-dependence of the switch charge. The second belongs to the shaper and counter cell, for example
-limiter gates on a bias that does not follow vdd, which needs a bias port on the shaper.
+Met. The follower's tail capacitor (note on the tail node) brought the four phases of that time
+to 0.65, 0.40 and 0.91 LSB at tt, ss_cold and ff_hot (sign-off run of 2026-12-23). The bench
+then gained two phases with the edge 10 ns before the pulse, which gave 1.08 LSB at ss_cold
+through vbp, and 2 pF of vbp decoupling in the column's bias block mended that (note on the VDD
+edge 10 ns before the pulse). The static VDD dependence of the switch charge above is still
+there and is within the row.
