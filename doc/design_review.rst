@@ -6,8 +6,11 @@ files, and then fixed. A second reading of the fixed plan found two more cases, 
 simulated once the channel was built. The changes after the first cut were reviewed once more
 before any work (R1 to R5), and the one new device role of the follower work, the capacitor on
 the OTA's tail node, had a review of its own (T1 to T3). A last pass went over the model and
-the swing latch (S3, M1 to M6). Each finding is kept below with the run that covers it. Figures without a named run come from the sign-off run listed under Results in
-the README.
+the swing latch (S3, M1 to M6). The drawn core and its changes were reviewed (R6 to R18), and
+the coarse wait in the shaper had a review of its own (W1, W2). Each finding is kept below with
+the run that covers it. Figures without a named run come from the sign-off run listed under
+Results in the README. The follower trade-off, the crossings and the runs outside sign-off have
+notes of their own.
 
 Findings of the plan review
 ---------------------------
@@ -355,3 +358,176 @@ a device role.
      - Every bench that writes a waveform sets numdgt = 12 first, so time has 13 digits.
      - The clean-clone CI run.
      - Done: the next CI run measured every row.
+
+Findings of the review of the drawn core and of its changes
+-----------------------------------------------------------
+
+The landed core was read as a designer reads it (R6 to R12), and one reviewer with only the
+specification and the changed plan worked the changes through (R13 to R17). Long records are in
+the notes named in each row. Figures marked CI come from the clean-clone sign-off run listed
+under Results in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R6
+     - The coarse bench compared coarse steps over 0.16 to 0.50 V with fine steps at the
+       bottom, where the fine step is largest, so it read the ratio about 4.4 % low.
+     - serious
+     - Fine and coarse groups alternate up the staircase at 30 ns in four bands, the first
+       count of each group left out. The ratio is taken over the same levels, and the
+       bottom-only ratio is printed beside it.
+     - Coarse bench (coarse_ratio) at every corner. Tests of the measurement with known
+       staircases.
+     - Met: coarse ratio 3.85, 3.77, 3.86, 3.72 at tt, ss_cold, ff_hot and fs_hot, against a bottom-only ratio of 3.71 at tt (CI).
+   * - R7
+     - The drawn packet cells coupled 11.58 and 44.86 fF from the swing, a ratio of 3.87.
+     - serious
+     - The coarse cells have their own bottom plate on swc, and the coarse top-plate joins and
+       the swc fill are drawn so that the two couplings are 1 to 4 (note on the coarse swing
+       node).
+     - Levels bench (packet_ratio).
+     - Met: packet ratio 3.9998 at tt, ss_cold and fs_hot on the extracted cell (levels bench,
+       2026-12-23).
+   * - R8
+     - Coarse pairs gave partial steps (1.71 to 1.93 steps at 5 to 18 ns), and fine pairs were
+       judged only at the bottom of the staircase.
+     - serious
+     - A coarse wait in the shaper (R14). The pairs bench runs fine pairs at the bottom and,
+       from an initial condition, at the top, and coarse pairs, with the rows
+       coarse_partial_steps and coarse_dead_time.
+     - Pairs bench at every corner.
+     - Fine pairs whole at the four corners, at the bottom and the top. Coarse pairs whole at tt, ss_cold and ff_hot, and 4 partial at fs_hot, pending (CI).
+   * - R9
+     - In the fine range the floating pktc ended 0.35 to 0.40 V forward-biased in the guarded
+       well, and kicked guard by 51 to 65 mV at a range change.
+     - serious
+     - swc is held at vrefl and pktc tied to guard while range is low.
+     - Junctions bench (pktc_offset_mv), droop bench (pktc_top_mv), range bench.
+     - Met: pktc within 0.01 mV of guard over the staircase, range kick 3.9 to 5.5 mV settling
+       in 18 to 22 ns (junctions and range benches at tt, ss_cold and fs_hot, 2026-12-23).
+   * - R10
+     - At fs, 70 C, 1.7 V the int-side input device has about 0.09 V across it at
+       int = 0.15 V, the follower error is 21.9 mV and the 16-count step 0.835 mV.
+     - serious
+     - fs_hot is a locked corner. The mirror is four 4/1 units a side, which lowers its gate
+       voltage by 45 mV at the same pole and raises the device's headroom from 87 to 126 mV
+       (note on the fs crossing).
+     - Every row at fs_hot. The stability bench prints the device's headroom.
+     - Fine step over 512 counts 0.697 mV, 16-count step of the core 0.763 mV, model agreement 4.97 % at fs_hot (CI). Follower error 14.1 mV there, pending with the other corners.
+   * - R11
+     - The core's configuration of kind analog holds undrawn blocks in its benches, so its rows
+       count as schematic.
+     - serious
+     - Benches that hold the drawn blocks alone, in later work.
+     - core_fine_step and core_ota_stability.
+     - Open, both rows pending.
+   * - R12
+     - A five-transistor follower in this kit reaches about 32 dB of loop gain, and the model
+       INL of 1.5 LSB needs 44 dB.
+     - serious
+     - None within the topology. The attempt records come with later work.
+     - Stability bench, count bench INL, model_inl.
+     - Open, follower_error and model_inl pending.
+   * - R13
+     - The sequencer's current cannot buy a faster guard recovery inside the 4 uA row.
+     - serious
+     - A coarse wait instead of a faster follower. The power bench runs both ranges and its
+       figure is the larger.
+     - Power bench (supply_current).
+     - supply_current met at tt in both ranges: 3.79 uA fine, 3.97 uA coarse (CI). The plan's 3.9 uA budget is missed in the coarse range by 0.07 uA (note on the coarse wait).
+   * - R14
+     - A wait on every coarse start must not lose counts at 20 ns in the fine range, and a
+       delay from a current into a capacitor grows at ss_cold.
+     - serious
+     - The wait runs only in the coarse range. Its node is discharged by a long device on the
+       quench bias and sensed at about an nfet threshold, so it grows with vdd - Vth (25.2 ns
+       at ss_cold to 28.3 ns at ff_hot). A deferred sequence is held on two quench units until
+       its packet is across. The coarse bench runs at 30 ns, and the model takes a dead time
+       for each range (note on the coarse wait).
+     - Pairs, coarse and dnl benches, model bench (model_dead_time in both ranges).
+     - Coarse ratio 3.72 to 3.86 at 30 ns, DNL at 20 ns at most 0.040 LSB, fine pairs whole, model dead-time error at most 0.024 % (CI). The coarse pairs at fs_hot are open (R8).
+   * - R15
+     - Tying pktc moves the packet ratio to about 4.11 and Cpp to about 3.7 fF.
+     - serious
+     - Measured with the tie in place, and drawn to the target.
+     - Levels bench (packet_ratio, cpp_ff).
+     - Met: packet ratio 3.9998, Cpp 2.57 to 2.74 fF (levels bench, 2026-12-23).
+   * - R16
+     - A wider mirror lowers the diode node but slows the recovery.
+     - serious
+     - Four 4/1 units a side give the headroom at the same recovery (R10). On the old shaper and
+       cell they raised the step nonuniformity to 4.70 % over the fixed seeds, on the present
+       circuits it reads 3.48 % (note on the 4/1 mirror).
+     - Stability bench, the follower trade-off script, step bench with 30 seeds.
+     - Met: step nonuniformity 3.48 % over the 30 seeds (CI).
+   * - R17
+     - CI time was quoted from one quiet run, and a fourth corner adds a third.
+     - serious
+     - The README carries the CPU time of each bench at each corner from the CI run.
+     - The CI run.
+     - The clean-clone CI run took 27 minutes (README, section on run time).
+   * - R18
+     - The ripple bench's edges 2 ns before the pulse missed the worst lead. With the edge 10 ns
+       before the pulse the shift was 1.08 LSB at ss_cold, because vbp did not follow the edge
+       and the tail current stepped (notes on the VDD step and on the early edge).
+     - serious
+     - Two phases with the edge 10 ns ahead, and about 2 pF from vbp to vdd in the column's
+       bias block. The first clear after power-up then waits for vbp to settle, about 2 us
+       by hand calculation, so the power-up rule is 3 us.
+     - Ripple bench (supply_ripple) at every corner.
+     - Met: 0.57, 0.55, 0.58, 0.53 LSB at tt, ss_cold, ff_hot and fs_hot (CI).
+
+Also noted and open: the model's agreement row compares the bottom of the staircase only, and
+the array has no dummy ring, both for later work.
+
+Findings of the review of the coarse wait
+-----------------------------------------
+
+The timer is a new device role in the shaper, so one reviewer read the specification and the
+changed plan with the first netlist of the timer and worked cases through it in short runs of its
+own. That netlist discharged the timer through a string of twelve quench units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 25 20 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - W1
+     - The string of twelve units carried 0.14 uA and its inner nodes kept charge from the last
+       count, so under steady counting the wait grew to 31 ns at tt and 36 ns at ff_hot, the
+       coarse bench at 30 ns lost counts, and the coarse ratio read 3.34 at tt and 3.06 at
+       ff_hot.
+     - serious
+     - One 0.42/8 device on the quench bias, which has no inner node. The wait is then the same
+       in every slot, 25.2 to 28.3 ns at the four corners (note on the coarse wait).
+     - Coarse bench and pairs bench at every corner.
+     - Met: the coarse ratio at 30 ns is 3.72 to 3.86 at the four corners (CI), against
+       3.06 to 3.34 with the string, where counts were lost.
+   * - W2
+     - The model counts a close coarse second avalanche at once, while the channel holds it
+       back for the wait and drops a third one inside it.
+     - minor
+     - The model takes a coarse dead time from the coarse pairs of its characterisation and
+       drops an avalanche inside it. The hold-back is not modelled, and the datasheet says so.
+     - Model bench (model_dead_time in both ranges).
+     - Open for the hold-back: the model's coarse count rate is high above about
+       25 Mcounts/s.
+
+The reviewer found the deferred starts clean (every start held by the timer latched once), the
+fine range unchanged at 20 ns, the shaper idle within 0.9 us of a 1 us supply ramp at ss_cold
+and ff_hot, and the wait's mismatch about 2 % (0.6 ns) a pixel by hand calculation. It did not
+check a drawn shaper, where wire on the timer node lengthens the wait (about 30 % a femtofarad),
+or a full column of pixels on vq.

@@ -313,9 +313,9 @@ with avalanches 30 ns apart.
 |---|---|
 {chr(10).join(area_rows(run))}
 
-The drawn core with both blocks is 39.38 x 44.94 um (1769.7 um2, `make layout`). Quench, shaper
+The drawn core with both blocks is 39.88 x 44.90 um (1790.6 um2, `make layout`). Quench, shaper
 and readout are not drawn. A pixel estimate adds their {devices} transistors at about 3 um2 each
-with their wiring, {3 * devices} um2, for about {1770 + 3 * devices} um2 in all.
+with their wiring, {3 * devices} um2, for about {1791 + 3 * devices} um2 in all.
 
 ![Drawn core](layout.png)
 

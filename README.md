@@ -7,12 +7,14 @@ integration capacitor, so the pixel voltage climbs by 0.7 mV per count, up to 51
 steps. Cp and Cint are built from one unit MIM cell, so the step is a count of cells times a
 reference swing and does not follow VDD or the kit's capacitor corner. A five-transistor
 follower holds the switches' well and their inner nodes at the Cint voltage, so the switches
-leak nothing into Cint while a count is held. A pfet source follower with row select in its
-drain puts the count on a shared column.
+leak nothing into Cint while a count is held. In the coarse range the shaper holds each count
+until the follower has recovered from the last coarse swing return, and while the range is fine
+the coarse cells sit on their own swing node at vrefl with their top plate tied to guard. A pfet
+source follower with row select in its drain puts the count on a shared column.
 
 ```
  SPAD ──► quench ──► shaper ──hold, xfer, swh, swl──► counter_cell ◄── clear, range
- (bench)    ▲ vq                                      │ 144 unit MIM   ◄── vrst, vrefl, vrefh
+ (bench)    ▲ vq       ▲ range, vq, vbp               │ 144 unit MIM   ◄── vrst, vrefl, vrefh
             │                                         │       guard ◄──┐
             │                                         ▼                │
             │                                       int ──────────► ota ◄── vbp
@@ -38,7 +40,7 @@ row with its figure and source.
 | vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
 | vrst | reference | 0.15 V | reset level of Cint |
 | vrefl, vrefh | reference | vrefh - vrefl = 0.100 V, both within 0.1 to 0.5 V | swing of the packet cells |
-| clear | digital in | 1 resets, at least 200 ns, and at least 1 us for the first clear after VDD and iref come up | sel must be high when clear falls |
+| clear | digital in | 1 resets, at least 200 ns, and at least 3 us for the first clear after VDD and iref come up | sel must be high when clear falls |
 | range | digital in | 1 selects the coarse step | changed only between pulses, at least 100 ns before the next avalanche |
 | sel | digital in | 1 selects the row | may go low while counting |
 | col | analog out | about int + 0.6 V | shared column line, loaded by one column source |
@@ -48,70 +50,102 @@ channel charge and reads 7.8 LSB away from a row selected throughout, at tt
 (`signoff sim signoff/bogtally.toml clear_unselected --corner tt`, 2026-12-22). No row runs that
 bench, so `signoff run` leaves it out.
 
-The range rule gives guard time to settle. At the top of a fine staircase the floating coarse
-node joins guard when range rises, which kicks guard by 51 to 65 mV, and guard is back within
-0.1 mV of int 55 to 60 ns later while int does not move
-(`signoff sim signoff/bogtally.toml range --corner X`, 2026-12-22). The power-up rule covers the
-bias line's slew and the charging of the follower's tail capacitor, which take about 400 ns and
-160 ns at sf, -20 C, 1.7 V by a hand calculation and a small run of the design review (T2).
+The range rule gives guard time to settle. At the top of a fine staircase the coarse cells'
+swing node and top plate move from their ties to sw and pkt when range rises, which kicks guard
+by 4.6 to 5.1 mV, and guard is back within 0.1 mV of int 18 to 21 ns later. Range falling kicks
+it by 3.9 to 5.5 mV for 21 to 22 ns (`signoff sim signoff/bogtally.toml range --corner X` at tt,
+ss_cold and fs_hot, 2026-12-23). The power-up rule covers the bias line's slew with its 2 pF of
+decoupling in the column's bias block and the charging of the follower's tail capacitor, which
+take about 2 us and 160 ns at sf, -20 C, 1.7 V by hand calculation (1 uA of iref into 2 pF over
+about 1 V, and the design review's T2).
 
 ## Results
 
 Figures of the whole channel from `signoff run signoff/bogtally.toml`, run on 2026-12-23 in a
-clean clone by the CI script. The counter cell and the OTA are simulated extracted from the
-drawn core (capacitance only), and the other blocks as schematics with wire-load estimates.
-signoff marks these figures "on the schematic", because in each bench some blocks have no
-layout. The model rows are figures of the real-number model against those runs. Mismatch rows
-use 30 fixed seeds at tt. The datasheet (doc/datasheet.md) gives every row with its limit.
+clean clone by the CI script, which ended SIGNOFF OPEN with every miss on the pending list. The
+counter cell and the OTA are simulated extracted from the drawn core (capacitance only), and the
+other blocks as schematics with wire-load estimates. signoff marks these figures "on the
+schematic", because in each bench some blocks have no layout. The model rows are figures of the
+real-number model against those runs. Mismatch rows use 30 fixed seeds at tt. The datasheet
+(doc/datasheet.md) gives every row with its limit.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| fine step, mean of 512 | 0.595 to 0.805 mV | 0.687 | 0.703 | 0.671 | met |
-| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.663 | 0.682 | 0.644 | met |
-| staircase top after 512 counts | 0.56 V max | 0.502 | 0.510 | 0.493 | met |
-| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.028 | 0.023 | 0.031 | met |
-| miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | met |
-| miscounts, 16 counts, 30 seeds | 0 | 0 | | | met |
-| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.28 % | | | met, stretch missed |
-| coarse ratio at 20 ns | 3.6 to 4.4 | 3.58 | 3.47 | 3.61 | missed at tt and ss_cold |
-| count shift, 50 mV VDD ripple | 1 LSB max | 0.65 | 0.40 | 0.91 | met |
-| droop, 100 us hold | 1 LSB max | 0.0013 | 0.0011 | 0.0054 | met |
-| pixel supply current, 10 Mcounts/s | 4 uA max at tt | 3.91 | 3.75 | 4.12 | met at tt |
-| follower phase margin | 60 deg min | 83.6 | 84.2 | 83.1 | met |
-| follower error, int 0.15 to 0.56 V | 1 mV max | 8.14 | 8.52 | 8.47 | missed |
-| INL, 512 counts | 1 LSB max (stretch) | 5.59 | 4.86 | 6.24 | stretch missed |
-| shaped pulse width | 2 to 5 ns | 3.07 | 3.73 | 2.64 | met |
-| smallest phase gap | 0.3 ns min | 0.44 | 0.61 | 0.34 | met |
-| count shift, row deselected while counting | 0.5 LSB max | 0.026 | 0.010 | 0.053 | met |
-| partial steps of close pairs | 0 | 0 | 0 | 0 | met |
-| model INL, 512 counts | 1.5 LSB max | 5.34 | 4.63 | 5.31 | missed |
-| model mean step against the transistors | 5 % max | 0.78 % | 0.68 % | 2.20 % | met |
-| model dead-time response at 30 MHz | 2 % max | 0.002 % | 0.018 % | 0.024 % | met |
+| row | limit | tt | ss_cold | ff_hot | fs_hot | state |
+|---|---|---|---|---|---|---|
+| fine step, mean of 512 | 0.595 to 0.805 mV | 0.691 | 0.706 | 0.675 | 0.697 | met |
+| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.668 | 0.684 | 0.651 | 0.665 | met |
+| staircase top after 512 counts | 0.56 V max | 0.503 | 0.511 | 0.495 | 0.506 | met |
+| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.032 | 0.026 | 0.039 | 0.040 | met |
+| miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | 0 | met |
+| miscounts, 16 counts, 30 seeds | 0 | 0 |  |  |  | met |
+| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.48 % |  |  |  | met, stretch missed |
+| coarse ratio, groups at 30 ns | 3.6 to 4.4 | 3.85 | 3.77 | 3.86 | 3.72 | met |
+| count shift, 50 mV VDD ripple, six phases | 1 LSB max | 0.57 | 0.55 | 0.58 | 0.53 | met |
+| droop, 100 us hold | 1 LSB max at ff_hot | 0.0014 | 0.0012 | 0.0054 | 0.0078 | met |
+| pixel supply current, 10 Mcounts/s, worse range | 4 uA max at tt | 3.97 | 3.76 | 4.26 | 3.99 | met at tt, ff_hot over (stretch) |
+| follower phase margin | 60 deg min | 83.9 | 84.6 | 83.1 | 82.8 | met |
+| follower error, int 0.15 to 0.56 V | 1 mV max | 8.6 | 9.3 | 8.3 | 14.1 | missed, pending |
+| INL, 512 counts | 1 LSB max (stretch) | 5.23 | 4.89 | 5.40 | 8.14 | stretch missed |
+| shaped pulse width | 2 to 5 ns | 3.00 | 3.67 | 2.62 | 2.90 | met |
+| smallest phase gap | 0.3 ns min | 0.416 | 0.585 | 0.316 | 0.385 | met |
+| count shift, row deselected while counting | 0.5 LSB max | 0.030 | 0.026 | 0.045 | 0.040 | met |
+| partial steps of fine pairs, bottom and top | 0 | 0 | 0 | 0 | 0 | met |
+| partial steps of coarse pairs | 0 | 0 | 0 | 0 | 4 | missed at fs_hot, pending |
+| coarse dead time | 25 ns max | 4.25 | 5.25 | 3.50 | no value | missed at fs_hot, pending |
+| model INL, 512 counts | 1.5 LSB max | 4.98 | 4.65 | 4.61 | 6.01 | missed, pending |
+| model mean step against the transistors | 5 % max | 0.73 % | 0.66 % | 1.67 % | 4.97 % | met |
+| model dead-time response at 30 MHz, both ranges | 2 % max | 0.017 % | 0.018 % | 0.024 % | 0.017 % | met |
 
-The drawn core's own configuration, `signoff run signoff/bogtally_core.toml`, gives:
+The drawn core's own configuration, `signoff run signoff/bogtally_core.toml` in the same CI run,
+gives:
 
 | item | counter_cell | ota |
 |---|---|---|
-| area | 1650.4 um2 (39.38 x 41.91 um) | 698.2 um2 (15.73 x 44.40 um) |
+| area | 1635.5 um2 | 698.19 um2 |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the step bench, extracted core in the channel | 0.722, 0.734, 0.711 mV at tt, ss_cold, ff_hot | |
-| follower phase margin, extracted core | | 83.6, 84.2, 83.1 deg |
+| fine step of the step bench, extracted core in the channel | 0.723, 0.737, 0.707, 0.763 mV at tt, ss_cold, ff_hot, fs_hot | |
+| follower phase margin, extracted core | | 83.9, 84.6, 83.1, 82.8 deg |
 
 Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
-capacitor array, and the core with both is 39.38 x 44.94 um
-(`make layout`, measured on build/layout/core.gds, clean in Magic's full rules by a hand run).
-A picture of it is doc/layout.png.
+capacitor array, and the core with both is 39.88 x 44.90 um (`make layout`, measured on
+build/layout/core.gds). A picture of it is doc/layout.png.
 
-Rows not met stand in `signoff/pending` with their reasons and figures, together with the fs
-crossing, where the follower runs out of headroom. The model INL follows the follower error,
-since the model carries the step against the int level as the transistors do.
+Rows not met stand in `signoff/pending` with their reasons and figures. The follower error and
+the model INL are the five-transistor follower's gain. The coarse pairs at fs_hot are guard's
+slowest recovery, and a longer coarse wait would not fit the coarse bench's 30 ns spacing at
+ff_hot (note on the coarse wait). The supply current is judged at tt in the worse of the two
+ranges. In the fine range it is 3.79 uA and in the coarse range 3.97 uA at tt (power bench,
+same run), so the coarse wait leaves the coarse range 0.07 uA over the plan's 3.9 uA budget.
+
+### Run time
+
+Wall time in minutes of each bench at each corner in that CI run, on a machine of 8 cores with one
+ngspice thread a run and the benches of all corners side by side, so close to the CPU time of
+each. The step bench runs its 30 seeds at tt only. Sign-off of both configurations took
+26 minutes of the CI script's 27 (1620 s, 2026-12-23).
+
+| configuration | bench | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| bogtally | coarse | 2.7 | 2.8 | 2.7 | 2.7 |
+| bogtally | count | 10.4 | 11.0 | 10.6 | 10.5 |
+| bogtally | dnl | 2.5 | 2.6 | 2.6 | 2.8 |
+| bogtally | droop | 0.6 | 0.7 | 0.9 | 0.7 |
+| bogtally | frontend | 0.9 | 0.8 | 0.8 | 0.8 |
+| bogtally | model | 3.5 | 3.3 | 3.6 | 3.3 |
+| bogtally | pairs | 5.6 | 5.8 | 6.0 | 5.8 |
+| bogtally | power | 1.7 | 1.3 | 1.3 | 1.3 |
+| bogtally | ripple | 9.5 | 9.9 | 9.6 | 9.6 |
+| bogtally | select | 0.6 | 0.6 | 0.6 | 0.6 |
+| bogtally | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| bogtally | step, 30 seeds | 0.5 at most each | | | |
+| bogtally_core | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| bogtally_core | step | 0.3 | 0.3 | 0.3 | 0.3 |
 
 At high rates the channel follows the paralyzable response m = n exp(-n T_dead) that a passive
-quench gives, not the non-paralyzable one of the model: 318 counts for 475 photons at 95
+quench gives, not the non-paralyzable one of the model: 317 counts for 475 photons at 95
 Mcounts/s, against 321 and 346 counts of the two responses on the same train with
-T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with the follower trade-off, the crossings
-and what covers each finding, is in the design review document under doc/, and each design
+T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with
+the findings and what covers each, is in the design review document under doc/, and each design
 failure met so far has a short note in doc/notes/.
 
 ## Model
@@ -124,9 +158,11 @@ transistors. Each accepted avalanche moves int by
 where e is the follower error at the int level v, g what remains of guard's dip after the
 previous swing return, q the net charge of the switches and Ci the rest of the capacitance on
 int. In the coarse range the packet and its stray are those of the four cells. int leaks between
-counts, and an avalanche closer than T_dead to the last accepted one is lost, which gives the
-non-paralyzable response m = n/(1 + n T_dead) of section 3 of "Dynamic range extension for
-photon counting arrays".
+counts, and an avalanche closer than the dead time of its range (T_dead fine, T_dead coarse) to
+the last accepted one is lost, which gives the non-paralyzable response m = n/(1 + n T_dead) of
+section 3 of "Dynamic range extension for photon counting arrays". The channel holds a coarse
+avalanche that comes inside the coarse wait and counts it when the wait ends, and the model does
+not, so above about 25 Mcounts/s the model's coarse count rate is too high.
 
 | port | type | use |
 |---|---|---|
@@ -150,11 +186,13 @@ decks through the sign-off header and netlist, with the drawn core extracted:
 | dq/dVDD | the same counts at mid-level with VDD 50 mV higher |
 | leak | the current that holds int at the bottom and top levels |
 | T_dead, g and its time constant | a pair sweep in the fine range (3 to 8 ns, then 10 to 20 ns) |
+| T_dead coarse | the same sweep in the coarse range |
 
 The bench writes `model.params` in its run folder, runs the model in Icarus Verilog and prints
 `inl_lsb` over the 512 arrivals of the count bench (measured as on the transistors),
 `step_error_pct` against the 16-count step run made in the same command, and
-`dead_time_error_pct` for a seeded Poisson train of 200000 avalanches at 30 MHz. The model stops
+`dead_time_error_pct`, the worse of two seeded Poisson trains of 200000 avalanches at 30 MHz,
+one in each range. The model stops
 with a non-zero exit on a missing, garbled, incomplete or repeated parameter, and the bench on an
 unknown logic level or a non-finite output (model/tests).
 

@@ -32,27 +32,37 @@ seeds at tt.
 
 ## Operation
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| fine step, mean of 512 counts (mV) | 0.687 | 0.703 | 0.671 |
-| int after 512 fine counts (V) | 0.502 | 0.51 | 0.493 |
-| fine step in the coarse bench (mV) | 0.715 | 0.724 | 0.706 |
-| coarse step at 20 ns spacing (mV) | 2.56 | 2.51 | 2.55 |
-| pixel supply current at 10 Mcounts/s (uA) | 3.91 | 3.75 | 4.12 |
+| figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| fine step, mean of 512 counts (mV) | 0.691 | 0.706 | 0.675 | 0.697 |
+| int after 512 fine counts (V) | 0.503 | 0.511 | 0.495 | 0.506 |
+| fine step in the coarse bench (mV) | 0.695 | 0.709 | 0.68 | 0.706 |
+| coarse step at 30 ns spacing (mV) | 2.67 | 2.67 | 2.63 | 2.63 |
+| fine dead time (ns) | 4.5 | 5.75 | 4 | 4.5 |
+| coarse dead time (ns) | 4.25 | 5.25 | 3.5 |  |
+| latest second step of a coarse pair (ns) | 29.6 | 29.4 | 30.6 | 30.5 |
+| pixel supply current at 10 Mcounts/s, fine range (uA) | 3.79 | 3.64 | 4.04 | 3.79 |
+| pixel supply current at 10 Mcounts/s, coarse range (uA) | 3.97 | 3.76 | 4.26 | 3.99 |
 
 The fine range holds 512 counts and the coarse range about 128 over the same swing. The pixel
 supply current excludes the column source and the shared bias masters.
+
+A dead time is the least spacing from which every pair of avalanches counts two whole steps.
+In the coarse range the shaper holds each sequence until the follower has recovered from the
+last coarse swing return, so a second avalanche inside that wait is counted when the wait ends,
+up to the latest second step above, and a third one inside it is lost. The coarse range keeps up
+with avalanches 30 ns apart.
 
 ## Area
 
 | block | area (um2) |
 |---|---|
-| counter_cell | 1650.4 |
+| counter_cell | 1635.5 |
 | ota | 698.2 |
 
-The drawn core with both blocks is 39.38 x 44.94 um (1769.7 um2, `make layout`). Quench, shaper
-and readout are not drawn. A pixel estimate adds their 60 transistors at about 3 um2 each
-with their wiring, 180 um2, for about 1950 um2 in all.
+The drawn core with both blocks is 39.88 x 44.90 um (1790.6 um2, `make layout`). Quench, shaper
+and readout are not drawn. A pixel estimate adds their 75 transistors at about 3 um2 each
+with their wiring, 225 um2, for about 2016 um2 in all.
 
 ![Drawn core](layout.png)
 
@@ -61,40 +71,42 @@ with their wiring, 180 um2, for about 1950 um2 in all.
 Each row at each corner, on the channel with the extracted core unless it says model. A row
 marked pending stands in the pending list with its reason and best figure.
 
-| row | limit | tt | ss_cold | ff_hot | source | state |
-|---|---|---|---|---|---|---|
-| mean fine step on Cint over 512 counts (`fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.6873 | 0.7034 | 0.6711 | schematic, core extracted | met |
-| mean of the last 64 of the 512 fine steps (`fine_unsaturated`) | at least 0.595 mV, at most 0.805 mV | 0.6625 | 0.6818 | 0.6441 | schematic, core extracted | met |
-| Cint voltage after 512 fine counts from reset (`staircase_top`) | at most 0.56 V | 0.5015 | 0.5099 | 0.493 | schematic, core extracted | met |
-| largest \|DNL\| over 128 fine counts at 20 ns pulse spacing (`dnl`) | at most 0.5 LSB | 0.02792 | 0.02263 | 0.03116 | schematic, core extracted | met |
-| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity`) | at most 0.04 | 0.03279 |  |  | schematic, core extracted | met |
-| mean coarse step over mean fine step (`coarse_ratio`) | at least 3.6, at most 4.4 | 3.582 | 3.472 | 3.609 | schematic, core extracted | missed, pending |
-| \|final count shift\| from 50 mV pk-pk square VDD ripple with 1 ns edges during 64 counts (`supply_ripple`) | at most 1 LSB | 0.6483 | 0.4018 | 0.9108 | schematic, core extracted | met |
-| \|Cint change\| over a 100 us hold (`droop`) | at most 1 LSB |  |  | 0.005377 | schematic, core extracted | met |
-| pixel VDD current at 10 Mcounts/s, column source excluded (`supply_current`) | at most 4 uA | 3.907 |  |  | schematic, core extracted | met |
-| avalanches not read out as exactly one step at the column, over 512 counts (`function_typical`) | at most 0 | 0 |  |  | schematic, core extracted | met |
-| avalanches not read out as exactly one step at the column, over 512 counts (`function`) | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
-| avalanches not read out as exactly one step at the column, 16 counts, in each of 30 mismatch seeds (`function_mismatch`) | at most 0 | 0 |  |  | schematic, core extracted | met |
-| OTA follower loop phase margin with its guard load, worse of fine and coarse range (`ota_stability`) | at least 60 deg | 83.62 | 84.24 | 83.13 | schematic, core extracted | met |
-| model: largest \|INL\| over 512 fine counts (`model_inl`) | at most 1.5 LSB | 5.342 | 4.629 | 5.312 | model | missed, pending |
-| \|model mean step - transistor mean step\| over transistor mean step (`model_agreement`) | at most 5 % | 0.7791 | 0.6781 | 2.195 | model | met |
-| model: \|m - n/(1+n T_dead)\| over n/(1+n T_dead) for a Poisson train at a known rate (`model_dead_time`) | at most 2 % | 0.002283 | 0.01847 | 0.02376 | model | met |
-| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity_stretch`) | at most 0.02 | 0.03279 |  |  | schematic, core extracted | stretch, missed |
-| largest \|INL\| over 512 fine counts, extracted core (`inl_stretch`) | at most 1 LSB | 5.586 | 4.861 | 6.242 | schematic, core extracted | stretch, missed |
-| shaped pulse width, so the switch edges stay slow and the guard settles at 20 ns spacing (`pulse_width`) | at least 2 ns, at most 5 ns | 3.067 | 3.729 | 2.641 | schematic, core extracted | met |
-| smallest gap between consecutive switch phases (`phase_gaps`) | at least 0.3 ns | 0.438 | 0.611 | 0.335 | schematic, core extracted | met |
-| largest \|guard - int\| over int = 0.15 to 0.56 V (`follower_error`) | at most 1 mV | 8.144 | 8.525 | 8.466 | schematic, core extracted | missed, pending |
-| \|count shift\| when the row is deselected while counting, sel high at clear and at readout (`select_shift`) | at most 0.5 LSB | 0.02598 | 0.01042 | 0.05342 | schematic, core extracted | met |
-| fine-range avalanche pairs 0 to 25 ns apart that leave more than 0.1 LSB from a whole number of steps (`partial_steps`) | at most 0 | 0 | 0 | 0 | schematic, core extracted | met |
-| \|Cint change\| over a 100 us hold, every corner (`droop_corners`) | at most 1 LSB | 0.001343 | 0.001149 | 0.005377 | schematic, core extracted | met |
-| pixel VDD current at 10 Mcounts/s, every corner (`supply_current_corners`) | at most 4 uA | 3.907 | 3.755 | 4.122 | schematic, core extracted | stretch, missed |
+| row | limit | tt | ss_cold | ff_hot | fs_hot | source | state |
+|---|---|---|---|---|---|---|---|
+| mean fine step on Cint over 512 counts (`fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.6908 | 0.7062 | 0.6748 | 0.6969 | schematic, core extracted | met |
+| mean of the last 64 of the 512 fine steps (`fine_unsaturated`) | at least 0.595 mV, at most 0.805 mV | 0.6675 | 0.6843 | 0.6509 | 0.6648 | schematic, core extracted | met |
+| Cint voltage after 512 fine counts from reset (`staircase_top`) | at most 0.56 V | 0.5032 | 0.5112 | 0.4948 | 0.5063 | schematic, core extracted | met |
+| largest \|DNL\| over 128 fine counts at 20 ns pulse spacing (`dnl`) | at most 0.5 LSB | 0.03234 | 0.02566 | 0.03853 | 0.03951 | schematic, core extracted | met |
+| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity`) | at most 0.04 | 0.03481 |  |  |  | schematic, core extracted | met |
+| mean coarse step over mean fine step (`coarse_ratio`) | at least 3.6, at most 4.4 | 3.85 | 3.768 | 3.863 | 3.724 | schematic, core extracted | met |
+| \|final count shift\| from 50 mV pk-pk square VDD ripple with 1 ns edges during 64 counts (`supply_ripple`) | at most 1 LSB | 0.5672 | 0.5469 | 0.5751 | 0.5345 | schematic, core extracted | met |
+| \|Cint change\| over a 100 us hold (`droop`) | at most 1 LSB |  |  | 0.005387 |  | schematic, core extracted | met |
+| pixel VDD current at 10 Mcounts/s, column source excluded (`supply_current`) | at most 4 uA | 3.965 |  |  |  | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, over 512 counts (`function_typical`) | at most 0 | 0 |  |  |  | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, over 512 counts (`function`) | at most 0 | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| avalanches not read out as exactly one step at the column, 16 counts, in each of 30 mismatch seeds (`function_mismatch`) | at most 0 | 0 |  |  |  | schematic, core extracted | met |
+| OTA follower loop phase margin with its guard load, worse of fine and coarse range (`ota_stability`) | at least 60 deg | 83.85 | 84.63 | 83.08 | 82.8 | schematic, core extracted | met |
+| model: largest \|INL\| over 512 fine counts (`model_inl`) | at most 1.5 LSB | 4.983 | 4.653 | 4.612 | 6.013 | model | missed, pending |
+| \|model mean step - transistor mean step\| over transistor mean step (`model_agreement`) | at most 5 % | 0.7304 | 0.6603 | 1.673 | 4.967 | model | met |
+| model: \|m - n/(1+n T_dead)\| over n/(1+n T_dead) for a Poisson train at a known rate (`model_dead_time`) | at most 2 % | 0.01728 | 0.01798 | 0.02358 | 0.01728 | model | met |
+| fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity_stretch`) | at most 0.02 | 0.03481 |  |  |  | schematic, core extracted | stretch, missed |
+| largest \|INL\| over 512 fine counts, extracted core (`inl_stretch`) | at most 1 LSB | 5.231 | 4.889 | 5.402 | 8.137 | schematic, core extracted | stretch, missed |
+| shaped pulse width, so the switch edges stay slow and the guard settles at 20 ns spacing (`pulse_width`) | at least 2 ns, at most 5 ns | 3.005 | 3.675 | 2.624 | 2.895 | schematic, core extracted | met |
+| smallest gap between consecutive switch phases (`phase_gaps`) | at least 0.3 ns | 0.416 | 0.585 | 0.316 | 0.385 | schematic, core extracted | met |
+| largest \|guard - int\| over int = 0.15 to 0.56 V (`follower_error`) | at most 1 mV | 8.647 | 9.287 | 8.304 | 14.1 | schematic, core extracted | missed, pending |
+| \|count shift\| when the row is deselected while counting, sel high at clear and at readout (`select_shift`) | at most 0.5 LSB | 0.02962 | 0.02558 | 0.04516 | 0.04007 | schematic, core extracted | met |
+| fine-range avalanche pairs 0 to 25 ns apart, at the bottom and the top of the staircase, that leave more than 0.1 LSB from a whole number of steps (`partial_steps`) | at most 0 | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| coarse-range avalanche pairs 0 to 25 ns apart that leave more than 0.1 of a coarse step from a whole number of steps (`coarse_partial_steps`) | at most 0 | 0 | 0 | 0 | 4 | schematic, core extracted | missed, pending |
+| smallest coarse pair spacing from which every wider pair counts two whole coarse steps (`coarse_dead_time`) | at most 25 ns |  |  |  |  | schematic, core extracted | not measured |
+| \|Cint change\| over a 100 us hold, every corner (`droop_corners`) | at most 1 LSB | 0.001422 | 0.001243 | 0.005387 | 0.007844 | schematic, core extracted | met |
+| pixel VDD current at 10 Mcounts/s, every corner (`supply_current_corners`) | at most 4 uA | 3.965 | 3.764 | 4.262 | 3.987 | schematic, core extracted | stretch, missed |
 
 The drawn core's own configuration:
 
-| row | limit | tt | ss_cold | ff_hot | source | state |
-|---|---|---|---|---|---|---|
-| mean fine step on Cint over 16 counts, extracted counter cell in the channel (`core_fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.7217 | 0.7343 | 0.711 | schematic, core extracted | met |
-| follower loop phase margin with its guard load, extracted OTA, worse of fine and coarse range (`core_ota_stability`) | at least 60 deg | 83.62 | 84.24 | 83.13 | schematic, core extracted | met |
+| row | limit | tt | ss_cold | ff_hot | fs_hot | source | state |
+|---|---|---|---|---|---|---|---|
+| mean fine step on Cint over 16 counts, extracted counter cell and OTA (`core_fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.7228 | 0.7371 | 0.7074 | 0.7631 | schematic, core extracted | met |
+| follower loop phase margin with its guard load, extracted OTA, worse of fine and coarse range (`core_ota_stability`) | at least 60 deg | 83.85 | 84.63 | 83.08 | 82.8 | schematic, core extracted | met |
 
 ## Staircase and linearity
 
@@ -110,14 +122,16 @@ that error. The step against the int level shows the same slope.
 
 ![Count shift from VDD ripple](plots/ripple.png)
 
-A 50 mV square ripple with 1 ns edges, in four phases against the pulses, during 64 counts.
+A 50 mV square ripple with 1 ns edges, in six phases against the pulses, during 64 counts.
 
 ## Model
 
 `model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
 at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
-0.7161 mV against 0.7217 mV on the transistors, with a
-dead time of 4.5 ns and an end-point INL of 5.34 LSB over 512 counts.
+0.7175 mV against 0.7228 mV on the transistors, with a
+fine dead time of 4.5 ns, a coarse dead time of 4.25 ns and an end-point INL of
+4.98 LSB over 512 counts. The model drops an avalanche closer than the dead time
+of its range to the last one it counted, and does not hold back a coarse avalanche for the wait.
 
 ## Count response
 
@@ -127,10 +141,10 @@ Dead time 4.5 ns from the model's pair sweep at tt.
 
 | train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |
 |---|---|---|---|---|---|---|
-| 30 | 293 | 259 | 261 | 259 | 258.9 | 256.8 |
-| 100 | 475 | 318 | 346 | 321 | 332.7 | 309.8 |
+| 30 | 293 | 258 | 261 | 259 | 258.9 | 256.8 |
+| 100 | 475 | 317 | 346 | 321 | 332.7 | 309.8 |
 
-The channel follows the paralyzable response: at 100 Mcounts/s it counts 318 of 475 photons, against 321 paralyzable and 346 non-paralyzable counts of the same train with T_dead = 4.5 ns. A photon that arrives while the anode recovers after the passive quench starts a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair.
+The channel follows the paralyzable response: at 100 Mcounts/s it counts 317 of 475 photons, against 321 paralyzable and 346 non-paralyzable counts of the same train with T_dead = 4.5 ns. A photon that arrives while the anode recovers after the passive quench starts a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair.
 
 Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
 response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,

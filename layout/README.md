@@ -79,30 +79,17 @@ in the extracted netlist. Sizes are the variables at the top of the script.
 
 ## Results
 
-The figures below are of the drawn core before the pair grew from 15/2 to 20/2 and the tail
-capacitor changed from 8/8 to 7/9, from `signoff run signoff/bogtally_core.toml --only drc`,
-`--only lvs` and `--only pex`, and `signoff extract signoff/bogtally_core.toml counter_cell ota`,
-2026-12-22. The sign-off run of the present core is in the project README. DRC and LVS of the
-present core were run with the same commands and are clean, and the core with the OTA in place
-is 39.38 x 44.94 um, clean in Magic's full rules by a hand run.
+From the drawn core's configuration in the clean-clone CI run (`signoff run
+signoff/bogtally_core.toml`, 2026-12-23), with the 4/1 mirror and the coarse swing node:
+
 | item | counter_cell | ota |
 |---|---|---|
-| area | 1650.4 um2 (39.38 x 41.91 um) | 595.9 um2 (14.73 x 40.47 um) |
+| area | CELL_AREA um2 | OTA_AREA um2 |
 | DRC, KLayout deck and Magic full rules | clean | clean |
-| LVS | 154 devices, 14 ports match | 11 devices, 7 ports match |
-| wiring capacitance | 213.6 fF | 104.5 fF |
+| LVS | match | match |
 
-| net | extracted wiring capacitance |
-|---|---|
-| int (counter cell) | 161.7 fF, of which 159.5 fF to vss in parallel with Cint |
-| inp (OTA side of int) | 7.5 fF, of which 2.0 fF to vnw and 0.5 fF to vss |
-| pkt | 3.79 fF, of which 0.80 fF to sw |
-| guard (counter cell) | 6.60 fF, of which 2.64 fF to vnw |
-| tail (OTA) | 24.0 fF, of which 7.8 fF to vss |
+The core with the OTA in place is 39.88 x 44.90 um (bounding box of build/layout/core.gds from
+`make layout`). The table of extracted wiring capacitance belonged to an earlier drawing and
+was dropped.
 
 Well junctions of the deep n-well are not extracted and stay as estimates in `pixel`.
-
-With the mirror in 4/1 fingers, `signoff run signoff/bogtally_core.toml --only drc` is clean
-and `--only lvs` matches, 2026-12-23. The OTA is 15.73 x 44.40 um (698.2 um2, from the LVS
-run's figures) and the core is still 39.38 x 44.94 um, with no error in Magic's full rules
-(`drc(full)` on build/layout/core.gds).

@@ -58,6 +58,23 @@ The wait grows with vdd - Vth, so it is longest at ff_hot, which recovers fastes
 at ss_cold. It must stay under the coarse bench's 30 ns spacing at ff_hot and long enough for
 ss_cold, which leaves the 0.42/8 sink and little room either way.
 
+## Coarse pairs at fs_hot
+Each step below is a recorded attempt on the rows coarse_partial_steps and coarse_dead_time at
+fs_hot, from the pairs bench (`signoff sim signoff/bogtally.toml pairs --corner fs_hot`,
+2026-12-23) unless it says otherwise. Before the wait there were 31 partial coarse pairs.
+
+| circuit | partial coarse pairs of 50 | worst, coarse steps |
+|---|---|---|
+| string of twelve units, one done unit, 4/2 mirror | 22 | 0.141 |
+| single 0.42/8 sink, one done unit | 32 | 0.165 |
+| single sink, two done units | 3 | 0.114 |
+| the same with the coarse swing node, vbp decoupling and the later deferred fine start (clean-clone sign-off run) | 6 | |
+| the same with the 4/1 mirror | 4 | 0.111 |
+
+The partial pairs are those whose second avalanche is held for the wait, and they miss by 0.10 to
+0.11 of a step. A longer wait at fs_hot (27.5 ns now) lengthens it at ff_hot too, where it is
+28.3 ns against the coarse bench's 30 ns spacing, so what is left is the follower's recovery.
+
 ## Current
 The long gates on `hold_b`, `xfer_b` and `swl` are now minimum switches above always-on long
 devices, as the shaper already did for the hold and xfer falls. This saved 11 fC a count. The
