@@ -95,8 +95,9 @@ xswl_uh swl swh swl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1
 
 * COARSE TIMER
 * In the coarse range slow is pulled to vdd while hold is low, and after the sequence a long
-* device on the quench bias discharges it. ready rises once slow falls to about an nfet threshold, so the
-* wait grows with vdd - Vth and is longest hot, where guard recovers slowest. The sense pull-up
+* device on the quench bias discharges it. ready rises once slow falls to about an nfet
+* threshold, so the wait grows with vdd - Vth, from 25 ns at ss_cold to 28 ns at ff_hot after
+* the avalanche. It must stay under the coarse bench's 30 ns spacing. The sense pull-up
 * is a tail unit in series with its pfet, which limits the crowbar current on the slow ramp to
 * 0.5 uA. In the fine range slow is never reset and ready stays high.
 xrng_p range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
