@@ -181,10 +181,7 @@ def pair_parameters(folder):
     arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
     slots = pairs.group(arrivals)
     steps = pairs.slot_steps(wave, slots)
-    select = wave["range"]
-    coarse = np.array([np.interp(slot[0], wave["time"], select) > (select.min() + select.max()) / 2 for slot in slots])
-    if coarse.all() or not coarse.any():
-        raise CharacterisationError("the pair sweep has slots in one range only")
+    coarse, _ = pairs.coarse_slots(wave, slots)
     counted = counted_pairs([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse])
     counted_coarse = counted_pairs([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse])
     dead_time_ns = dead_time(counted, "fine")

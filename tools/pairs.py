@@ -158,28 +158,31 @@ def measure_range(slots, steps, name, wave=None):
     # smallest spacing from which every pair counts two whole steps
     whole_two = (np.round(counted) == 2) & (distance <= WHOLE)
 
-    # A pair that arrives inside the coarse wait is deferred, so its second step comes late.
-    second = np.nan
-    if wave is not None and whole_two.any():
-        pair_slots = [slot for slot, flag in zip(slots, pairs) if flag]
-        before = np.interp([slot[0] - SETTLE for slot in pair_slots], wave["time"], wave["int"])
-        times = [second_step_time(wave, slot, level, step)
-                 for slot, level, step, whole in zip(pair_slots, before, lsb[pairs], whole_two) if whole]
-        second = np.nanmax(times) if not np.all(np.isnan(times)) else np.nan
     order = np.argsort(spacing_ns)
     dead_time = np.nan
     for index in range(len(order) - 1, -1, -1):
         if not whole_two[order[index]]:
             break
         dead_time = spacing_ns[order[index]]
-    return {
+    figures = {
         "lsb_mv": steps[single].mean() * 1e3,
         "partial_steps": int(np.count_nonzero(distance > WHOLE)),
         "worst_lsb": distance.max(),
         "dead_time_ns": dead_time,
-        "second_step_ns": second * 1e9,
         "pairs": int(pairs.sum()),
     }
+
+    # A pair that arrives inside the coarse wait is deferred, so its second step comes late.
+    if wave is not None:
+        second = np.nan
+        if whole_two.any():
+            pair_slots = [slot for slot, flag in zip(slots, pairs) if flag]
+            before = np.interp([slot[0] - SETTLE for slot in pair_slots], wave["time"], wave["int"])
+            times = [second_step_time(wave, slot, level, step)
+                     for slot, level, step, whole in zip(pair_slots, before, lsb[pairs], whole_two) if whole]
+            second = np.nanmax(times) if not np.all(np.isnan(times)) else np.nan
+        figures["second_step_ns"] = second * 1e9
+    return figures
 
 
 def load_slots(name):
@@ -191,20 +194,24 @@ def load_slots(name):
     return wave, slots, slot_steps(wave, slots)
 
 
-def measure(name, top=None):
-    wave, slots, steps = load_slots(name)
-
+def coarse_slots(wave, slots):
+    """Which slots start in the coarse range, and the range level that splits them."""
     select = wave["range"]
     threshold = (select.min() + select.max()) / 2
     coarse = np.array([np.interp(slot[0], wave["time"], select) > threshold for slot in slots])
     if coarse.all() or not coarse.any():
         raise WaveError(f"{wave['path']} has slots in one range only")
+    return coarse, threshold
+
+
+def measure(name, top=None):
+    wave, slots, steps = load_slots(name)
+    coarse, threshold = coarse_slots(wave, slots)
 
     fine = measure_range([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse], "fine")
     rough = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse], "coarse", wave)
     if np.isnan(fine["dead_time_ns"]):
         raise WaveError("no fine pair counted two whole steps at the widest spacing")
-    del fine["second_step_ns"]
 
     figures = dict(fine)
     if top is not None:
