@@ -83,6 +83,30 @@ def pulse(start_ns):
     return " ".join(f"{time_ns:.2f}n {volts:g}" for time_ns, volts in points)
 
 
+# PHASE DRIVES OF THE DRAWN CORE
+# The shaper's inner nodes that drive its output stages: rest level, then the first and second
+# edge of each count. Delays and 10 to 90 % edges are deck parameters named after the edge.
+DRIVES = (("run_n", "high", "down", "up"), ("run", "low", "up", "down"),
+          ("hold_d", "high", "down", "up"), ("xfer_d", "low", "up", "down"))
+RAMP = 0.625  # half of a linear ramp whose 10 to 90 % time is 1
+
+
+def drive_sources(times):
+    lines = []
+    for node, rest, first, second in DRIVES:
+        levels = ("{vdd}", "0") if rest == "high" else ("0", "{vdd}")
+        lines += [f"vdrive_{node} {node} 0 pwl(", f"+ 0 {levels[0]}"]
+        for start_ns in times:
+            points = []
+            for edge, (before, after) in ((first, levels), (second, levels[::-1])):
+                delay = f"{start_ns:.2f}n + {node}_{edge}"
+                half = f"{RAMP}*{node}_{edge}_edge"
+                points.append(f"{{{delay} - {half}}} {before} {{{delay} + {half}}} {after}")
+            lines.append("+ " + " ".join(points))
+        lines.append("+ )")
+    return lines
+
+
 def write(folder, name, times, about, photons=(), sources=()):
     lines = [
         f"* generated file, do not edit: {COMMAND} (seed {SEED})",
@@ -109,6 +133,8 @@ def main():
           "spacings uniform from 20 to 100 ns")
     write(folder, "dnl.inc", even(128, 20.0), "spacing 20 ns")
     write(folder, "step.inc", even(16, 50.0), "spacing 50 ns")
+    write(folder, "core_step.inc", even(16, 50.0), "spacing 50 ns, with the shaper's drive nodes",
+          sources=drive_sources(even(16, 50.0)))
     times, changes = coarse()
     write(folder, "coarse.inc", times,
           f"fine and coarse groups of {FINE_GROUP} and {COARSE_GROUP} in turn at {SPACING_NS:g} ns, "

@@ -40,6 +40,7 @@ cwswh swh 0 3f
 
 .control
 save v(x2.p) v(hold) v(xfer) v(swl) v(swh) v(supply) i(vshaper)
+save v(x2.run) v(x2.run_n) v(x2.hold_d) v(x2.xfer_d)
 run
 
 meas tran supply_v find v(supply) at=100n
@@ -85,6 +86,65 @@ let margin_swh_xfer_ns = (t_xfer_down - t_swh_up) * 1e9
 let fall_hold_ns = t_hold_fall * 1e9
 let fall_xfer_ns = t_xfer_fall * 1e9
 
+* PHASE EDGES OF THE 16TH COUNT
+* Delays are taken from the rise of p, 10 to 90 % edges at each output. The inner nodes run,
+* run_n, hold_d and xfer_d drive the output stages, and the drawn core's own step bench
+* replays them.
+meas tran t_hold_rise trig v(hold) val=$&low rise=1 td=1995n targ v(hold) val=$&high rise=1 td=1995n
+meas tran t_xfer_rise trig v(xfer) val=$&low rise=1 td=1995n targ v(xfer) val=$&high rise=1 td=1995n
+meas tran t_swh_rise trig v(swh) val=$&low rise=1 td=1995n targ v(swh) val=$&high rise=1 td=1995n
+meas tran t_swh_fall trig v(swh) val=$&high fall=1 td=1995n targ v(swh) val=$&low fall=1 td=1995n
+meas tran t_swl_rise trig v(swl) val=$&low rise=1 td=1995n targ v(swl) val=$&high rise=1 td=1995n
+meas tran t_swl_fall trig v(swl) val=$&high fall=1 td=1995n targ v(swl) val=$&low fall=1 td=1995n
+let rise_hold_ns = t_hold_rise * 1e9
+let rise_xfer_ns = t_xfer_rise * 1e9
+let rise_swh_ns = t_swh_rise * 1e9
+let fall_swh_ns = t_swh_fall * 1e9
+let rise_swl_ns = t_swl_rise * 1e9
+let fall_swl_ns = t_swl_fall * 1e9
+let delay_hold_down_ns = (t_hold_down - t_p_up) * 1e9
+let delay_xfer_up_ns = (t_xfer_up - t_p_up) * 1e9
+let delay_swl_down_ns = (t_swl_down - t_p_up) * 1e9
+let delay_swh_up_ns = (t_swh_up - t_p_up) * 1e9
+let delay_xfer_down_ns = (t_xfer_down - t_p_up) * 1e9
+let delay_hold_up_ns = (t_hold_up - t_p_up) * 1e9
+let delay_swh_down_ns = (t_swh_down - t_p_up) * 1e9
+let delay_swl_up_ns = (t_swl_up - t_p_up) * 1e9
+
+* INNER DRIVE NODES
+meas tran t_run_n_down when v(x2.run_n)=$&half fall=1 td=1995n
+meas tran t_run_up when v(x2.run)=$&half rise=1 td=1995n
+meas tran t_hold_d_down when v(x2.hold_d)=$&half fall=1 td=1995n
+meas tran t_xfer_d_up when v(x2.xfer_d)=$&half rise=1 td=1995n
+meas tran t_run_n_up when v(x2.run_n)=$&half rise=1 td=1995n
+meas tran t_run_down when v(x2.run)=$&half fall=1 td=1995n
+meas tran t_xfer_d_down when v(x2.xfer_d)=$&half fall=1 td=1995n
+meas tran t_hold_d_up when v(x2.hold_d)=$&half rise=1 td=1995n
+meas tran t_run_n_fall trig v(x2.run_n) val=$&high fall=1 td=1995n targ v(x2.run_n) val=$&low fall=1 td=1995n
+meas tran t_run_rise trig v(x2.run) val=$&low rise=1 td=1995n targ v(x2.run) val=$&high rise=1 td=1995n
+meas tran t_hold_d_fall trig v(x2.hold_d) val=$&high fall=1 td=1995n targ v(x2.hold_d) val=$&low fall=1 td=1995n
+meas tran t_xfer_d_rise trig v(x2.xfer_d) val=$&low rise=1 td=1995n targ v(x2.xfer_d) val=$&high rise=1 td=1995n
+meas tran t_run_n_rise trig v(x2.run_n) val=$&low rise=1 td=1995n targ v(x2.run_n) val=$&high rise=1 td=1995n
+meas tran t_run_fall trig v(x2.run) val=$&high fall=1 td=1995n targ v(x2.run) val=$&low fall=1 td=1995n
+meas tran t_xfer_d_fall trig v(x2.xfer_d) val=$&high fall=1 td=1995n targ v(x2.xfer_d) val=$&low fall=1 td=1995n
+meas tran t_hold_d_rise trig v(x2.hold_d) val=$&low rise=1 td=1995n targ v(x2.hold_d) val=$&high rise=1 td=1995n
+let delay_run_n_down_ns = (t_run_n_down - t_p_up) * 1e9
+let delay_run_up_ns = (t_run_up - t_p_up) * 1e9
+let delay_hold_d_down_ns = (t_hold_d_down - t_p_up) * 1e9
+let delay_xfer_d_up_ns = (t_xfer_d_up - t_p_up) * 1e9
+let delay_run_n_up_ns = (t_run_n_up - t_p_up) * 1e9
+let delay_run_down_ns = (t_run_down - t_p_up) * 1e9
+let delay_xfer_d_down_ns = (t_xfer_d_down - t_p_up) * 1e9
+let delay_hold_d_up_ns = (t_hold_d_up - t_p_up) * 1e9
+let fall_run_n_ns = t_run_n_fall * 1e9
+let rise_run_ns = t_run_rise * 1e9
+let fall_hold_d_ns = t_hold_d_fall * 1e9
+let rise_xfer_d_ns = t_xfer_d_rise * 1e9
+let rise_run_n_ns = t_run_n_rise * 1e9
+let fall_run_ns = t_run_fall * 1e9
+let fall_xfer_d_ns = t_xfer_d_fall * 1e9
+let rise_hold_d_ns = t_hold_d_rise * 1e9
+
 * SUPPLY CURRENT OVER THE 32 COUNTS
 meas tran i_shaper avg i(vshaper) from=450n to=3650n
 let idd_ua = i_shaper * 1e6
@@ -93,5 +153,12 @@ print width_ns p_width_ns
 print gap_hold_xfer_ns gap_xfer_swl_ns gap_swl_swh_ns
 print gap_xfer_hold_ns gap_hold_swh_ns gap_swh_swl_ns gap_min_ns
 print margin_swh_xfer_ns fall_hold_ns fall_xfer_ns idd_ua rest_error_mv
+print delay_hold_down_ns delay_xfer_up_ns delay_swl_down_ns delay_swh_up_ns
+print delay_xfer_down_ns delay_hold_up_ns delay_swh_down_ns delay_swl_up_ns
+print rise_hold_ns rise_xfer_ns rise_swh_ns fall_swh_ns rise_swl_ns fall_swl_ns
+print delay_run_n_down_ns delay_run_up_ns delay_hold_d_down_ns delay_xfer_d_up_ns
+print delay_run_n_up_ns delay_run_down_ns delay_xfer_d_down_ns delay_hold_d_up_ns
+print fall_run_n_ns rise_run_ns fall_hold_d_ns rise_xfer_d_ns
+print rise_run_n_ns fall_run_ns fall_xfer_d_ns rise_hold_d_ns
 .endc
 .end

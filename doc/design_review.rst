@@ -426,9 +426,12 @@ under Results in the README.
      - The core's configuration of kind analog holds undrawn blocks in its benches, so its rows
        count as schematic.
      - serious
-     - Benches that hold the drawn blocks alone, in later work.
+     - Own step and stability benches that hold the counter cell and the OTA alone, with the
+       shaper's output stages replaying the front end's timing at each corner (note on the
+       core benches).
      - core_fine_step and core_ota_stability.
-     - Open, both rows pending.
+     - Closed. Both rows met on the layout at the four corners, 0.708 to 0.764 mV and 82.9 to
+       84.8 deg (`signoff run signoff/bogtally_core.toml`, 2026-12-23).
    * - R12
      - A five-transistor follower in this kit reaches about 32 dB of loop gain, and the model
        INL of 1.5 LSB needs 44 dB.

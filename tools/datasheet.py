@@ -266,7 +266,8 @@ The figures below come from `signoff run signoff/bogtally.toml` and
 `signoff run signoff/bogtally_core.toml` ({date}), with the counter cell and the OTA extracted
 from their layout (capacitance only) and the other blocks as schematics with wire-load
 estimates. signoff counts such a figure as schematic, because part of the channel has no
-layout. The count response comes from `make highrate` ({date}). Mismatch rows use 30 fixed
+layout. The drawn core's own rows run on the counter cell and the OTA alone, fed by bench
+sources, and count as extracted. The count response comes from `make highrate` ({date}). Mismatch rows use 30 fixed
 seeds at tt.
 
 ## Pins
@@ -328,7 +329,7 @@ marked pending stands in the pending list with its reason and best figure.
 
 The drawn core's own configuration:
 
-{spec_table("signoff/bogtally_core.toml", "bogtally_core", run, waiting, "schematic, core extracted")}
+{spec_table("signoff/bogtally_core.toml", "bogtally_core", run, waiting, "core alone, extracted")}
 
 ## Staircase and linearity
 

@@ -26,9 +26,11 @@ source follower with row select in its drain puts the count on a shared column.
 Every block is transistors and the whole channel counts at every corner. The counter cell and
 the follower are drawn in Magic from the kit's device generators, clean in DRC and LVS, and the
 channel benches simulate them extracted. Quench, shaper, readout, column and bias stay
-schematic, with wire-load estimates. A real-number SystemVerilog model of the channel takes its
-parameters from block runs at each corner, and the datasheet (doc/datasheet.md) gives every
-row with its figure and source.
+schematic, with wire-load estimates. The core's own configuration runs its two rows on the
+counter cell and the OTA alone, fed by bench sources with the shaper's output stages, the
+readout's input device and the bias master (note on the core benches). A real-number
+SystemVerilog model of the channel takes its parameters from block runs at each corner, and the
+datasheet (doc/datasheet.md) gives every row with its figure and source.
 
 ## Pixel pins
 
@@ -95,16 +97,18 @@ real-number model against those runs. Mismatch rows use 30 fixed seeds at tt. Th
 | model mean step against the transistors | 5 % max | 0.73 % | 0.66 % | 1.67 % | 4.97 % | met |
 | model dead-time response at 30 MHz, both ranges | 2 % max | 0.017 % | 0.018 % | 0.024 % | 0.017 % | met |
 
-The drawn core's own configuration, `signoff run signoff/bogtally_core.toml` in the same CI run,
-gives:
+The drawn core's own configuration, `signoff run signoff/bogtally_core.toml`, was run again on
+2026-12-23 after its step and stability benches were given the core alone. It ended SIGNOFF
+PASS, with both rows judged on the layout and the layout fault fine_plate_open caught by the
+fine step row:
 
 | item | counter_cell | ota |
 |---|---|---|
 | area | 1635.5 um2 | 698.19 um2 |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the step bench, extracted core in the channel | 0.723, 0.737, 0.707, 0.763 mV at tt, ss_cold, ff_hot, fs_hot | |
-| follower phase margin, extracted core | | 83.9, 84.6, 83.1, 82.8 deg |
+| fine step of the core's own step bench | 0.723, 0.734, 0.708, 0.764 mV at tt, ss_cold, ff_hot, fs_hot | |
+| follower phase margin of the core's own stability bench | | 84.0, 84.8, 83.2, 82.9 deg |
 
 Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
 capacitor array, and the core with both is 39.88 x 44.90 um (`make layout`, measured on
@@ -139,7 +143,10 @@ each. The step bench runs its 30 seeds at tt only. Sign-off of both configuratio
 | bogtally | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | bogtally | step, 30 seeds | 0.5 at most each | | | |
 | bogtally_core | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
-| bogtally_core | step | 0.3 | 0.3 | 0.3 | 0.3 |
+| bogtally_core | step | 0.2 | 0.2 | 0.2 | 0.2 |
+
+The bogtally_core rows are the core's own benches, timed one `signoff sim` at a time on
+2026-12-23 (note on the core benches).
 
 At high rates the channel follows the paralyzable response m = n exp(-n T_dead) that a passive
 quench gives, not the non-paralyzable one of the model: 317 counts for 475 photons at 95

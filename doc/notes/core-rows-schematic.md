@@ -17,6 +17,8 @@ inside a schematic channel:
 | core_fine_step | 0.595 to 0.805 mV | 0.714 | 0.732 | 0.699 |
 | core_ota_stability | 60 deg min | 72.9 | 73.8 | 72.2 |
 
-## State
-Open until the rest of the channel is drawn, or until the pending list carries both rows with
-this reason.
+## Fix
+The configuration has its own step and stability benches, which hold `counter_cell` and `ota`
+alone and feed every other pin from bench sources (note on the core benches). Both rows are
+judged on the layout and met at the four corners (`signoff run signoff/bogtally_core.toml`,
+2026-12-23), and their pending rows are gone.
