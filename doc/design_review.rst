@@ -301,7 +301,8 @@ Drawn core and its changes
      - serious
      - Core benches that hold counter_cell and ota alone, fed by bench sources.
      - core step and stability benches
-     - @@R11
+     - Met at the four corners on the extracted blocks: 0.708 to 0.764 mV and 82.9 to
+       84.8 deg (core benches note, core sign-off run).
    * - R12
      - A five-transistor follower in this kit reaches about 36.5 dB at most.
      - serious
