@@ -339,8 +339,9 @@ a device role.
      - The channel follows the paralyzable response: 318 counts for 475 photons at 95
        Mcounts/s, against 321 paralyzable and 346 non-paralyzable on the same train with
        T_dead = 4.5 ns (`make highrate`, 2026-12-23). At 30 Mcounts/s the two differ by 2
-       counts. The model keeps the non-paralyzable response of its specification, and the
-       datasheet says which one the channel follows.
+       counts. The model keeps the non-paralyzable response of its specification as its
+       default and carries the paralyzable one as a mode (`+response=paralyzable`), and
+       `make highrate` and the datasheet put both modes beside the channel.
    * - M5
      - The model bench runs its decks beside the other corners, and under that load the
        512-count bench at tt ran past its 20 minute time-out in a sign-off run of
@@ -485,8 +486,10 @@ under Results in the README.
      - Ripple bench (supply_ripple) at every corner.
      - Met: 0.57, 0.55, 0.58, 0.53 LSB at tt, ss_cold, ff_hot and fs_hot (CI).
 
-Also noted and open: the model's agreement row compares the bottom of the staircase only, and
-the array has no dummy ring, both for later work.
+Also noted: the model's agreement row compared the bottom of the staircase only. It now takes
+the worst of 16-count runs from 0.15, 0.35 and 0.50 V in both ranges, and misses at fs_hot in
+the coarse run from 0.50 V (6.65 %, model bench, 2026-12-23), open in the note on the model step
+at three levels. The array has no dummy ring, for later work.
 
 Findings of the review of the coarse wait
 -----------------------------------------

@@ -32,6 +32,7 @@ module bogtally #(
   real g0_v, tau_guard_s, t_return_s, t_dead_s, t_dead_coarse_s, t_step_s, col_shift_v;
   logic loaded = 1'b0;
   logic leaky = 1'b0;
+  logic paralyzable = 1'b0;  // +response=paralyzable, else the non-paralyzable response
 
   // STATE
   real v = 0.0;           // integration node (V)
@@ -39,7 +40,10 @@ module bogtally #(
   logic counted = 1'b0;
   real count_s = 0.0;     // last accepted count
   int count_units = 1;
+  logic struck = 1'b0;
+  real strike_s = 0.0;    // last avalanche, counted or not
   int clears = 0;         // rising edges of clear seen so far
+  int landed = 0;         // packets landed since the last clear
 
   function real now_s();
     return $realtime * 1e-9;
@@ -283,14 +287,20 @@ module bogtally #(
     if (!clear && clears == clears_at_count) begin
       settle(now_s());
       v = v + delta;
+      landed++;
       publish();
     end
   endtask
 
   // LOADING
   initial begin
-    string path;
+    string path, response;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "bogtally: no parameter file, give +params=FILE");
+    if ($value$plusargs("response=%s", response)) begin
+      if (response == "paralyzable") paralyzable = 1'b1;
+      else if (response != "nonparalyzable")
+        $fatal(1, "bogtally: unknown response %s, use nonparalyzable or paralyzable", response);
+    end
     list_names();
     read_parameters(path);
     take_parameters(path);
@@ -302,16 +312,24 @@ module bogtally #(
   end
 
   // COUNTING
-  // Each range has its own dead time, the coarse one set by the wait for guard's recovery.
+  // Each range has its own dead time, the coarse one set by the wait for guard's recovery. In the
+  // non-paralyzable response the dead time runs from the last counted avalanche. In the
+  // paralyzable one every avalanche restarts it, as the anode's recovery after a passive quench
+  // does, so a lost avalanche also holds off the next.
   function real dead_time();
     return range ? t_dead_coarse_s : t_dead_s;
+  endfunction
+
+  function automatic bit live(input real now);
+    if (paralyzable) return !struck || now - strike_s >= dead_time() - TIME_SLACK_S;
+    return !counted || now - count_s >= dead_time() - TIME_SLACK_S;
   endfunction
 
   always @(posedge avalanche) begin : accept
     real now, delta;
     int units;
     now = now_s();
-    if (loaded && !clear && (!counted || now - count_s >= dead_time() - TIME_SLACK_S)) begin
+    if (loaded && !clear && live(now)) begin
       settle(now);
       units = range ? COARSE_UNITS : 1;
       delta = count_step(v, units, vdd, guard_disturbance(now));
@@ -322,11 +340,18 @@ module bogtally #(
         land(delta, clears);
       join_none
     end
+    if (loaded) begin
+      struck = 1'b1;
+      strike_s = now;
+    end
   end
 
   // CLEAR AND SELECT
   always @(clear) begin
-    if (clear) clears++;
+    if (clear) begin
+      clears++;
+      landed = 0;
+    end
     v = vrst_v;
     settled_s = now_s();
     if (loaded) publish();

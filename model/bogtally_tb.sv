@@ -126,11 +126,13 @@ module bogtally_tb #(
   task automatic run_staircase();
     string arrivals_path, out_path;
     int range_from = 0;
+    int coarse = 0;
     real end_ns;
 
     if (!$value$plusargs("arrivals=%s", arrivals_path)) $fatal(1, "bogtally_tb: staircase needs +arrivals=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "bogtally_tb: staircase needs +out=FILE");
     read_arrivals(arrivals_path);
+    if ($value$plusargs("range=%d", coarse) && coarse != 0) range = 1'b1;
     if ($value$plusargs("range_from=%d", range_from) && (range_from < 1 || range_from > arrival_ns.size()))
       $fatal(1, "bogtally_tb: +range_from=%0d is outside 1 to %0d", range_from, arrival_ns.size());
     end_ns = arrival_ns[arrival_ns.size() - 1] + TAIL_NS;
@@ -155,6 +157,7 @@ module bogtally_tb #(
     // the last row is strobed at the end of its time step
     #(ROW_NS);
     $fclose(out_fd);
+    $display("counts = %0d", dut.landed);
   endtask
 
   // RANDOM NUMBERS
@@ -245,7 +248,8 @@ module bogtally_tb #(
     // rates
     rate_in_hz = events / active_s;
     rate_counted_hz = rises / active_s;
-    rate_expected_hz = rate_in_hz / (1.0 + rate_in_hz * dut.dead_time());
+    if (dut.paralyzable) rate_expected_hz = rate_in_hz * $exp(-rate_in_hz * dut.dead_time());
+    else rate_expected_hz = rate_in_hz / (1.0 + rate_in_hz * dut.dead_time());
     $display("rate_in_hz = %.9e", rate_in_hz);
     $display("rate_counted_hz = %.9e", rate_counted_hz);
     $display("rate_expected_hz = %.9e", rate_expected_hz);

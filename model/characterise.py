@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import pairs  # noqa: E402
 import staircase  # noqa: E402
+from highrate import pwl_arrivals  # noqa: E402
 from staircase import WaveError  # noqa: E402
 
 SPICE_OPTIONS = ".option reltol=1e-4 chgtol=1e-18"
@@ -33,10 +34,21 @@ PAIR_FIRST_NS = 500.0
 PAIR_SLOT_NS = 80.0
 PAIR_RANGE_PAUSE_NS = 200.0
 
+# AGREEMENT RUNS
+# 16 counts at 50 ns from a clear to each level, in both ranges. A coarse run from 0.50 V ends
+# near 0.545 V, inside the 0.15 to 0.56 V range of the followers.
+AGREEMENT_LEVELS_MV = {"bottom": 150, "middle": 350, "top": 500}
+AGREEMENT_RANGES = ("fine", "coarse")
+AGREEMENT_COUNTS = 16
+AGREEMENT_STOP_NS = 1400
+COARSE_RANGE_NS = 10  # range rises while clear is high
+START_TOLERANCE_V = 0.01  # int after the clear against vrst
+
 # MODEL RUNS
 POISSON_RATE_HZ = 30e6
 POISSON_EVENTS = 200000
 POISSON_SEED = 1
+RESPONSES = ("nonparalyzable", "paralyzable")
 
 
 class CharacterisationError(Exception):
@@ -63,23 +75,31 @@ def write_deck(folder, name, text, header, netlist):
     return path
 
 
-def pair_deck():
+def pair_schedule():
+    """Arrival times in ns of both sweeps, the time of the range change, and the first coarse arrival."""
     slots = []
     for index, spacing in enumerate(PAIR_SPACINGS_NS):
         if index % 4 == 0:
             slots.append([0.0])
         slots.append([0.0, spacing])
     slots.append([0.0])
-    points = ["+ 0 0"]
+    arrivals = []
     start = PAIR_FIRST_NS
     for section in ("fine", "coarse"):
         if section == "coarse":
             range_ns = start + PAIR_RANGE_PAUSE_NS / 2 - PAIR_SLOT_NS
             start += PAIR_RANGE_PAUSE_NS
+            first_coarse = len(arrivals)
         for slot in slots:
-            points += [f"+ {pairs.pulse(start + offset)}" for offset in slot]
+            arrivals += [start + offset for offset in slot]
             start += PAIR_SLOT_NS
-    stop_ns = start + 20.0
+    return arrivals, range_ns, first_coarse, start
+
+
+def pair_deck():
+    arrivals, range_ns, _, end_ns = pair_schedule()
+    points = ["+ 0 0"] + [f"+ {pairs.pulse(time_ns)}" for time_ns in arrivals]
+    stop_ns = end_ns + 20.0
     return "\n".join([
         "* close avalanche pairs in the fine range, then in the coarse range, for the model",
         ".include spice/channel.sp",
@@ -102,6 +122,43 @@ def pair_deck():
         ".end",
         "",
     ])
+
+
+def agreement_deck(name, range_name, reset_mv):
+    """16 counts from a clear to reset_mv through the reset pair, with range set during the clear."""
+    if range_name not in AGREEMENT_RANGES:
+        raise CharacterisationError(f"unknown range {range_name}")
+    if not 150 <= reset_mv <= 560:
+        raise CharacterisationError(f"reset level {reset_mv} mV lies outside 150 to 560 mV")
+    vectors = "v(trig) v(xchan.xpix.int) v(range)"
+    coarse = [f".param trange={COARSE_RANGE_NS}n coarse=1"] if range_name == "coarse" else []
+    return "\n".join([
+        f"* {AGREEMENT_COUNTS} {range_name} counts at 50 ns from a clear to {reset_mv} mV",
+        ".include spice/channel.sp",
+        ".include spice/pixel.sp",
+        ".include benches/spad.sp",
+        ".include benches/pwl/step.inc",
+        "vsupply vsrc 0 {vdd}",
+        ".include benches/fixture.sp",
+        *coarse,
+        ".control",
+        f"alter vrstsrc dc = {reset_mv * 1e-3:.4f}",
+        f"save {vectors}",
+        f"tran 0.5n {AGREEMENT_STOP_NS}n",
+        "set numdgt=12",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt {vectors}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def agreement_runs():
+    """Name, range and reset level of each agreement run."""
+    return [(f"agree_{range_name}_{position}", range_name, position, reset_mv)
+            for range_name in AGREEMENT_RANGES for position, reset_mv in AGREEMENT_LEVELS_MV.items()]
 
 
 # RUNNING
@@ -128,17 +185,6 @@ def need(figures, name, deck):
 
 
 # PARAMETERS
-
-def pwl_arrivals(path):
-    numbers = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+"):
-            numbers += [token for token in line[1:].split() if token not in ("(", ")")]
-    values = [float(token[:-1]) * 1e-9 if token.endswith("n") else float(token) for token in numbers]
-    time = np.array(values[0::2])
-    trig = np.array(values[1::2])
-    return staircase.find_arrivals(time, trig)
-
 
 def recovery_fit(spacings_ns, deficits):
     """Amplitude at zero spacing and time constant of the step deficit after a swing return."""
@@ -176,16 +222,25 @@ def dead_time(counted, name):
     return found
 
 
-def pair_parameters(folder):
-    wave = pairs.read_wave(folder / "pairs.txt", ("int", "range", "xfer", "swl"))
+def counted_by_range(wave):
+    """Slots of a pair sweep, and the steps of each pair over a single count, in each range."""
     arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
+    if len(arrivals) < 3:
+        raise CharacterisationError(f"{wave['path']} has {len(arrivals)} arrivals")
     slots = pairs.group(arrivals)
     steps = pairs.slot_steps(wave, slots)
     coarse, _ = pairs.coarse_slots(wave, slots)
-    counted = counted_pairs([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse])
-    counted_coarse = counted_pairs([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse])
+    fine = counted_pairs([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse])
+    rough = counted_pairs([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse])
+    return slots, {"fine": fine, "coarse": rough}
+
+
+def pair_parameters(folder):
+    wave = pairs.read_wave(folder / "pairs.txt", ("int", "range", "xfer", "swl"))
+    slots, counted_ranges = counted_by_range(wave)
+    counted = counted_ranges["fine"]
     dead_time_ns = dead_time(counted, "fine")
-    dead_time_coarse_ns = dead_time(counted_coarse, "coarse")
+    dead_time_coarse_ns = dead_time(counted_ranges["coarse"], "coarse")
 
     # Phase times of the first single count.
     first = slots[0][0]
@@ -213,11 +268,20 @@ def pair_parameters(folder):
         "t_return_s": t_return,
         "deficit_amplitude": amplitude,
         "tau_guard_s": tau,
-        "counted": counted,
+        "counted": counted_ranges,
     }
 
 
+def check_levels(levels):
+    """The zero-swing runs must start at their levels, or q belongs to another level."""
+    for level in LEVELS_MV:
+        start = need(levels, f"start_at{level}_mv", "levels")
+        if abs(start - level) > START_TOLERANCE_V * 1e3:
+            raise CharacterisationError(f"the zero-swing run at {level} mV starts at {start:.1f} mV")
+
+
 def parameters(vdd, levels, follower, pair):
+    check_levels(levels)
     # Capacitances at mid-level. The packet is the charge that the swing moves into pkt, and
     # the stray is the rest of pkt's capacitance.
     cunit = need(levels, "cunit_at350_ff", "levels") * 1e-15
@@ -275,6 +339,48 @@ def write_parameters(path, values, corner):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# AGREEMENT
+
+def run_step(path, range_name, reset_v):
+    """Start level and mean step of a 16-count run, which must be in its range and start at reset_v."""
+    wave, arrivals = staircase.load(path, ("int", "range"), AGREEMENT_COUNTS)
+    coarse = np.interp(arrivals, wave["time"], wave["range"]) > 0.5
+    if not (coarse.all() if range_name == "coarse" else not coarse.any()):
+        raise CharacterisationError(f"{wave['path']} is not in the {range_name} range at every count")
+    levels = staircase.sample_levels(wave, "int", arrivals)
+    if abs(levels[0] - reset_v) > START_TOLERANCE_V:
+        raise CharacterisationError(
+            f"{wave['path']} starts at {levels[0]:.4f} V, not within {START_TOLERANCE_V * 1e3:g} mV of {reset_v:.3f} V")
+    return levels[0], staircase.positive(staircase.mean_step(levels), f"mean step of {wave['path']}")
+
+
+def step_errors(model, transistor):
+    """Error of the model's mean step over the transistors' in percent, by run, and the worst run."""
+    if not transistor or set(model) != set(transistor):
+        raise CharacterisationError("the model and the transistors ran different agreement runs")
+    errors = {}
+    for name, reference in transistor.items():
+        if not (reference > 0 and math.isfinite(model[name])):
+            raise CharacterisationError(f"no usable step in the agreement run {name}")
+        errors[name] = 100 * abs(model[name] - reference) / reference
+    return errors, max(errors, key=errors.get)
+
+
+def pair_comparison(transistor, model):
+    """Model dead time of each range against the transistors', and the largest difference of a pair."""
+    figures = {}
+    for range_name in ("fine", "coarse"):
+        reference, found = transistor.get(range_name), model.get(range_name)
+        if not reference or not found or set(reference) != set(found):
+            raise CharacterisationError(f"the model's {range_name} pair sweep differs from the transistors'")
+        suffix = "" if range_name == "fine" else "_coarse"
+        own = dead_time(found, f"model's {range_name}")
+        figures[f"model_dead_time{suffix}_ns"] = own
+        figures[f"dead_time{suffix}_difference_ns"] = own - dead_time(reference, range_name)
+        figures[f"pair_difference{suffix}"] = max(abs(found[spacing] - reference[spacing]) for spacing in reference)
+    return figures
+
+
 # MODEL
 
 def compile_model(folder):
@@ -317,14 +423,17 @@ def main(argv=None):
         return 2
 
     try:
+        # TRANSISTOR RUNS
+        # Two at a time, because signoff runs the corners side by side. The pair sweep is the
+        # longest and goes first.
         (folder / ".spiceinit").write_text(SPICEINIT)
         decks = {
+            "pairs": write_deck(folder, "pairs", pair_deck(), header, netlist),
             "levels": write_deck(folder, "levels", (ROOT / "model/levels.sp").read_text(), header, netlist),
             "follower": write_deck(folder, "follower", (ROOT / "model/follower.sp").read_text(), header, netlist),
-            "step": write_deck(folder, "step", (ROOT / "benches/step.sp").read_text(), header, netlist),
-            "pairs": write_deck(folder, "pairs", pair_deck(), header, netlist),
         }
-        # Two at a time, because signoff runs the corners side by side.
+        for name, range_name, _, reset_mv in agreement_runs():
+            decks[name] = write_deck(folder, name, agreement_deck(name, range_name, reset_mv), header, netlist)
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {name: pool.submit(simulate, folder, deck) for name, deck in decks.items()}
             runs = {name: job.result() for name, job in jobs.items()}
@@ -332,25 +441,47 @@ def main(argv=None):
         pair = pair_parameters(folder)
         values = parameters(vdd, runs["levels"], runs["follower"], pair)
         write_parameters(folder / "model.params", values, corner)
-
-        transistor_step = staircase.mean_step(staircase_levels(folder / "stair.txt", 16))
-
-        binary = compile_model(folder)
-        write_arrivals(folder / "step_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/step.inc"))
-        write_arrivals(folder / "count_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/count.inc"))
         common = [f"+params={folder / 'model.params'}"]
-        run_model(folder, binary, "step", common + ["+mode=staircase", "+arrivals=step_arrivals.txt", "+out=model_step.txt"])
+        binary = compile_model(folder)
+
+        # AGREEMENT
+        # The model starts each run from the level at which the transistors start, after the
+        # reset pair's own step at the clear fall.
+        write_arrivals(folder / "step_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/step.inc"))
+        transistor_steps, model_steps, starts = {}, {}, {}
+        for name, range_name, _, reset_mv in agreement_runs():
+            start, transistor_steps[name] = run_step(folder / f"{name}.txt", range_name, reset_mv * 1e-3)
+            starts[name] = start
+            write_parameters(folder / f"{name}.params", {**values, "vrst_v": start}, corner)
+            plusargs = [f"+params={folder / f'{name}.params'}", "+mode=staircase", "+arrivals=step_arrivals.txt",
+                        f"+out=model_{name}.txt", f"+range={int(range_name == 'coarse')}"]
+            run_model(folder, binary, name, plusargs)
+            _, model_steps[name] = run_step(folder / f"model_{name}.txt", range_name, start)
+        errors, worst = step_errors(model_steps, transistor_steps)
+
+        # PAIR SWEEP OF THE MODEL
+        arrivals_ns, _, first_coarse, _ = pair_schedule()
+        write_arrivals(folder / "pair_arrivals.txt", np.array(arrivals_ns) * 1e-9)
+        run_model(folder, binary, "pairs", common + ["+mode=staircase", "+arrivals=pair_arrivals.txt",
+                                                     "+out=model_pairs.txt", f"+range_from={first_coarse + 1}"])
+        _, model_counted = counted_by_range(pairs.read_wave(folder / "model_pairs.txt", ("int", "range")))
+        pair_figures = pair_comparison(pair["counted"], model_counted)
+
+        # STAIRCASE AND POISSON TRAINS
+        write_arrivals(folder / "count_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/count.inc"))
         run_model(folder, binary, "count", common + ["+mode=staircase", "+arrivals=count_arrivals.txt", "+out=model_count.txt"])
         poisson = ["+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}"]
-        dead = run_model(folder, binary, "poisson", common + poisson + ["+range=0"])
-        dead_coarse = run_model(folder, binary, "poisson_coarse", common + poisson + ["+range=1"])
+        trains = {(response, coarse): common + poisson + [f"+range={coarse}", f"+response={response}"]
+                  for response in RESPONSES for coarse in (0, 1)}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {key: pool.submit(run_model, folder, binary, f"poisson_{key[0]}_{key[1]}", plusargs)
+                    for key, plusargs in trains.items()}
+            dead = {key: need(job.result(), "dead_time_error_pct", f"the model's Poisson run {key}")
+                    for key, job in jobs.items()}
 
-        model_step = staircase.mean_step(staircase_levels(folder / "model_step.txt", 16))
         count_levels = staircase_levels(folder / "model_count.txt", 512)
         count_step = staircase.positive(staircase.mean_step(count_levels), "model mean step")
         inl, dnl = staircase.linearity(count_levels, count_step)
-        dead_error = need(dead, "dead_time_error_pct", "the model's Poisson run")
-        dead_error_coarse = need(dead_coarse, "dead_time_error_pct", "the model's coarse Poisson run")
     except (CharacterisationError, WaveError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
@@ -358,16 +489,25 @@ def main(argv=None):
     figures = {
         "inl_lsb": inl,
         "dnl_lsb": dnl,
-        "step_error_pct": 100 * abs(model_step - transistor_step) / transistor_step,
-        "dead_time_error_pct": max(dead_error, dead_error_coarse),
-        "dead_time_error_fine_pct": dead_error,
-        "dead_time_error_coarse_pct": dead_error_coarse,
-        "model_step_mv": model_step * 1e3,
-        "transistor_step_mv": transistor_step * 1e3,
+        "step_error_pct": errors[worst],
+        "dead_time_error_pct": max(dead[("nonparalyzable", 0)], dead[("nonparalyzable", 1)]),
+        "dead_time_error_fine_pct": dead[("nonparalyzable", 0)],
+        "dead_time_error_coarse_pct": dead[("nonparalyzable", 1)],
+        "dead_time_error_paralyzable_fine_pct": dead[("paralyzable", 0)],
+        "dead_time_error_paralyzable_coarse_pct": dead[("paralyzable", 1)],
+    }
+    for name, range_name, position, _ in agreement_runs():
+        label = f"{range_name}_{position}"
+        figures[f"step_error_{label}_pct"] = errors[name]
+        figures[f"model_step_{label}_mv"] = model_steps[name] * 1e3
+        figures[f"transistor_step_{label}_mv"] = transistor_steps[name] * 1e3
+        figures[f"start_{label}_v"] = starts[name]
+    figures.update({
         "model_count_step_mv": count_step * 1e3,
         "model_top_v": count_levels[-1],
         "dead_time_ns": pair["dead_time_ns"],
         "dead_time_coarse_ns": pair["dead_time_coarse_ns"],
+        **pair_figures,
         "tau_guard_ns": values["tau_guard_s"] * 1e9,
         "g0_mv": values["g0_v"] * 1e3,
         "cp_ff": values["cp_f"] * 1e15,
@@ -376,7 +516,7 @@ def main(argv=None):
         "cppc_ff": values["cppc_f"] * 1e15,
         "e_span_mv": 1e3 * (max(values[f"e{i}_v"] for i in range(1, 6)) - min(values[f"e{i}_v"] for i in range(1, 6))),
         "dq_dvdd_fc_per_v": values["dq_dvdd_c_per_v"] * 1e15,
-    }
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -13,7 +13,8 @@ vtrig trig 0 pwl(0 0
 + 549.95n 0 550.05n 1 550.45n 1 550.55n 0)
 
 * CHANNEL
-* No clear is given. The supply shift is the VDD step of the charge change with VDD.
+* The ac and leak runs have no clear, and the zero-swing runs clear to the level. The supply
+* shift is the VDD step of the charge change with VDD.
 .param shift=0 level=150 acint=1 acprobe=0 acswing=0
 vsupply vsrc 0 {vdd + shift}
 .include benches/fixture.sp
@@ -21,7 +22,8 @@ vsupply vsrc 0 {vdd + shift}
 
 * LEVEL HOLD AND CAPACITANCE PROBE
 * rhold ties int to the level through 1e12 ohm, which moves a count by less than a nanovolt in
-* the run, and through 1 ohm for the leak.
+* the run, and through 1 ohm for the leak. In the ac runs the leak moves int off the level by
+* tens of millivolts, which Ci does not notice.
 ical 0 xchan.xpix.int dc 0 ac {acint}
 rhold xchan.xpix.int holdsrc 1e12
 vhold holdsrc 0 {level*1m}
@@ -98,7 +100,13 @@ foreach level 150 250 350 450 550
   echo leak_at{$level}_fa = $&value
 
   * ZERO SWING
-  alter rhold resistance = 1e12
+  * int is set by a clear to vrst at the level, as before a count. Through rhold alone the
+  * operating point leaves int off the level by the leak times 1e12 ohm, 93 mV at fs_hot.
+  alterparam clearon = 1
+  reset
+  alter vrefhsrc dc = 0.2
+  let reset_level = $level/1000
+  alter vrstsrc dc = $&reset_level
   tran 0.1n 600n
   let guard_error = v(xchan.xpix.guard) - v(xchan.xpix.int)
   meas tran vos find guard_error when v(xchan.xpix.hold)=0.8 fall=1
@@ -108,14 +116,19 @@ foreach level 150 250 350 450 550
   echo zero_step_at{$level}_uv = $&value
   let value = vos*1e3
   echo vos_at{$level}_mv = $&value
+  let value = first*1e3
+  echo start_at{$level}_mv = $&value
+  alterparam clearon = 0
 end
 
 * SUPPLY
 * The same zero-swing counts at mid-level with VDD 50 mV higher.
 alterparam level = 350
 alterparam shift = 0.05
+alterparam clearon = 1
 reset
 alter vrefhsrc dc = 0.2
+alter vrstsrc dc = 0.35
 tran 0.1n 600n
 meas tran first find v(xchan.xpix.int) at=399.5n
 meas tran last find v(xchan.xpix.int) at=599.5n

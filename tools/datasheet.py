@@ -21,6 +21,7 @@ COMMAND = "make datasheet"
 
 # Rows judged on a model, on the drawn core alone, or in the channel with the core extracted.
 MODEL_ROWS = {"model_inl", "model_agreement", "model_dead_time"}
+RESPONSE_RATES_HZ = (3e6, 10e6, 30e6, 60e6, 100e6, 200e6, 400e6)
 
 
 class DatasheetError(Exception):
@@ -189,15 +190,15 @@ def plots(run, highrate_run, folder):
     figure.savefig(folder / "ripple.png", dpi=80)
 
     # COUNT RESPONSE
-    model_figures = highrate.read_figures(Path(highrate_run) / "spec" / "model" / "tt" / "command.log")
-    if "dead_time_ns" not in model_figures:
-        raise DatasheetError("the high-rate run has no dead time from the model")
-    dead_time = model_figures["dead_time_ns"] * 1e-9
+    dead_time, points = count_response(highrate_run, folder / "model")
     rates = np.logspace(6, 9, 200)
     figure, axes = pyplot.subplots(figsize=(6, 3.5))
     axes.loglog(rates * 1e-6, rates * 1e-6, "k:", linewidth=0.8, label="no dead time")
-    axes.loglog(rates * 1e-6, rates / (1 + rates * dead_time) * 1e-6, label="non-paralyzable")
-    axes.loglog(rates * 1e-6, rates * np.exp(-rates * dead_time) * 1e-6, label="paralyzable")
+    axes.loglog(rates * 1e-6, rates / (1 + rates * dead_time) * 1e-6, "C0", linewidth=0.8, label="n/(1 + n T)")
+    axes.loglog(rates * 1e-6, rates * np.exp(-rates * dead_time) * 1e-6, "C1", linewidth=0.8, label="n exp(-n T)")
+    for response, style in (("nonparalyzable", "C0s"), ("paralyzable", "C1^")):
+        found = np.array(points[response]) * 1e-6
+        axes.loglog(found[:, 0], found[:, 1], style, markersize=4, label=f"model, {response.replace('non', 'non-')}")
     for rate in highrate.RATES_MHZ:
         found = highrate.read_figures(Path(highrate_run) / "spec" / f"highrate_{rate}" / "tt" / "post.log")
         if "rate_counted_mhz" in found:
@@ -205,10 +206,28 @@ def plots(run, highrate_run, folder):
     axes.set_xlabel("photon rate n (Mcounts/s)")
     axes.set_ylabel("count rate m (Mcounts/s)")
     axes.set_title(f"T_dead = {dead_time * 1e9:g} ns at tt, dots: transistors", fontsize=9)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(folder / "count_response.png", dpi=80)
     pyplot.close("all")
+
+
+def count_response(highrate_run, work):
+    """Photon and count rates (Hz) of the model at tt on Poisson trains, in each response."""
+    run = Path(highrate_run) / "spec" / "model" / "tt"
+    model_figures = highrate.read_figures(run / "command.log")
+    if "dead_time_ns" not in model_figures:
+        raise DatasheetError("the high-rate run has no dead time from the model")
+    params = run / "model.params"
+    if not params.exists():
+        raise DatasheetError(f"{params} is missing")
+    binary = highrate.compile_model(Path(work))
+    points = {
+        response: [highrate.model_response(binary, params.resolve(), Path(work), rate, response)
+                   for rate in RESPONSE_RATES_HZ]
+        for response in highrate.RESPONSES
+    }
+    return model_figures["dead_time_ns"] * 1e-9, points
 
 
 # DOCUMENT
@@ -240,8 +259,9 @@ def document(run, highrate_run, date):
     waiting = pending("signoff/pending")
     spec = Path(run) / "bogtally" / "spec"
     model = highrate.read_figures(spec / "model" / "tt" / "command.log")
-    rate_table = highrate.table(highrate_run, "tt")
-    follows = highrate.follows(highrate_run, "tt")
+    dead_time, trains = highrate.results(highrate_run, "tt")
+    rate_table = highrate.table(dead_time, trains, "tt")
+    follows = highrate.follows(dead_time, trains)
     power = {corner: highrate.read_figures(spec / "power" / corner / "run.log") for corner in CORNERS}
     pairs = {corner: highrate.read_figures(spec / "pairs" / corner / "post.log") for corner in CORNERS}
     coarse = {corner: highrate.read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
@@ -349,11 +369,13 @@ A 50 mV square ripple with 1 ns edges, in six phases against the pulses, during 
 ## Model
 
 `model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
-at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
-{model.get('model_step_mv', math.nan):.4g} mV against {model.get('transistor_step_mv', math.nan):.4g} mV on the transistors, with a
-fine dead time of {model.get('dead_time_ns', math.nan):g} ns, a coarse dead time of {model.get('dead_time_coarse_ns', math.nan):g} ns and an end-point INL of
+at each corner (`signoff sim signoff/bogtally.toml model`). The model bench compares its mean
+step with 16-count transistor runs from resets at 0.15, 0.35 and 0.50 V in both ranges. At tt
+the worst of the six is {model.get('step_error_pct', math.nan):.3g} %, and from the bottom of the fine range the model predicts
+{model.get('model_step_fine_bottom_mv', math.nan):.4g} mV against {model.get('transistor_step_fine_bottom_mv', math.nan):.4g} mV on the transistors. Its fine dead time is
+{model.get('dead_time_ns', math.nan):g} ns, its coarse dead time {model.get('dead_time_coarse_ns', math.nan):g} ns, and its end-point INL
 {model.get('inl_lsb', math.nan):.3g} LSB over 512 counts. The model drops an avalanche closer than the dead time
-of its range to the last one it counted, and does not hold back a coarse avalanche for the wait.
+of its range, and does not hold back a coarse avalanche for the wait.
 
 ## Count response
 
@@ -366,7 +388,9 @@ of its range to the last one it counted, and does not hold back a coarse avalanc
 Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
 response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,
 m = n/(1 + n T_dead), for active event-driven recharge. The model applies the non-paralyzable
-response, so above about 30 Mcounts/s it counts more than the channel.
+response by default, as the specification names it, and the paralyzable one when it is run with
+`+response=paralyzable`. The marks in the plot are the model's own Poisson trains of 20000
+avalanches in each mode.
 """
     return text
 

@@ -2,6 +2,7 @@
 import argparse
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +13,8 @@ from staircase import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 RATES_MHZ = (30, 100)
+RESPONSES = ("nonparalyzable", "paralyzable")
+MODEL_SOURCES = (ROOT / "model" / "bogtally.sv", ROOT / "model" / "bogtally_tb.sv")
 
 
 # TRAIN
@@ -37,25 +40,61 @@ def read_train(path):
     return np.array(photons), duration
 
 
-def non_paralyzable(photons, dead_time):
-    counts = 0
-    free = -math.inf
-    for time in photons:
-        if time >= free:
-            counts += 1
-            free = time + dead_time
-    return counts
+def pwl_arrivals(path):
+    """Rising edges (s) of the trig source in a PWL file."""
+    numbers = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+"):
+            numbers += [token for token in line[1:].split() if token not in ("(", ")")]
+    if len(numbers) < 4 or len(numbers) % 2:
+        raise WaveError(f"{path} holds no trig points")
+    try:
+        values = [float(token[:-1]) * 1e-9 if token.endswith("n") else float(token) for token in numbers]
+    except ValueError:
+        raise WaveError(f"{path} has a trig point that is not a number")
+    return staircase.find_arrivals(np.array(values[0::2]), np.array(values[1::2]))
 
 
-def paralyzable(photons, dead_time):
-    # Every photon restarts the dead time, counted or not.
-    counts = 0
-    last = -math.inf
-    for time in photons:
-        if time - last >= dead_time:
-            counts += 1
-        last = time
-    return counts
+# MODEL
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "bogtally.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), *map(str, MODEL_SOURCES)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise WaveError(f"iverilog failed: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, folder, name, plusargs):
+    result = subprocess.run(["vvp", "-n", str(binary), *plusargs], cwd=folder, capture_output=True, text=True,
+                            timeout=1200)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise WaveError(f"the model failed in its {name} run; see {folder / name}.log")
+    return staircase.parse_figures(result.stdout)
+
+
+def model_counts(binary, params, arrivals, folder, name, response):
+    """Counts that the model lands for avalanches at the given times (s), in the fine range."""
+    (folder / f"{name}.txt").write_text("".join(f"{time * 1e9:.4f}\n" for time in arrivals))
+    figures = run_model(binary, folder, f"{name}_{response}",
+                        [f"+params={params}", "+mode=staircase", f"+arrivals={name}.txt",
+                         f"+out={name}_{response}_stair.txt", f"+response={response}"])
+    if "counts" not in figures:
+        raise WaveError(f"the model printed no counts for {name}")
+    return int(figures["counts"])
+
+
+def model_response(binary, params, folder, rate_hz, response, events=20000, seed=1):
+    """Photon and count rates (Hz) of the model on a seeded Poisson train in the fine range."""
+    name = f"poisson_{rate_hz:.4g}_{response}"
+    figures = run_model(binary, folder, name, [f"+params={params}", "+mode=poisson", f"+rate={rate_hz:.6g}",
+                                               f"+events={events}", f"+seed={seed}", f"+response={response}"])
+    if "rate_in_hz" not in figures or "rate_counted_hz" not in figures:
+        raise WaveError(f"the model's Poisson run at {rate_hz:g} Hz printed no rates")
+    return figures["rate_in_hz"], figures["rate_counted_hz"]
 
 
 # CHANNEL
@@ -87,60 +126,71 @@ def read_figures(path):
 
 
 def results(folder, corner):
-    """Dead time of the model run, and each train's photons, channel counts and both responses."""
-    model = read_figures(Path(folder) / "spec" / "model" / corner / "command.log")
+    """Dead time of the model run, and each train's photons, channel counts and model counts."""
+    run = Path(folder) / "spec" / "model" / corner
+    model = read_figures(run / "command.log")
     if "dead_time_ns" not in model:
         raise WaveError(f"the model run at {corner} printed no dead_time_ns")
+    params = run / "model.params"
+    if not params.exists():
+        raise WaveError(f"the model run at {corner} wrote no model.params")
     dead_time = model["dead_time_ns"] * 1e-9
+    work = Path(folder) / "trains"
+    binary = compile_model(work)
     trains = []
     for rate in RATES_MHZ:
         channel = read_figures(Path(folder) / "spec" / f"highrate_{rate}" / corner / "post.log")
         if "counts" not in channel:
             raise WaveError(f"the highrate_{rate} run at {corner} printed no counts")
-        photons, duration = read_train(ROOT / "benches" / "pwl" / f"highrate_{rate}.inc")
-        trains.append({
+        train = ROOT / "benches" / "pwl" / f"highrate_{rate}.inc"
+        photons, duration = read_train(train)
+        arrivals = pwl_arrivals(train)
+        entry = {
             "rate_mhz": rate,
             "photons": photons,
+            "arrivals": arrivals,
             "duration": duration,
             "counts": channel["counts"],
-            "non-paralyzable": non_paralyzable(photons, dead_time),
-            "paralyzable": paralyzable(photons, dead_time),
-        })
+        }
+        for response in RESPONSES:
+            entry[response] = model_counts(binary, params.resolve(), arrivals, work, f"train_{rate}", response)
+        trains.append(entry)
     return dead_time, trains
 
 
-def table(folder, corner):
-    dead_time, trains = results(folder, corner)
+def table(dead_time, trains, corner):
     rows = [
-        f"Dead time {dead_time * 1e9:g} ns from the model's pair sweep at {corner}.",
+        f"Model at {corner} with its fine dead time of {dead_time * 1e9:g} ns from the pair sweep, on the "
+        "arrivals of each train.",
         "",
-        "| train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |",
-        "|---|---|---|---|---|---|---|",
+        "| train (Mcounts/s) | photons | arrivals | channel counts | model, non-paralyzable | model, paralyzable "
+        "| n/(1+nT) | n exp(-nT) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for train in trains:
         duration = train["duration"]
         rate_in = len(train["photons"]) / duration
         rows.append(
-            f"| {train['rate_mhz']} | {len(train['photons'])} | {train['counts']:.0f} "
-            f"| {train['non-paralyzable']} | {train['paralyzable']} "
+            f"| {train['rate_mhz']} | {len(train['photons'])} | {len(train['arrivals'])} | {train['counts']:.0f} "
+            f"| {train['nonparalyzable']} | {train['paralyzable']} "
             f"| {rate_in / (1 + rate_in * dead_time) * duration:.1f} "
             f"| {rate_in * math.exp(-rate_in * dead_time) * duration:.1f} |"
         )
     return "\n".join(rows)
 
 
-def follows(folder, corner):
+def follows(dead_time, trains):
     """A sentence on the response that the channel follows at the highest rate."""
-    dead_time, trains = results(folder, corner)
     train = max(trains, key=lambda entry: entry["rate_mhz"])
     channel = train["counts"]
-    nearer, other = sorted(("non-paralyzable", "paralyzable"), key=lambda name: abs(train[name] - channel))
+    nearer, other = sorted(RESPONSES, key=lambda name: abs(train[name] - channel))
+    names = {"nonparalyzable": "non-paralyzable", "paralyzable": "paralyzable"}
     return (
-        f"The channel follows the {nearer} response: at {train['rate_mhz']} Mcounts/s it counts {channel:.0f} of "
-        f"{len(train['photons'])} photons, against {train[nearer]} {nearer} and {train[other]} {other} "
-        f"counts of the same train with T_dead = {dead_time * 1e9:g} ns. A photon that arrives while "
-        "the anode recovers after the passive quench starts a new avalanche and restarts the recovery, "
-        "so the channel is dead for longer than T_dead after a close pair."
+        f"The channel follows the {names[nearer]} response: at {train['rate_mhz']} Mcounts/s it counts {channel:.0f} "
+        f"of {len(train['photons'])} photons, against {train[nearer]} counts of the model in its {names[nearer]} "
+        f"mode and {train[other]} in its {names[other]} mode on the same train with T_dead = "
+        f"{dead_time * 1e9:g} ns. A photon that arrives while the anode recovers after the passive quench starts "
+        "a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair."
     )
 
 
@@ -159,8 +209,11 @@ def main(argv=None):
             for name, value in count_sequences(args.file, args.train).items():
                 print(f"{name} = {value:.6g}")
         else:
-            print(table(args.folder, args.corner))
-    except WaveError as error:
+            dead_time, trains = results(args.folder, args.corner)
+            print(table(dead_time, trains, args.corner))
+            print()
+            print(follows(dead_time, trains))
+    except (WaveError, OSError, subprocess.TimeoutExpired) as error:
         print(f"highrate: {error}", file=sys.stderr)
         return 1
     return 0

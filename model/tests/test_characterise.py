@@ -8,6 +8,7 @@ import pytest
 
 MODEL = Path(__file__).resolve().parents[1]
 ROOT = MODEL.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(MODEL))
 
 import characterise  # noqa: E402
@@ -77,3 +78,142 @@ def test_pair_deck_changes_range_between_the_sweeps(tmp_path):
     # no sequence or coarse wait in flight at the change, and 100 ns before the next avalanche
     assert change - before.max() >= 50.0
     assert after.min() - change >= 100.0
+
+
+# AGREEMENT RUNS
+
+def write_staircase(path, step, start=0.15, range_level=0.0, counts=16):
+    """A 16-count run at 50 ns from 500 ns, each step landing 3 ns after its arrival."""
+    rows = [(0.0, 0.0, start, range_level)]
+    level = start
+    for index in range(counts):
+        arrival = (500.0 + 50.0 * index) * 1e-9
+        rows += [(arrival - 0.05e-9, 0.0, level, range_level), (arrival + 0.05e-9, 1.0, level, range_level),
+                 (arrival + 0.45e-9, 1.0, level, range_level), (arrival + 0.55e-9, 0.0, level, range_level)]
+        level += step
+        rows.append((arrival + 3e-9, 0.0, level, range_level))
+    rows.append((1.4e-6, 0.0, level, range_level))
+    lines = ["time v(trig) v(xchan.xpix.int) v(range)"] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_agreement_deck_raises_vrst_and_sets_range_during_the_clear():
+    fine = characterise.agreement_deck("agree_fine_top", "fine", 500)
+    coarse = characterise.agreement_deck("agree_coarse_top", "coarse", 500)
+    assert "alter vrstsrc dc = 0.5000" in fine and "alter vrstsrc dc = 0.5000" in coarse
+    assert "coarse=1" not in fine
+    assert ".param trange=10n coarse=1" in coarse
+    assert coarse.index(".include benches/fixture.sp") < coarse.index(".param trange")
+    assert "wrdata agree_coarse_top.txt" in coarse
+    assert " .ic" not in coarse and "\n.ic" not in coarse
+
+
+@pytest.mark.parametrize("range_name, reset_mv", [("medium", 150), ("fine", 600), ("coarse", 100)])
+def test_agreement_deck_refuses_a_bad_run(range_name, reset_mv):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.agreement_deck("agree", range_name, reset_mv)
+
+
+def test_agreement_runs_cover_three_levels_in_both_ranges():
+    runs = characterise.agreement_runs()
+    assert len(runs) == 6
+    assert {(range_name, reset_mv) for _, range_name, _, reset_mv in runs} == {
+        (range_name, reset_mv) for range_name in ("fine", "coarse") for reset_mv in (150, 350, 500)}
+    # the coarse run from the top stays inside the followers' range
+    assert max(reset_mv for *_, reset_mv in runs) * 1e-3 + 16 * 4 * 0.8e-3 < 0.56
+
+
+def test_step_of_a_run_from_a_raised_level(tmp_path):
+    path = write_staircase(tmp_path / "run.txt", 2.8e-3, start=0.352, range_level=1.8)
+    start, step = characterise.run_step(path, "coarse", 0.35)
+    assert start == pytest.approx(0.352, abs=1e-9)
+    assert step == pytest.approx(2.8e-3, rel=1e-9)
+
+
+def test_a_run_in_the_wrong_range_or_from_the_wrong_level_fails(tmp_path):
+    path = write_staircase(tmp_path / "run.txt", 0.7e-3, start=0.15)
+    with pytest.raises(characterise.CharacterisationError, match="coarse range"):
+        characterise.run_step(path, "coarse", 0.15)
+    with pytest.raises(characterise.CharacterisationError, match="starts at"):
+        characterise.run_step(path, "fine", 0.35)
+
+
+def test_a_falling_short_or_garbled_run_fails(tmp_path):
+    with pytest.raises(characterise.WaveError):
+        characterise.run_step(write_staircase(tmp_path / "falling.txt", -0.7e-3), "fine", 0.15)
+    with pytest.raises(characterise.WaveError):
+        characterise.run_step(write_staircase(tmp_path / "short.txt", 0.7e-3, counts=15), "fine", 0.15)
+    with pytest.raises(characterise.WaveError):
+        characterise.run_step(CASES / "garbled.txt", "fine", 0.15)
+    with pytest.raises(characterise.WaveError):
+        characterise.run_step(tmp_path / "absent.txt", "fine", 0.15)
+
+
+def test_step_errors_take_the_worst_run_in_either_order():
+    transistor = {"bottom": 0.70e-3, "top": 0.60e-3}
+    model = {"bottom": 0.735e-3, "top": 0.57e-3}
+    errors, worst = characterise.step_errors(model, transistor)
+    assert errors["bottom"] == pytest.approx(5.0)
+    assert errors["top"] == pytest.approx(5.0)
+    model = {"bottom": 0.735e-3, "top": 0.54e-3}
+    errors, worst = characterise.step_errors(model, transistor)
+    assert worst == "top" and errors[worst] == pytest.approx(10.0)
+    errors, worst = characterise.step_errors(dict(reversed(model.items())), dict(reversed(transistor.items())))
+    assert worst == "top" and errors[worst] == pytest.approx(10.0)
+
+    # a model at half or double the step is far out, whichever the sign
+    assert characterise.step_errors({"bottom": 0.35e-3}, {"bottom": 0.7e-3})[0]["bottom"] == pytest.approx(50.0)
+    assert characterise.step_errors({"bottom": 1.4e-3}, {"bottom": 0.7e-3})[0]["bottom"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [
+    ({}, {}),
+    ({"bottom": 0.7e-3}, {"bottom": 0.7e-3, "top": 0.6e-3}),
+    ({"bottom": 0.7e-3}, {"bottom": 0.0}),
+    ({"bottom": float("nan")}, {"bottom": 0.7e-3}),
+])
+def test_step_errors_of_missing_or_unusable_runs_fail(model, transistor):
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.step_errors(model, transistor)
+
+
+def test_pair_comparison_of_the_dead_times():
+    transistor = {"fine": {3.0: 1.0, 4.5: 2.0, 10.0: 1.98}, "coarse": {3.0: 1.0, 4.5: 1.0, 10.0: 1.95}}
+    model = {"fine": {3.0: 1.0, 4.5: 2.0, 10.0: 2.0}, "coarse": {3.0: 1.0, 4.5: 1.92, 10.0: 1.99}}
+    figures = characterise.pair_comparison(transistor, model)
+    assert figures["model_dead_time_ns"] == 4.5
+    assert figures["dead_time_difference_ns"] == 0.0
+    assert figures["model_dead_time_coarse_ns"] == 4.5
+    assert figures["dead_time_coarse_difference_ns"] == -5.5
+    assert figures["pair_difference"] == pytest.approx(0.02)
+    assert figures["pair_difference_coarse"] == pytest.approx(0.92)
+
+    swapped = characterise.pair_comparison(model, transistor)
+    assert swapped["dead_time_coarse_difference_ns"] == 5.5
+    assert swapped["pair_difference_coarse"] == pytest.approx(0.92)
+
+
+def test_pair_comparison_of_different_sweeps_fails():
+    transistor = {"fine": {3.0: 1.0, 4.5: 2.0}, "coarse": {3.0: 1.0, 4.5: 2.0}}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pair_comparison(transistor, {"fine": {3.0: 1.0, 4.5: 2.0}})
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.pair_comparison(transistor, {"fine": {3.0: 1.0}, "coarse": {3.0: 1.0, 4.5: 2.0}})
+
+
+def test_pair_schedule_marks_the_first_coarse_arrival():
+    arrivals, range_ns, first_coarse, end_ns = characterise.pair_schedule()
+    assert arrivals[first_coarse] > range_ns > arrivals[first_coarse - 1]
+    assert end_ns > arrivals[-1]
+
+
+def test_zero_swing_runs_must_start_at_their_levels():
+    levels = {f"start_at{level}_mv": level - 0.5 for level in characterise.LEVELS_MV}
+    characterise.check_levels(levels)
+    levels["start_at150_mv"] = 243.0
+    with pytest.raises(characterise.CharacterisationError, match="starts at 243.0 mV"):
+        characterise.check_levels(levels)
+    del levels["start_at150_mv"]
+    with pytest.raises(characterise.CharacterisationError, match="printed no start_at150_mv"):
+        characterise.check_levels(levels)

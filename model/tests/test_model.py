@@ -36,17 +36,20 @@ def table(params, prefix, unit):
     return [params[f"{prefix}{k}_{unit}"] for k in range(1, 6)]
 
 
-def reference_steps(params, arrivals_ns, range_from=None, vdd=None):
+def reference_steps(params, arrivals_ns, range_from=None, vdd=None, paralyzable=False):
     vdd = params["vdd0_v"] if vdd is None else vdd
     levels = table(params, "level", "v")
     v = params["vrst_v"]
     last = None
+    strike = None
     steps = []
     for index, arrival_ns in enumerate(arrivals_ns, start=1):
         now = arrival_ns * 1e-9
         units = COARSE_UNITS if range_from and index >= range_from else 1
         dead = params["t_dead_coarse_s"] if units > 1 else params["t_dead_s"]
-        if last is not None and now - last[0] < dead:
+        since = strike if paralyzable else (last[0] if last is not None else None)
+        strike = now
+        if since is not None and now - since < dead:
             steps.append(0.0)
             continue
 
@@ -108,9 +111,10 @@ def run_staircase(image, folder, params, arrivals_ns, range_from=None, extra=())
     return wave, found, np.diff(staircase.sample_levels(wave, "int", found))
 
 
-def run_poisson(image, folder, params, rate_hz, events, seed, coarse=False):
+def run_poisson(image, folder, params, rate_hz, events, seed, coarse=False, response="nonparalyzable"):
     result = simulate(image, folder, f"+params={CASES / params}", "+mode=poisson",
-                      f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}", f"+range={int(coarse)}")
+                      f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}", f"+range={int(coarse)}",
+                      f"+response={response}")
     assert result.returncode == 0, result.stdout + result.stderr
     pairs = [line.split(" = ") for line in result.stdout.splitlines()[-4:]]
     return {name: float(value) for name, value in pairs}
@@ -175,6 +179,34 @@ def test_dead_time_is_not_extended_by_rejected_avalanches(image, tmp_path):
     expected = reference_steps(params, arrivals_ns)
     assert list(expected > 0) == [True, False, True, False, True, True]
     assert np.allclose(steps, expected, rtol=1e-6, atol=1e-9)
+
+
+def test_paralyzable_dead_time_restarts_on_every_avalanche(image, tmp_path):
+    params = read_params("params_dead.txt")
+    arrivals_ns = [500.0, 503.0, 506.0, 509.0, 512.0, 530.0, 536.0]
+    _, _, steps = run_staircase(image, tmp_path, "params_dead.txt", arrivals_ns, extra=["+response=paralyzable"])
+
+    expected = reference_steps(params, arrivals_ns, paralyzable=True)
+    assert list(expected > 0) == [True, False, False, False, False, True, True]
+    assert np.allclose(steps, expected, rtol=1e-6, atol=1e-9)
+
+
+@pytest.mark.parametrize("response, counts", [("nonparalyzable", 5), ("paralyzable", 3)])
+def test_staircase_prints_the_landed_counts(image, tmp_path, response, counts):
+    arrivals = tmp_path / "arrivals.txt"
+    arrivals.write_text("".join(f"{time_ns}\n" for time_ns in (500, 503, 506, 509, 512, 530, 536)))
+    result = simulate(image, tmp_path, f"+params={CASES / 'params_dead.txt'}", "+mode=staircase",
+                      f"+arrivals={arrivals}", f"+out={tmp_path / 'stair.txt'}", f"+response={response}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert f"counts = {counts}" in result.stdout.splitlines()
+
+
+def test_coarse_staircase_from_the_start(image, tmp_path):
+    params = read_params("params_ideal.txt")
+    wave, _, steps = run_staircase(image, tmp_path, "params_ideal.txt", [500.0, 550.0, 600.0], extra=["+range=1"])
+    cp, cint, swing = params["cp_f"], params["cint_f"], params["vswing_v"]
+    assert np.all(wave["range"] == 1.0)
+    assert np.allclose(steps, COARSE_UNITS * cp * swing / (cint + COARSE_UNITS * cp), rtol=1e-6, atol=0)
 
 
 def test_coarse_range_takes_its_own_dead_time(image, tmp_path):
@@ -253,6 +285,24 @@ def test_poisson_dead_time_in_the_coarse_range(image, tmp_path):
     assert coarse["dead_time_error_pct"] < 2.0
 
 
+@pytest.mark.parametrize("response", ["nonparalyzable", "paralyzable"])
+def test_poisson_follows_its_own_response(image, tmp_path, response):
+    # At 100 Mcounts/s and 5 ns the two responses are 9% apart, so a train that follows the wrong
+    # one misses by far more than the 1% allowed here.
+    rate_hz, events, dead_s = 100e6, 100000, 5e-9
+    found = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=3, response=response)
+    rate_in = found["rate_in_hz"]
+    formulas = {
+        "nonparalyzable": rate_in / (1 + rate_in * dead_s),
+        "paralyzable": rate_in * math.exp(-rate_in * dead_s),
+    }
+    other = "paralyzable" if response == "nonparalyzable" else "nonparalyzable"
+    assert found["rate_expected_hz"] == pytest.approx(formulas[response], rel=1e-9)
+    assert found["rate_counted_hz"] == pytest.approx(formulas[response], rel=0.01)
+    assert abs(found["rate_counted_hz"] / formulas[other] - 1) > 0.05
+    assert found["dead_time_error_pct"] < 1.0
+
+
 # FAILURES
 
 @pytest.mark.parametrize("params, message", [
@@ -269,6 +319,13 @@ def test_bad_parameter_file_stops_vvp(image, tmp_path, params, message):
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
     assert message in result.stdout + result.stderr
+
+
+def test_unknown_response_stops_vvp(image, tmp_path):
+    result = simulate(image, tmp_path, f"+params={CASES / 'params_dead.txt'}", "+mode=poisson",
+                      "+rate=1e6", "+events=10", "+seed=1", "+response=sometimes")
+    assert result.returncode != 0
+    assert "unknown response sometimes" in result.stdout + result.stderr
 
 
 def test_missing_params_plusarg_stops_vvp(image, tmp_path):

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -52,3 +53,35 @@ def test_table_marks_rows_met_pending_and_model(tmp_path):
 def test_missing_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.values(tmp_path, "bogtally")
+
+
+# COUNT RESPONSE
+
+def write_model_run(folder, params=True):
+    run = folder / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("dead_time_ns = 5\n")
+    if params:
+        (run / "model.params").write_text((TOOLS.parent / "tests" / "cases" / "params_dead.txt").read_text())
+
+
+def test_count_response_from_the_model_in_both_responses(tmp_path):
+    write_model_run(tmp_path)
+    dead_time, points = datasheet.count_response(tmp_path, tmp_path / "work")
+    assert dead_time == pytest.approx(5e-9)
+    for response, formula in (("nonparalyzable", lambda n: n / (1 + n * dead_time)),
+                              ("paralyzable", lambda n: n * math.exp(-n * dead_time))):
+        assert len(points[response]) == len(datasheet.RESPONSE_RATES_HZ)
+        for rate_in, counted in points[response]:
+            assert counted == pytest.approx(formula(rate_in), rel=0.03)
+
+    # past 1/T_dead the paralyzable count rate falls, the non-paralyzable one does not
+    paralyzable = [counted for _, counted in points["paralyzable"]]
+    assert paralyzable[-1] < max(paralyzable)
+    assert points["nonparalyzable"][-1][1] > 2 * paralyzable[-1]
+
+
+def test_count_response_without_parameters_fails(tmp_path):
+    write_model_run(tmp_path, params=False)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.count_response(tmp_path, tmp_path / "work")

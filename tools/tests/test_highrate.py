@@ -13,25 +13,90 @@ import highrate  # noqa: E402
 from staircase import WaveError  # noqa: E402
 
 
-# DEAD-TIME RESPONSES
+# MODEL IN BOTH RESPONSES
 
-def test_non_paralyzable_ignores_photons_in_the_dead_time():
-    photons = np.array([0.0, 2.0, 4.0, 6.0, 20.0]) * 1e-9
-    assert highrate.non_paralyzable(photons, 5e-9) == 3
-
-
-def test_paralyzable_restarts_the_dead_time():
-    photons = np.array([0.0, 2.0, 4.0, 6.0, 20.0]) * 1e-9
-    assert highrate.paralyzable(photons, 5e-9) == 2
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return highrate.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def test_both_responses_follow_their_formulas_on_a_long_train():
-    rng = np.random.default_rng(1)
+def test_arrivals_of_a_committed_train():
+    arrivals = highrate.pwl_arrivals(TOOLS.parent / "benches" / "pwl" / "highrate_30.inc")
+    assert len(arrivals) == 289
+    assert arrivals[0] == pytest.approx(500e-9, abs=1e-12)
+    assert np.all(np.diff(arrivals) > 0)
+
+
+def test_a_file_without_trig_points_fails(tmp_path):
+    (tmp_path / "empty.inc").write_text("* nothing here\n")
+    with pytest.raises(WaveError):
+        highrate.pwl_arrivals(tmp_path / "empty.inc")
+    (tmp_path / "garbled.inc").write_text("vtrig trig 0 pwl(\n+ 0 0 1n one\n+ )\n")
+    with pytest.raises(WaveError):
+        highrate.pwl_arrivals(tmp_path / "garbled.inc")
+
+
+@pytest.mark.parametrize("response, counts", [("nonparalyzable", 3), ("paralyzable", 2)])
+def test_model_counts_in_each_response(binary, tmp_path, response, counts):
+    # 5 ns of dead time: the paralyzable response loses 504 ns too, since 502 ns restarted it
+    arrivals = np.array([500.0, 502.0, 504.0, 506.0, 520.0]) * 1e-9
+    found = highrate.model_counts(binary, CASES / "params_dead.txt", arrivals, tmp_path, "train", response)
+    assert found == counts
+
+
+def test_model_response_follows_its_formula(binary, tmp_path):
     rate, dead_time = 100e6, 5e-9
-    photons = np.cumsum(rng.exponential(1 / rate, 200000))
-    duration = photons[-1]
-    assert highrate.non_paralyzable(photons, dead_time) / duration == pytest.approx(rate / (1 + rate * dead_time), rel=0.01)
-    assert highrate.paralyzable(photons, dead_time) / duration == pytest.approx(rate * np.exp(-rate * dead_time), rel=0.01)
+    rate_in, counted = highrate.model_response(binary, CASES / "params_dead.txt", tmp_path, rate, "paralyzable")
+    assert counted == pytest.approx(rate_in * np.exp(-rate_in * dead_time), rel=0.02)
+    rate_in, counted = highrate.model_response(binary, CASES / "params_dead.txt", tmp_path, rate, "nonparalyzable")
+    assert counted == pytest.approx(rate_in / (1 + rate_in * dead_time), rel=0.02)
+
+
+def test_a_failed_model_run_fails(binary, tmp_path):
+    with pytest.raises(WaveError):
+        highrate.model_counts(binary, CASES / "params_garbled.txt", np.array([500e-9]), tmp_path, "train",
+                              "paralyzable")
+
+
+# TABLE
+
+def write_run(folder, counts=(250, 320), params=True, dead_time_ns=5.0):
+    model = folder / "spec" / "model" / "tt"
+    model.mkdir(parents=True)
+    (model / "command.log").write_text(f"inl_lsb = 5\ndead_time_ns = {dead_time_ns}\n")
+    if params:
+        (model / "model.params").write_text((CASES / "params_dead.txt").read_text())
+    for rate, count in zip(highrate.RATES_MHZ, counts):
+        post = folder / "spec" / f"highrate_{rate}" / "tt"
+        post.mkdir(parents=True)
+        (post / "post.log").write_text(f"photons = 1\ncounts = {count}\n")
+
+
+def test_table_of_both_trains(tmp_path):
+    write_run(tmp_path)
+    dead_time, trains = highrate.results(tmp_path, "tt")
+    assert dead_time == pytest.approx(5e-9)
+    for train in trains:
+        # the paralyzable mode never counts more, and both count fewer than the arrivals
+        assert train["paralyzable"] <= train["nonparalyzable"] < len(train["arrivals"])
+    fast = trains[-1]
+    assert fast["nonparalyzable"] - fast["paralyzable"] > 10
+    rows = highrate.table(dead_time, trains, "tt").splitlines()
+    assert rows[-1].startswith(f"| 100 | {len(fast['photons'])} | {len(fast['arrivals'])} | 320 "
+                               f"| {fast['nonparalyzable']} | {fast['paralyzable']} |")
+
+
+def test_follows_names_the_nearer_response_in_either_order():
+    trains = [{"rate_mhz": 100, "photons": [0.0] * 475, "counts": 317, "nonparalyzable": 346, "paralyzable": 318}]
+    assert highrate.follows(4.5e-9, trains).startswith("The channel follows the paralyzable response")
+    trains[0].update(nonparalyzable=318, paralyzable=290)
+    assert highrate.follows(4.5e-9, trains).startswith("The channel follows the non-paralyzable response")
+
+
+def test_a_run_without_model_parameters_fails(tmp_path):
+    write_run(tmp_path, params=False)
+    with pytest.raises(WaveError, match="model.params"):
+        highrate.results(tmp_path, "tt")
 
 
 # CHANNEL RUN

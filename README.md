@@ -160,9 +160,12 @@ previous swing return, q the net charge of the switches and Ci the rest of the c
 int. In the coarse range the packet and its stray are those of the four cells. int leaks between
 counts, and an avalanche closer than the dead time of its range (T_dead fine, T_dead coarse) to
 the last accepted one is lost, which gives the non-paralyzable response m = n/(1 + n T_dead) of
-section 3 of "Dynamic range extension for photon counting arrays". The channel holds a coarse
-avalanche that comes inside the coarse wait and counts it when the wait ends, and the model does
-not, so above about 25 Mcounts/s the model's coarse count rate is too high.
+section 3 of "Dynamic range extension for photon counting arrays". This is the default and the
+response that the specification names. Run with `+response=paralyzable`, every avalanche
+restarts the dead time whether it is counted or not, as the anode's recovery after a passive
+quench does, which gives m = n exp(-n T_dead). The channel holds a coarse avalanche that comes
+inside the coarse wait and counts it when the wait ends, and the model does not, so above about
+25 Mcounts/s the model's coarse count rate is too high.
 
 | port | type | use |
 |---|---|---|
@@ -188,13 +191,34 @@ decks through the sign-off header and netlist, with the drawn core extracted:
 | T_dead, g and its time constant | a pair sweep in the fine range (3 to 8 ns, then 10 to 20 ns) |
 | T_dead coarse | the same sweep in the coarse range |
 
+The zero-swing counts start from a clear to vrst at their level. Held through 1e12 ohm alone,
+int sat off its level by the leak times the resistance, tens of millivolts at fs_hot.
+
 The bench writes `model.params` in its run folder, runs the model in Icarus Verilog and prints
-`inl_lsb` over the 512 arrivals of the count bench (measured as on the transistors),
-`step_error_pct` against the 16-count step run made in the same command, and
-`dead_time_error_pct`, the worse of two seeded Poisson trains of 200000 avalanches at 30 MHz,
-one in each range. The model stops
-with a non-zero exit on a missing, garbled, incomplete or repeated parameter, and the bench on an
-unknown logic level or a non-finite output (model/tests).
+the figures below. The decks run two at a time.
+
+| figure | what it compares |
+|---|---|
+| `step_error_pct` | the worst of the six agreement runs (the locked row `model_agreement`) |
+| `step_error_RANGE_LEVEL_pct`, `model_step_RANGE_LEVEL_mv`, `transistor_step_RANGE_LEVEL_mv` | each agreement run, RANGE fine or coarse, LEVEL bottom, middle or top |
+| `start_RANGE_LEVEL_v` | int before the first count of that run on the transistors, where the model starts too |
+| `model_dead_time_ns`, `model_dead_time_coarse_ns` | the model's dead time from its own run of the pair sweep's arrivals |
+| `dead_time_difference_ns`, `dead_time_coarse_difference_ns` | model less transistors |
+| `pair_difference`, `pair_difference_coarse` | largest difference of a pair's counted steps, in steps of its range |
+| `dead_time_error_pct` | the worse of two seeded Poisson trains of 200000 avalanches at 30 MHz, one in each range, against n/(1 + n T_dead) (the locked row `model_dead_time`) |
+| `dead_time_error_paralyzable_fine_pct`, `..._coarse_pct` | the same trains in the paralyzable mode, against n exp(-n T_dead) |
+| `inl_lsb` | the model over the 512 arrivals of the count bench, measured as on the transistors |
+
+An agreement run is 16 counts at 50 ns (the arrivals of the step bench) after a clear to a vrst
+of 0.15, 0.35 or 0.50 V through the counter cell's own reset pair. In the coarse runs range
+rises 10 ns into the clear. The coarse run from 0.50 V ends near 0.545 V, inside the followers'
+range. The model starts each run from the level at which the transistors start, about 0.5 mV
+below vrst after the reset pair lets go. A run that starts more than 10 mV from its vrst, or that
+is not in its range at every count, stops the bench.
+
+The model stops with a non-zero exit on a missing, garbled, incomplete or repeated parameter or
+an unknown response, and the bench on an unknown logic level or a non-finite output
+(model/tests).
 
 ## Using the repository
 
@@ -207,7 +231,7 @@ unknown logic level or a non-finite output (model/tests).
 | `make tradeoff` | the follower sizings side by side at ss_cold and ff_hot |
 | `make crossings` | the short benches at the five crossings of process, supply and temperature |
 | `make review` | the single VDD step, junction and int-level runs at the three corners |
-| `make highrate` | Poisson trains at 30 and 100 Mcounts/s through the whole channel, against both dead-time responses |
+| `make highrate` | Poisson trains at 30 and 100 Mcounts/s through the whole channel, against the model in both dead-time responses |
 | `make datasheet` | remakes doc/datasheet.md and its plots from the last `make signoff` and `make highrate` |
 
 The commands install the Python packages that they need. The project needs ngspice, Magic,
