@@ -487,9 +487,9 @@ under Results in the README.
      - Met: 0.57, 0.55, 0.58, 0.53 LSB at tt, ss_cold, ff_hot and fs_hot (CI).
 
 Also noted: the model's agreement row compared the bottom of the staircase only. It now takes
-the worst of 16-count runs from 0.15, 0.35 and 0.50 V in both ranges, and misses at fs_hot in
-the coarse run from 0.50 V (6.65 %, model bench, 2026-12-23), open in the note on the model step
-at three levels. The array has no dummy ring, for later work.
+the worst of 16-count runs from 0.15, 0.35 and 0.50 V in both ranges, and misses at ss_cold and
+fs_hot in the coarse run from 0.50 V (8.08 and 6.65 %, model bench, 2026-12-23), open in the note
+on the model step at three levels. The array has no dummy ring, for later work.
 
 Findings of the review of the coarse wait
 -----------------------------------------

@@ -23,9 +23,11 @@ from its own staircase as on the transistors.
   the start level, and the bench stops if it is more than 10 mV off. The fs_hot bottom error
   fell to 0.13 %, and the model's INL over 512 counts rose from 6.0 to 8.8 LSB at fs_hot,
   nearer the count bench's 8.1 LSB.
-- The coarse run from 0.50 V misses at fs_hot: 2.536 mV in the model against 2.378 mV on the
-  transistors (6.65 %). The miss grows with the level (1.4 % at the bottom, 2.2 % in the
-  middle) and is under 0.4 % at tt. It is open, and `model_agreement` stands pending for it.
+- The coarse run from 0.50 V misses at the two corners with VDD at 1.7 V. At fs_hot the model
+  gives 2.536 mV against 2.378 mV on the transistors (6.65 %), and at ss_cold 2.642 mV against
+  2.444 mV (8.08 %). The miss grows with the level (1.4 and 1.2 % at the bottom, 2.2 and 3.0 %
+  in the middle) and is 0.4 % at tt and ff_hot. The fine runs are within 0.4 % at every
+  corner. It is open, and `model_agreement` stands pending for it.
 
 ## The coarse miss at fs_hot
 These runs were made by hand on the decks of the model bench at fs_hot, 2026-12-23:
@@ -41,9 +43,10 @@ Successive half-nanosecond rises of int during the transfer shrink by a factor o
 top and 0.21 at the bottom. That is a settling time constant of about 0.48 and 0.32 ns, and
 about 0.20 and 0.06 mV of the step still on pkt when xfer starts to fall. The difference is
 most of the 0.16 mV miss. We take the missing term to be an incomplete transfer of the coarse
-packet through the minimum xfer switch: its overdrive (VDD - Vth - int) is least at 1.7 V,
-70 C and the top of the staircase, and the coarse packet is four times the fine one, so the
-fine range settles and the coarse one does not. The charge left on pkt goes to guard when hold
+packet through the minimum xfer switch: its overdrive (VDD - Vth - int) is least at 1.7 V
+and the top of the staircase, and the coarse packet is four times the fine one, so the fine
+range settles and the coarse one does not. This fits the two corners that miss, which are the
+two at 1.7 V, with the larger miss at ss_cold where the nfet threshold is highest. The charge left on pkt goes to guard when hold
 rises. The wide-switch run does not separate this from the switch's own charge, so the term is
 inferred from the int waveform and not confirmed.
 
