@@ -59,7 +59,7 @@ def pwl_arrivals(path):
 
 def compile_model(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "bogtally.vvp"
+    binary = folder.resolve() / "bogtally.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), *map(str, MODEL_SOURCES)],
                             capture_output=True, text=True)
     if result.returncode != 0:

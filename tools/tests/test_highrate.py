@@ -93,6 +93,13 @@ def test_follows_names_the_nearer_response_in_either_order():
     assert highrate.follows(4.5e-9, trains).startswith("The channel follows the non-paralyzable response")
 
 
+def test_table_of_a_run_named_by_a_relative_path(tmp_path, monkeypatch):
+    write_run(tmp_path / "run")
+    monkeypatch.chdir(tmp_path)
+    _, trains = highrate.results("run", "tt")
+    assert trains[0]["nonparalyzable"] > 0
+
+
 def test_a_run_without_model_parameters_fails(tmp_path):
     write_run(tmp_path, params=False)
     with pytest.raises(WaveError, match="model.params"):
