@@ -54,3 +54,21 @@ The model would need the packet's transfer fraction against the int level, for e
 1 - exp(-t_x / (R_xfer(v) C_packet)) from the window between the swing and the xfer fall and
 from the switch's on-resistance at each level in a block run. The circuit could instead give
 the coarse transfer more time or a wider switch, which changes q and the fine step.
+
+## Planted fault
+The fault swing_pullups_long was applied to a copy and the model bench run there
+(`signoff sim signoff/bogtally.toml model --corner X`, 2026-12-23). It does not move
+`model_agreement` over 5 %:
+
+| corner | step_error_pct with the fault | worst run | without the fault |
+|---|---|---|---|
+| tt | 1.95 % | coarse from 0.50 V (model 2.578, transistors 2.528 mV) | 0.40 % |
+| fs_hot | 4.32 % | coarse from 0.50 V (model 2.516, transistors 2.412 mV) | 6.65 % |
+
+The fine runs stay within 0.6 % with the fault at both corners, so the late swh rise still
+completes the fine swing. At fs_hot the fault raises the transistors' coarse step from 0.50 V,
+which a swing that ends later in the xfer window would not do, so the incomplete-transfer
+reading above is the less certain for it. Before the zero-swing runs were cleared to their
+level, the fs_hot bottom error was 4.95 % without the fault, and a fault that adds a fraction of
+a percent there crossed 5 % through that error alone. ss_cold was not run with the fault,
+because the bench misses there without it.
