@@ -69,6 +69,7 @@ The fine runs stay within 0.6 % with the fault at both corners, so the late swh 
 completes the fine swing. At fs_hot the fault raises the transistors' coarse step from 0.50 V,
 which a swing that ends later in the xfer window would not do, so the incomplete-transfer
 reading above is the less certain for it. Before the zero-swing runs were cleared to their
-level, the fs_hot bottom error was 4.95 % without the fault, and a fault that adds a fraction of
-a percent there crossed 5 % through that error alone. ss_cold was not run with the fault,
-because the bench misses there without it.
+level, the fs_hot bottom error was 4.95 % without the fault, so any fault that added a few
+hundredths of a percent there would have crossed 5 % through that error alone. The earlier bench
+was not run with the fault here. ss_cold was not run with the fault, because the bench misses
+there without it.
