@@ -28,6 +28,7 @@ module bogtally #(
   real ci_f[1:LEVELS];
   real q_c[1:LEVELS];
   real e_v[1:LEVELS];
+  real r_v[1:LEVELS];     // coarse packet left on pkt when xfer opens
   real dq_dvdd_c_per_v, ileak_bottom_a, ileak_top_a;
   real g0_v, tau_guard_s, t_return_s, t_dead_s, t_dead_coarse_s, t_step_s, col_shift_v;
   logic loaded = 1'b0;
@@ -78,6 +79,7 @@ module bogtally #(
       add_name($sformatf("ci%0d_f", k));
       add_name($sformatf("q%0d_c", k));
       add_name($sformatf("e%0d_v", k));
+      add_name($sformatf("r%0d_v", k));
     end
     add_name("dq_dvdd_c_per_v");
     add_name("ileak_bottom_a");
@@ -178,6 +180,7 @@ module bogtally #(
       ci_f[k] = value_of($sformatf("ci%0d_f", k));
       q_c[k] = value_of($sformatf("q%0d_c", k));
       e_v[k] = value_of($sformatf("e%0d_v", k));
+      r_v[k] = value_of($sformatf("r%0d_v", k));
     end
     dq_dvdd_c_per_v = value_of("dq_dvdd_c_per_v");
     ileak_bottom_a = value_of("ileak_bottom_a");
@@ -220,6 +223,10 @@ module bogtally #(
     return e_v[k] + w * (e_v[k + 1] - e_v[k]);
   endfunction
 
+  function real coarse_residual(input int k, input real w);
+    return r_v[k] + w * (r_v[k + 1] - r_v[k]);
+  endfunction
+
   function real extra_capacitance(input int k, input real w);
     return ci_f[k] + w * (ci_f[k + 1] - ci_f[k]);
   endfunction
@@ -257,7 +264,7 @@ module bogtally #(
     packet = units == 1 ? cp_f : cpc_f;
     stray = units == 1 ? cpp_f : cpp_f + cppc_f;
     charge = packet * vswing_v
-           + (packet + stray) * (follower_error(k, w) + guard)
+           + (packet + stray) * (follower_error(k, w) + guard - (units == 1 ? 0.0 : coarse_residual(k, w)))
            + switch_charge(k, w)
            + dq_dvdd_c_per_v * (supply - vdd0_v);
     return charge / (cint_f + extra_capacitance(k, w) + packet + stray);

@@ -311,6 +311,7 @@ def parameters(vdd, levels, follower, pair):
         values[f"ci{index}_f"] = node - cint
         values[f"q{index}_c"] = zero_step * (node + cpacket) - cpacket * error
         values[f"e{index}_v"] = error
+        values[f"r{index}_v"] = need(levels, f"residual_at{level}_mv", "levels") * 1e-3
 
     node = need(levels, "cnode_at350_ff", "levels") * 1e-15
     shifted = need(levels, "zero_step_vdd_at350_uv", "levels") * 1e-6

@@ -118,6 +118,36 @@ foreach level 150 250 350 450 550
   echo vos_at{$level}_mv = $&value
   let value = first*1e3
   echo start_at{$level}_mv = $&value
+
+  * COARSE RESIDUAL
+  * Near the top at 1.7 V the coarse packet is not all across when xfer opens, and what stays on
+  * pkt goes to guard when hold rises. It is pkt - int just before hold rises in counts two to
+  * four, less the same with zero swing, which holds only the switches' own charge.
+  alterparam coarse = 1
+  alterparam trange = 250n
+  reset
+  let reset_level = $level/1000
+  alter vrstsrc dc = $&reset_level
+  tran 0.1n 600n
+  let left = v(xchan.xpix.xcell.pkt) - v(xchan.xpix.int)
+  meas tran swing2 find left when v(xchan.xpix.hold)=0.2 rise=2 td=390n
+  meas tran swing3 find left when v(xchan.xpix.hold)=0.2 rise=3 td=390n
+  meas tran swing4 find left when v(xchan.xpix.hold)=0.2 rise=4 td=390n
+  let swing_left = (swing2 + swing3 + swing4)/3
+  set swing_left = "$&swing_left"
+  reset
+  alter vrefhsrc dc = 0.2
+  let reset_level = $level/1000
+  alter vrstsrc dc = $&reset_level
+  tran 0.1n 600n
+  let left = v(xchan.xpix.xcell.pkt) - v(xchan.xpix.int)
+  meas tran zero2 find left when v(xchan.xpix.hold)=0.2 rise=2 td=390n
+  meas tran zero3 find left when v(xchan.xpix.hold)=0.2 rise=3 td=390n
+  meas tran zero4 find left when v(xchan.xpix.hold)=0.2 rise=4 td=390n
+  let value = ($swing_left - (zero2 + zero3 + zero4)/3)*1e3
+  echo residual_at{$level}_mv = $&value
+  alterparam coarse = 0
+  alterparam trange = 1
   alterparam clearon = 0
 end
 

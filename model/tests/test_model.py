@@ -61,6 +61,8 @@ def reference_steps(params, arrivals_ns, range_from=None, vdd=None, paralyzable=
         packet = params["cp_f"] if units == 1 else params["cpc_f"]
         stray = params["cpp_f"] + (params["cppc_f"] if units > 1 else 0.0)
         error = np.interp(v, levels, table(params, "e", "v"))
+        if units > 1:
+            error -= np.interp(v, levels, table(params, "r", "v"))
         charge = (packet * params["vswing_v"] + (packet + stray) * (error + guard)
                   + np.interp(v, levels, table(params, "q", "c"))
                   + params["dq_dvdd_c_per_v"] * (vdd - params["vdd0_v"]))
@@ -154,10 +156,11 @@ def test_constant_offsets_by_hand(image, tmp_path, vdd):
     _, _, steps = run_staircase(image, tmp_path, "params_offsets.txt", fine_then_coarse(8, 8), range_from=9,
                                 extra=[f"+vdd={vdd}"])
 
-    # Cp 10 fF, Cpp 1 fF, Cppc 2 fF, Ci 20 fF, e 5 mV, q 0.2 fC, dq/dVDD 0.5 fC/V
+    # Cp 10 fF, Cpp 1 fF, Cppc 2 fF, Ci 20 fF, e 5 mV, q 0.2 fC, dq/dVDD 0.5 fC/V, and 3 mV of
+    # the coarse packet left on pkt
     supply_charge = 0.5e-15 * (vdd - 1.8)
     fine = (10e-15 * 0.1 + 11e-15 * 5e-3 + 0.2e-15 + supply_charge) / (1.4e-12 + 20e-15 + 11e-15)
-    coarse = (40e-15 * 0.1 + 43e-15 * 5e-3 + 0.2e-15 + supply_charge) / (1.4e-12 + 20e-15 + 43e-15)
+    coarse = (40e-15 * 0.1 + 43e-15 * (5e-3 - 3e-3) + 0.2e-15 + supply_charge) / (1.4e-12 + 20e-15 + 43e-15)
     assert np.allclose(steps[:8], fine, rtol=1e-6, atol=0)
     assert np.allclose(steps[8:], coarse, rtol=1e-6, atol=0)
 

@@ -23,11 +23,11 @@ from its own staircase as on the transistors.
   the start level, and the bench stops if it is more than 10 mV off. The fs_hot bottom error
   fell to 0.13 %, and the model's INL over 512 counts rose from 6.0 to 8.8 LSB at fs_hot,
   nearer the count bench's 8.1 LSB.
-- The coarse run from 0.50 V misses at the two corners with VDD at 1.7 V. At fs_hot the model
-  gives 2.536 mV against 2.378 mV on the transistors (6.65 %), and at ss_cold 2.642 mV against
-  2.444 mV (8.08 %). The miss grows with the level (1.4 and 1.2 % at the bottom, 2.2 and 3.0 %
-  in the middle) and is 0.4 % at tt and ff_hot. The fine runs are within 0.4 % at every
-  corner. It is open, and `model_agreement` stands pending for it.
+- The coarse run from 0.50 V missed at the two corners with VDD at 1.7 V: 6.65 % at fs_hot
+  (model 2.536 mV, transistors 2.378 mV) and 8.08 % at ss_cold (2.642 against 2.444 mV), growing
+  with the level, while the fine runs stayed within 0.4 % at every corner. The cause is the
+  coarse packet that is not all across when xfer opens (below). The levels deck now measures it
+  and the model carries it, and the worst run is within 2.1 % at every corner.
 
 ## The coarse miss at fs_hot
 These runs were made by hand on the decks of the model bench at fs_hot, 2026-12-23:
@@ -50,26 +50,56 @@ two at 1.7 V, with the larger miss at ss_cold where the nfet threshold is highes
 rises. The wide-switch run does not separate this from the switch's own charge, so the term is
 inferred from the int waveform and not confirmed.
 
-The model would need the packet's transfer fraction against the int level, for example
-1 - exp(-t_x / (R_xfer(v) C_packet)) from the window between the swing and the xfer fall and
-from the switch's on-resistance at each level in a block run. The circuit could instead give
-the coarse transfer more time or a wider switch, which changes q and the fine step.
+## The coarse residual in the model
+The levels deck runs four coarse counts at 50 ns from a clear to each of its five levels, once
+with the swing and once with vrefh = vrefl, and reads pkt - int just before hold rises, when the
+transfer switch is open and the injection switch not yet on. The zero-swing reading holds only
+the switches' own charge, so the difference is the packet voltage left on pkt, which goes to
+guard and not to int. The model takes it as a table r(v) and subtracts (Cpc + Cppc) r(v) from
+the charge of a coarse count, in the same place as the follower error. The fine packet is not
+measured this way, since the fine runs agree within 0.4 %.
+
+| level V | 0.15 | 0.25 | 0.35 | 0.45 | 0.55 |
+|---|---|---|---|---|---|
+| r at tt, mV | 0.39 | 0.48 | 0.63 | 0.88 | 1.35 |
+| r at ss_cold, mV | 1.74 | 2.35 | 3.38 | 5.34 | 9.52 |
+| r at ff_hot, mV | 0.10 | 0.12 | 0.15 | 0.18 | 0.23 |
+| r at fs_hot, mV | 1.48 | 2.05 | 3.00 | 4.73 | 8.31 |
+
+The residual is largest where the transfer switch has the least overdrive, at 1.7 V and the top
+of the staircase, and it rises steeply there, so the last 0.1 V of the coarse staircase at
+ss_cold gives about 10 % shorter coarse steps than the bottom. With the table in the model the
+six runs compare as follows (`signoff sim signoff/bogtally.toml model --corner X`,
+2026-12-23; step in mV, model / transistors):
+
+| run | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| fine, bottom | 0.7215 / 0.7228 | 0.7360 / 0.7371 | 0.7061 / 0.7074 | 0.7641 / 0.7631 |
+| fine, middle | 0.6856 / 0.6872 | 0.7022 / 0.7036 | 0.6687 / 0.6703 | 0.6853 / 0.6880 |
+| fine, top | 0.6641 / 0.6656 | 0.6826 / 0.6839 | 0.6457 / 0.6473 | 0.6607 / 0.6632 |
+| coarse, bottom | 2.793 / 2.802 | 2.799 / 2.820 | 2.754 / 2.746 | 2.843 / 2.849 |
+| coarse, middle | 2.648 / 2.668 | 2.616 / 2.643 | 2.605 / 2.614 | 2.532 / 2.572 |
+| coarse, top | 2.549 / 2.573 | 2.409 / 2.444 | 2.517 / 2.534 | 2.330 / 2.378 |
+| step_error_pct | 0.94 | 1.43 | 0.65 | 2.02 |
+
+The model now sits 0.3 to 2 % below the transistors in the coarse middle and top runs, so the
+reading before hold rises slightly overstates what stays behind. We have not traced why.
 
 ## Planted fault
-The fault swing_pullups_long was applied to a copy and the model bench run there
-(`signoff sim signoff/bogtally.toml model --corner X`, 2026-12-23). It does not move
-`model_agreement` over 5 %:
+The fault swing_pullups_long (swing latch pull-ups at l = 1 um) was applied to a copy and the
+model and front-end benches run there (`signoff sim signoff/bogtally.toml model --corner X` and
+`frontend`, 2026-12-23):
 
-| corner | step_error_pct with the fault | worst run | without the fault |
+| corner | step_error_pct | model coarse step from 0.50 V, mV | pulse width, ns |
 |---|---|---|---|
-| tt | 1.95 % | coarse from 0.50 V (model 2.578, transistors 2.528 mV) | 0.40 % |
-| fs_hot | 4.32 % | coarse from 0.50 V (model 2.516, transistors 2.412 mV) | 6.65 % |
+| tt, fault | 1.31 % | 2.495 | 4.48 |
+| tt, landed | 0.94 % | 2.549 | 3.00 |
+| ss_cold, fault | 2.86 % | 2.039 | 5.66 |
+| ss_cold, landed | 1.43 % | 2.409 | 3.67 |
 
-The fine runs stay within 0.6 % with the fault at both corners, so the late swh rise still
-completes the fine swing. At fs_hot the fault raises the transistors' coarse step from 0.50 V,
-which a swing that ends later in the xfer window would not do, so the incomplete-transfer
-reading above is the less certain for it. Before the zero-swing runs were cleared to their
-level, the fs_hot bottom error was 4.95 % without the fault, so any fault that added a few
-hundredths of a percent there would have crossed 5 % through that error alone. The earlier bench
-was not run with the fault here. ss_cold was not run with the fault, because the bench misses
-there without it.
+The run latch waits for swh, so with the slow pull-ups the sequence stretches rather than
+cutting the swing short, and the transfer window at the top of the coarse staircase still
+shrinks at ss_cold. The model follows both through its residual table and its pair sweep, which
+is what it is for, so model_agreement no longer catches the fault. The fault moves the model's
+figures (coarse step from 0.50 V at ss_cold by 15 %, INL at tt from 5.29 to 5.49 LSB) and is
+aimed at pulse_width, which it breaks at ss_cold (5.66 ns against 5 ns).
