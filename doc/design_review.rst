@@ -239,7 +239,8 @@ Model and swing latch
      - minor
      - The model carries both responses, and the high-rate runs compare both.
      - make highrate
-     - @@M4
+     - The channel follows the paralyzable mode: 317 counts of 475 photons at 100 Mcounts/s,
+       model 322 paralyzable and 346 non-paralyzable (`make highrate`, tt, 2026-12-23).
    * - M5
      - The count bench timed out under load.
      - minor
@@ -308,13 +309,15 @@ Drawn core and its changes
      - serious
      - None within the topology. Three recorded attempts for each row.
      - stability bench, model bench, attempt records
-     - @@R12
+     - Out of reach for follower_error (best 2.1 to 2.7 mV). model_inl met on the schematic
+       only by a depletion capacitance on int, which is not taken (attempt records, pending).
    * - A1
      - The model's agreement row compared the bottom of the staircase only.
      - minor
      - Three levels and both ranges, each a short transistor run.
      - model bench (model_agreement)
-     - @@A1
+     - Met: worst run 0.94, 1.43, 0.65 and 2.02 % at tt, ss_cold, ff_hot and fs_hot, after
+       the model took the coarse packet left on pkt (note on the model step at three levels).
    * - A2
      - The array has no dummy ring.
      - minor

@@ -160,11 +160,14 @@ failure met so far has a short note in doc/notes/.
 `model/bogtally.sv` is a real-number model of the channel for records too long for the
 transistors. Each accepted avalanche moves int by
 
-    step(v) = [Cp Vs + (Cp + Cpp) (e(v) + g) + q(v) + dq/dVDD (VDD - VDD0)] / (Cint + Ci(v) + Cp + Cpp)
+    step(v) = [Cp Vs + (Cp + Cpp) (e(v) + g - r(v)) + q(v) + dq/dVDD (VDD - VDD0)] / (Cint + Ci(v) + Cp + Cpp)
 
 where e is the follower error at the int level v, g what remains of guard's dip after the
 previous swing return, q the net charge of the switches and Ci the rest of the capacitance on
-int. In the coarse range the packet and its stray are those of the four cells. int leaks between
+int. In the coarse range the packet and its stray are those of the four cells, and r is the
+part of the packet's swing still on pkt when xfer opens, which goes to guard when hold rises
+(up to 9.5 mV at the top of the staircase at ss_cold, note on the model step at three levels).
+In the fine range r is taken as zero. int leaks between
 counts, and an avalanche closer than the dead time of its range (T_dead fine, T_dead coarse) to
 the last accepted one is lost, which gives the non-paralyzable response m = n/(1 + n T_dead) of
 section 3 of "Dynamic range extension for photon counting arrays". This is the default and the
@@ -193,6 +196,7 @@ decks through the sign-off header and netlist, with the drawn core extracted:
 | Ci(v) | the capacitance of int at 10 kHz with guard following, at five levels |
 | e(v) | DC sweep of the OTA in its counter cell |
 | q(v) | zero-swing counts (vrefh = vrefl) at five levels, less the packet times e(v) |
+| r(v) | pkt - int before hold rises in coarse counts at five levels, less the same at zero swing |
 | dq/dVDD | the same counts at mid-level with VDD 50 mV higher |
 | leak | the current that holds int at the bottom and top levels |
 | T_dead, g and its time constant | a pair sweep in the fine range (3 to 8 ns, then 10 to 20 ns) |
@@ -258,3 +262,11 @@ means that everything that failed is on the pending list.
 | doc/ | datasheet and its plots, design review, failure notes and the layout picture |
 | tests/cases/ | waveform and parameter files written for the tests |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
+
+The planted faults and the row that each must break:
+
+| fault | slip | row |
+|---|---|---|
+| quench_two_fingers | two quench fingers instead of four | pulse_width |
+| swing_pullups_long | swing latch pull-ups at l = 1 um, which also moves the model's coarse step at the top of the staircase | pulse_width, at ss_cold |
+| fine_plate_open | the metal4 stub from pkt to the fine packet cell left out of the layout | core_fine_step |
