@@ -6,6 +6,7 @@ import json
 import math
 import re
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -190,7 +191,9 @@ def plots(run, highrate_run, folder):
     figure.savefig(folder / "ripple.png", dpi=80)
 
     # COUNT RESPONSE
-    dead_time, points = count_response(highrate_run, folder / "model")
+    # The model's runs go to a scratch folder, so nothing but the plots lands in doc/.
+    with tempfile.TemporaryDirectory() as work:
+        dead_time, points = count_response(highrate_run, work)
     rates = np.logspace(6, 9, 200)
     figure, axes = pyplot.subplots(figsize=(6, 3.5))
     axes.loglog(rates * 1e-6, rates * 1e-6, "k:", linewidth=0.8, label="no dead time")

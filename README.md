@@ -93,29 +93,32 @@ real-number model against those runs. Mismatch rows use 30 fixed seeds at tt. Th
 | partial steps of fine pairs, bottom and top | 0 | 0 | 0 | 0 | 0 | met |
 | partial steps of coarse pairs | 0 | 0 | 0 | 0 | 4 | missed at fs_hot, pending |
 | coarse dead time | 25 ns max | 4.25 | 5.25 | 3.50 | no value | missed at fs_hot, pending |
-| model INL, 512 counts | 1.5 LSB max | 4.98 | 4.65 | 4.61 | 6.01 | missed, pending |
-| model mean step against the transistors | 5 % max | 0.73 % | 0.66 % | 1.67 % | 4.97 % | met |
+| model INL, 512 counts | 1.5 LSB max | 5.29 | 4.94 | 5.50 | 8.80 | missed, pending |
+| model mean step against the transistors, worst of three levels in both ranges | 5 % max | 0.94 % | 1.43 % | 0.65 % | 2.02 % | met |
 | model dead-time response at 30 MHz, both ranges | 2 % max | 0.017 % | 0.018 % | 0.024 % | 0.017 % | met |
 
-The drawn core's own configuration, `signoff run signoff/bogtally_core.toml`, was run again on
-2026-12-23 after its step and stability benches were given the core alone. It ended SIGNOFF
-PASS, with both rows judged on the layout and the layout fault fine_plate_open caught by the
-fine step row:
+The drawn core's own configuration, `signoff run signoff/bogtally_core.toml` in the same CI run,
+ended SIGNOFF PASS. Its step and stability benches hold the counter cell and the OTA alone, so
+both rows are judged on the extracted blocks, and the layout fault fine_plate_open is caught by
+the fine step row:
 
 | item | counter_cell | ota |
 |---|---|---|
 | area | 1635.5 um2 | 698.19 um2 |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the core's own step bench | 0.723, 0.734, 0.708, 0.764 mV at tt, ss_cold, ff_hot, fs_hot | |
-| follower phase margin of the core's own stability bench | | 84.0, 84.8, 83.2, 82.9 deg |
+| fine step of the core's own step bench, extracted | 0.723, 0.734, 0.708, 0.764 mV at tt, ss_cold, ff_hot, fs_hot | |
+| follower phase margin of the core's own stability bench, extracted | | 84.0, 84.8, 83.2, 82.9 deg |
 
 Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
 capacitor array, and the core with both is 39.88 x 44.90 um (`make layout`, measured on
 build/layout/core.gds). A picture of it is doc/layout.png.
 
 Rows not met stand in `signoff/pending` with their reasons and figures. The follower error and
-the model INL are the five-transistor follower's gain. The coarse pairs at fs_hot are guard's
+the model INL are the five-transistor follower's gain, and each has three recorded attempts
+under doc/notes/attempts/. A depletion capacitance on int brings the model INL to 0.11 to
+1.24 LSB on the schematic, but Cint would then no longer be a count of unit cells, and that
+change of a device role waits for its review and its layout (model INL, attempt 2). The coarse pairs at fs_hot are guard's
 slowest recovery, and a longer coarse wait would not fit the coarse bench's 30 ns spacing at
 ff_hot (note on the coarse wait). The supply current is judged at tt in the worse of the two
 ranges. In the fine range it is 3.79 uA and in the coarse range 3.97 uA at tt (power bench,
@@ -124,34 +127,34 @@ same run), so the coarse wait leaves the coarse range 0.07 uA over the plan's 3.
 ### Run time
 
 Wall time in minutes of each bench at each corner in that CI run, on a machine of 8 cores with one
-ngspice thread a run and the benches of all corners side by side, so close to the CPU time of
-each. The step bench runs its 30 seeds at tt only. Sign-off of both configurations took
-26 minutes of the CI script's 27 (1620 s, 2026-12-23).
+ngspice thread a run and the benches of all corners side by side. The step bench runs its 30
+seeds at tt only. The CI script took 2028 s (34 minutes, 2026-12-23), of which the channel's
+spec took 1878 s, against the 30 minutes that CI aims at. The first minutes shared the machine
+with a `make highrate` run (two ngspice threads), and the model bench now runs eleven decks,
+two at a time, so the benches beside it wait longer for a core than in the run before (ripple
+9.5 minutes then, 15 now).
 
 | configuration | bench | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| bogtally | coarse | 2.7 | 2.8 | 2.7 | 2.7 |
-| bogtally | count | 10.4 | 11.0 | 10.6 | 10.5 |
-| bogtally | dnl | 2.5 | 2.6 | 2.6 | 2.8 |
-| bogtally | droop | 0.6 | 0.7 | 0.9 | 0.7 |
-| bogtally | frontend | 0.9 | 0.8 | 0.8 | 0.8 |
-| bogtally | model | 3.5 | 3.3 | 3.6 | 3.3 |
-| bogtally | pairs | 5.6 | 5.8 | 6.0 | 5.8 |
-| bogtally | power | 1.7 | 1.3 | 1.3 | 1.3 |
-| bogtally | ripple | 9.5 | 9.9 | 9.6 | 9.6 |
-| bogtally | select | 0.6 | 0.6 | 0.6 | 0.6 |
+| bogtally | coarse | 3.0 | 3.1 | 2.9 | 2.9 |
+| bogtally | count | 11.5 | 12.6 | 11.9 | 12.0 |
+| bogtally | dnl | 3.3 | 3.5 | 3.5 | 3.4 |
+| bogtally | droop | 1.1 | 1.0 | 1.1 | 1.1 |
+| bogtally | frontend | 1.4 | 1.3 | 1.2 | 1.2 |
+| bogtally | model | 7.5 | 7.3 | 7.6 | 7.5 |
+| bogtally | pairs | 7.9 | 8.0 | 8.3 | 8.0 |
+| bogtally | power | 2.2 | 1.8 | 1.7 | 1.6 |
+| bogtally | ripple | 14.9 | 15.3 | 15.3 | 15.0 |
+| bogtally | select | 1.0 | 1.0 | 1.1 | 1.0 |
 | bogtally | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | bogtally | step, 30 seeds | 0.5 at most each | | | |
 | bogtally_core | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | bogtally_core | step | 0.2 | 0.2 | 0.2 | 0.2 |
 
-The bogtally_core rows are the core's own benches, timed one `signoff sim` at a time on
-2026-12-23 (note on the core benches).
-
 At high rates the channel follows the paralyzable response m = n exp(-n T_dead) that a passive
-quench gives, not the non-paralyzable one of the model: 317 counts for 475 photons at 95
-Mcounts/s, against 321 and 346 counts of the two responses on the same train with
-T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with
+quench gives, not the model's default non-paralyzable one: 317 counts for 475 photons at 95
+Mcounts/s, against 322 and 346 counts of the model in its paralyzable and non-paralyzable
+modes on the same train with T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with
 the findings and what covers each, is in the design review document under doc/, and each design
 failure met so far has a short note in doc/notes/.
 

@@ -12,7 +12,8 @@ The figures below come from `signoff run signoff/bogtally.toml` and
 `signoff run signoff/bogtally_core.toml` (2026-12-23), with the counter cell and the OTA extracted
 from their layout (capacitance only) and the other blocks as schematics with wire-load
 estimates. signoff counts such a figure as schematic, because part of the channel has no
-layout. The count response comes from `make highrate` (2026-12-23). Mismatch rows use 30 fixed
+layout. The drawn core's own rows run on the counter cell and the OTA alone, fed by bench
+sources, and count as extracted. The count response comes from `make highrate` (2026-12-23). Mismatch rows use 30 fixed
 seeds at tt.
 
 ## Pins
@@ -86,8 +87,8 @@ marked pending stands in the pending list with its reason and best figure.
 | avalanches not read out as exactly one step at the column, over 512 counts (`function`) | at most 0 | 0 | 0 | 0 | 0 | schematic, core extracted | met |
 | avalanches not read out as exactly one step at the column, 16 counts, in each of 30 mismatch seeds (`function_mismatch`) | at most 0 | 0 |  |  |  | schematic, core extracted | met |
 | OTA follower loop phase margin with its guard load, worse of fine and coarse range (`ota_stability`) | at least 60 deg | 83.85 | 84.63 | 83.08 | 82.8 | schematic, core extracted | met |
-| model: largest \|INL\| over 512 fine counts (`model_inl`) | at most 1.5 LSB | 4.983 | 4.653 | 4.612 | 6.013 | model | missed, pending |
-| \|model mean step - transistor mean step\| over transistor mean step (`model_agreement`) | at most 5 % | 0.7304 | 0.6603 | 1.673 | 4.967 | model | met |
+| model: largest \|INL\| over 512 fine counts (`model_inl`) | at most 1.5 LSB | 5.293 | 4.938 | 5.5 | 8.798 | model | missed, pending |
+| \|model mean step - transistor mean step\| over transistor mean step (`model_agreement`) | at most 5 % | 0.9356 | 1.428 | 0.6467 | 2.023 | model | met |
 | model: \|m - n/(1+n T_dead)\| over n/(1+n T_dead) for a Poisson train at a known rate (`model_dead_time`) | at most 2 % | 0.01728 | 0.01798 | 0.02358 | 0.01728 | model | met |
 | fine step sigma over mean, 30 mismatch seeds, untrimmed (`nonuniformity_stretch`) | at most 0.02 | 0.03481 |  |  |  | schematic, core extracted | stretch, missed |
 | largest \|INL\| over 512 fine counts, extracted core (`inl_stretch`) | at most 1 LSB | 5.231 | 4.889 | 5.402 | 8.137 | schematic, core extracted | stretch, missed |
@@ -105,8 +106,8 @@ The drawn core's own configuration:
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot | source | state |
 |---|---|---|---|---|---|---|---|
-| mean fine step on Cint over 16 counts, extracted counter cell and OTA (`core_fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.7228 | 0.7371 | 0.7074 | 0.7631 | schematic, core extracted | met |
-| follower loop phase margin with its guard load, extracted OTA, worse of fine and coarse range (`core_ota_stability`) | at least 60 deg | 83.85 | 84.63 | 83.08 | 82.8 | schematic, core extracted | met |
+| mean fine step on Cint over 16 counts, extracted counter cell and OTA (`core_fine_step`) | at least 0.595 mV, at most 0.805 mV | 0.7227 | 0.734 | 0.7082 | 0.7642 | core alone, extracted | met |
+| follower loop phase margin with its guard load, extracted OTA, worse of fine and coarse range (`core_ota_stability`) | at least 60 deg | 83.98 | 84.77 | 83.19 | 82.91 | core alone, extracted | met |
 
 ## Staircase and linearity
 
@@ -127,26 +128,30 @@ A 50 mV square ripple with 1 ns edges, in six phases against the pulses, during 
 ## Model
 
 `model/bogtally.sv` is a real-number model of the channel whose parameters come from block runs
-at each corner (`signoff sim signoff/bogtally.toml model`). At tt it predicts a mean step of
-0.7175 mV against 0.7228 mV on the transistors, with a
-fine dead time of 4.5 ns, a coarse dead time of 4.25 ns and an end-point INL of
-4.98 LSB over 512 counts. The model drops an avalanche closer than the dead time
-of its range to the last one it counted, and does not hold back a coarse avalanche for the wait.
+at each corner (`signoff sim signoff/bogtally.toml model`). The model bench compares its mean
+step with 16-count transistor runs from resets at 0.15, 0.35 and 0.50 V in both ranges. At tt
+the worst of the six is 0.936 %, and from the bottom of the fine range the model predicts
+0.7215 mV against 0.7228 mV on the transistors. Its fine dead time is
+4.5 ns, its coarse dead time 4.25 ns, and its end-point INL
+5.29 LSB over 512 counts. The model drops an avalanche closer than the dead time
+of its range, and does not hold back a coarse avalanche for the wait.
 
 ## Count response
 
 ![Count rate against photon rate](plots/count_response.png)
 
-Dead time 4.5 ns from the model's pair sweep at tt.
+Model at tt with its fine dead time of 4.5 ns from the pair sweep, on the arrivals of each train.
 
-| train (Mcounts/s) | photons | channel counts | non-paralyzable | paralyzable | n/(1+nT) | n exp(-nT) |
-|---|---|---|---|---|---|---|
-| 30 | 293 | 258 | 261 | 259 | 258.9 | 256.8 |
-| 100 | 475 | 317 | 346 | 321 | 332.7 | 309.8 |
+| train (Mcounts/s) | photons | arrivals | channel counts | model, non-paralyzable | model, paralyzable | n/(1+nT) | n exp(-nT) |
+|---|---|---|---|---|---|---|---|
+| 30 | 293 | 289 | 258 | 261 | 259 | 258.9 | 256.8 |
+| 100 | 475 | 448 | 317 | 346 | 322 | 332.7 | 309.8 |
 
-The channel follows the paralyzable response: at 100 Mcounts/s it counts 317 of 475 photons, against 321 paralyzable and 346 non-paralyzable counts of the same train with T_dead = 4.5 ns. A photon that arrives while the anode recovers after the passive quench starts a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair.
+The channel follows the paralyzable response: at 100 Mcounts/s it counts 317 of 475 photons, against 322 counts of the model in its paralyzable mode and 346 in its non-paralyzable mode on the same train with T_dead = 4.5 ns. A photon that arrives while the anode recovers after the passive quench starts a new avalanche and restarts the recovery, so the channel is dead for longer than T_dead after a close pair.
 
 Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
 response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,
 m = n/(1 + n T_dead), for active event-driven recharge. The model applies the non-paralyzable
-response, so above about 30 Mcounts/s it counts more than the channel.
+response by default, as the specification names it, and the paralyzable one when it is run with
+`+response=paralyzable`. The marks in the plot are the model's own Poisson trains of 20000
+avalanches in each mode.
