@@ -353,8 +353,8 @@ Drawn core and its changes
      - serious
      - Each bench's time recorded at each corner.
      - CI run
-     - The clean-clone CI run took 34 minutes, over the 30 minute aim, with the model bench
-       at 7.5 minutes a corner (README, run time).
+     - The clean-clone CI run took 30 minutes on a quiet machine and 34 on a loaded one, with
+       the model bench at 6 to 7.5 minutes a corner (README, run time).
    * - R18
      - The worst ripple lead was 10 ns, not 2 ns.
      - serious

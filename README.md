@@ -126,26 +126,26 @@ same run), so the coarse wait leaves the coarse range 0.07 uA over the plan's 3.
 
 ### Run time
 
-Wall time in minutes of each bench at each corner in that CI run, on a machine of 8 cores with one
-ngspice thread a run and the benches of all corners side by side. The step bench runs its 30
-seeds at tt only. The CI script took 2028 s (34 minutes, 2026-12-23), of which the channel's
-spec took 1878 s, against the 30 minutes that CI aims at. The first minutes shared the machine
-with a `make highrate` run (two ngspice threads), and the model bench now runs eleven decks,
-two at a time, so the benches beside it wait longer for a core than in the run before (ripple
-9.5 minutes then, 15 now).
+Wall time in minutes of each bench at each corner in a second clean-clone CI run on the final
+commit (2026-12-23, quiet machine, same figures to the last digit), on 8 cores with one ngspice
+thread a run and the benches of all corners side by side. The step bench runs its 30 seeds at
+tt only. The CI script took 1776 s (30 minutes), of which the channel's spec took 1644 s. The
+first run took 2028 s while it shared its first minutes with a `make highrate` run. The model
+bench now runs eleven decks two at a time (6 minutes a corner, 3.5 before), and the benches
+beside it wait longer for a core (ripple 9.5 minutes in the run before, 11.3 to 12.4 now).
 
 | configuration | bench | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| bogtally | coarse | 3.0 | 3.1 | 2.9 | 2.9 |
-| bogtally | count | 11.5 | 12.6 | 11.9 | 12.0 |
-| bogtally | dnl | 3.3 | 3.5 | 3.5 | 3.4 |
-| bogtally | droop | 1.1 | 1.0 | 1.1 | 1.1 |
-| bogtally | frontend | 1.4 | 1.3 | 1.2 | 1.2 |
-| bogtally | model | 7.5 | 7.3 | 7.6 | 7.5 |
-| bogtally | pairs | 7.9 | 8.0 | 8.3 | 8.0 |
-| bogtally | power | 2.2 | 1.8 | 1.7 | 1.6 |
-| bogtally | ripple | 14.9 | 15.3 | 15.3 | 15.0 |
-| bogtally | select | 1.0 | 1.0 | 1.1 | 1.0 |
+| bogtally | coarse | 2.8 | 3.0 | 3.0 | 2.9 |
+| bogtally | count | 11.3 | 12.1 | 11.6 | 11.8 |
+| bogtally | dnl | 3.0 | 3.3 | 3.1 | 3.2 |
+| bogtally | droop | 0.8 | 0.8 | 0.8 | 0.9 |
+| bogtally | frontend | 1.0 | 0.9 | 1.1 | 0.9 |
+| bogtally | model | 6.3 | 6.6 | 6.2 | 6.1 |
+| bogtally | pairs | 6.6 | 6.7 | 6.9 | 6.7 |
+| bogtally | power | 1.7 | 1.5 | 1.5 | 1.5 |
+| bogtally | ripple | 11.6 | 12.4 | 11.8 | 11.3 |
+| bogtally | select | 0.8 | 0.8 | 0.8 | 0.8 |
 | bogtally | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | bogtally | step, 30 seeds | 0.5 at most each | | | |
 | bogtally_core | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
