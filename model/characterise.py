@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import pairs  # noqa: E402
 import staircase  # noqa: E402
-from highrate import pwl_arrivals  # noqa: E402
+from highrate import compile_model, pwl_arrivals, run_model  # noqa: E402
 from staircase import WaveError  # noqa: E402
 
 SPICE_OPTIONS = ".option reltol=1e-4 chgtol=1e-18"
@@ -384,23 +384,6 @@ def pair_comparison(transistor, model):
 
 # MODEL
 
-def compile_model(folder):
-    binary = folder / "bogtally.vvp"
-    sources = [str(ROOT / "model/bogtally.sv"), str(ROOT / "model/bogtally_tb.sv")]
-    log = folder / "iverilog.log"
-    if run(["iverilog", "-g2012", "-s", "bogtally_tb", "-o", str(binary), *sources], folder, log).returncode != 0:
-        raise CharacterisationError(f"iverilog failed; see {log}")
-    return binary
-
-
-def run_model(folder, binary, name, plusargs):
-    log = folder / f"model_{name}.log"
-    result = run(["vvp", "-n", str(binary), *plusargs], folder, log)
-    if result.returncode != 0:
-        raise CharacterisationError(f"the model bench failed in its {name} run; see {log}")
-    return staircase.parse_figures(result.stdout)
-
-
 def staircase_levels(path, counts):
     wave, arrivals = staircase.load(path, ("int",), counts)
     return staircase.sample_levels(wave, "int", arrivals)
@@ -456,26 +439,26 @@ def main(argv=None):
             write_parameters(folder / f"{name}.params", {**values, "vrst_v": start}, corner)
             plusargs = [f"+params={folder / f'{name}.params'}", "+mode=staircase", "+arrivals=step_arrivals.txt",
                         f"+out=model_{name}.txt", f"+range={int(range_name == 'coarse')}"]
-            run_model(folder, binary, name, plusargs)
+            run_model(binary, folder, f"model_{name}", plusargs)
             _, model_steps[name] = run_step(folder / f"model_{name}.txt", range_name, start)
         errors, worst = step_errors(model_steps, transistor_steps)
 
         # PAIR SWEEP OF THE MODEL
         arrivals_ns, _, first_coarse, _ = pair_schedule()
         write_arrivals(folder / "pair_arrivals.txt", np.array(arrivals_ns) * 1e-9)
-        run_model(folder, binary, "pairs", common + ["+mode=staircase", "+arrivals=pair_arrivals.txt",
+        run_model(binary, folder, "model_pairs", common + ["+mode=staircase", "+arrivals=pair_arrivals.txt",
                                                      "+out=model_pairs.txt", f"+range_from={first_coarse + 1}"])
         _, model_counted = counted_by_range(pairs.read_wave(folder / "model_pairs.txt", ("int", "range")))
         pair_figures = pair_comparison(pair["counted"], model_counted)
 
         # STAIRCASE AND POISSON TRAINS
         write_arrivals(folder / "count_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/count.inc"))
-        run_model(folder, binary, "count", common + ["+mode=staircase", "+arrivals=count_arrivals.txt", "+out=model_count.txt"])
+        run_model(binary, folder, "model_count", common + ["+mode=staircase", "+arrivals=count_arrivals.txt", "+out=model_count.txt"])
         poisson = ["+mode=poisson", f"+rate={POISSON_RATE_HZ:.6g}", f"+events={POISSON_EVENTS}", f"+seed={POISSON_SEED}"]
         trains = {(response, coarse): common + poisson + [f"+range={coarse}", f"+response={response}"]
                   for response in RESPONSES for coarse in (0, 1)}
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = {key: pool.submit(run_model, folder, binary, f"poisson_{key[0]}_{key[1]}", plusargs)
+            jobs = {key: pool.submit(run_model, binary, folder, f"model_poisson_{key[0]}_{key[1]}", plusargs)
                     for key, plusargs in trains.items()}
             dead = {key: need(job.result(), "dead_time_error_pct", f"the model's Poisson run {key}")
                     for key, job in jobs.items()}
