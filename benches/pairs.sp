@@ -12,13 +12,14 @@ vsupply vsrc 0 {vdd}
 
 .control
 set num_threads=1
-save v(trig) v(xchan.xpix.int) v(range)
-tran 0.5n 11.2u
+save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.hold)
+tran 0.5n 13.15u
 * Time is written with 13 digits, since six repeat a time point in a long run.
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range)
+* The coarse wait is timed to the hold fall that starts a held second count.
+wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.hold)
 
 alterparam top = 1
 reset

@@ -11,8 +11,10 @@ import staircase
 from staircase import SETTLE, WaveError, find_arrivals
 
 # SCHEDULE
+LONGEST_WAIT_NS = 50.0  # longest coarse wait at any corner
 FIRST_NS = 500.0
-SLOT_NS = 80.0  # one pair or one reference count a slot
+FINE_SLOT_NS = 80.0  # one pair or one reference count a slot
+COARSE_SLOT_NS = 2 * LONGEST_WAIT_NS + 10.0  # the held second count opens a wait of its own
 RANGE_PAUSE_NS = 200.0  # range changes in this pause
 REFERENCE_EVERY = 4  # pairs between reference counts
 WIDTH_NS = 0.5
@@ -20,9 +22,12 @@ EDGE_NS = 0.1
 
 # MEASUREMENT
 PAIR_WINDOW = 30e-9  # arrivals closer than this belong to one slot (s)
-AFTER = 70e-9  # level after a slot, sampled this long after its first arrival (s)
+AFTER = 70e-9  # level after a fine slot, sampled this long after its first arrival (s)
+COARSE_AFTER = (LONGEST_WAIT_NS + 30.0) * 1e-9  # a count held for the longest wait, then settled (s)
 WHOLE = 0.1  # largest distance from a whole number of steps (LSB)
 SECOND_STEP = 1.5  # a pair's second step is timed where the level passes 1.5 single steps
+HELD = 0.5e-9  # a second count that starts this much later than a direct one was held (s)
+TABLE = "second_step.csv"
 
 
 def spacings():
@@ -52,15 +57,17 @@ def write_pwl(path):
     slots = schedule()
     times = []
     start = FIRST_NS
-    for _ in ("fine", "coarse"):
+    starts = {}
+    for name, slot_ns in (("fine", FINE_SLOT_NS), ("coarse", COARSE_SLOT_NS)):
+        starts[name] = start
         for slot in slots:
             times += [start + offset for offset in slot]
-            start += SLOT_NS
+            start += slot_ns
         start += RANGE_PAUSE_NS
-    coarse_start = FIRST_NS + len(slots) * SLOT_NS + RANGE_PAUSE_NS
     lines = [
         f"* generated file, do not edit: python3 tools/pairs.py pwl {path}",
-        f"* {len(slots)} slots of {SLOT_NS:g} ns a range, fine from {FIRST_NS:g} ns, coarse from {coarse_start:g} ns",
+        f"* {len(slots)} slots a range, fine from {starts['fine']:g} ns in slots of {FINE_SLOT_NS:g} ns, "
+        f"coarse from {starts['coarse']:g} ns in slots of {COARSE_SLOT_NS:g} ns",
         f"* last slot ends at {start - RANGE_PAUSE_NS:g} ns",
         "vtrig trig 0 pwl(",
         "+ 0 0",
@@ -119,25 +126,61 @@ def group(arrivals):
     return slots
 
 
-def slot_steps(wave, slots):
+def slot_steps(wave, slots, after=AFTER):
+    """Step of each slot, with the level after it read at after (s), one figure or one a slot."""
     starts = np.array([slot[0] for slot in slots])
-    if np.any(np.diff(starts) <= AFTER) or wave["time"][-1] < starts[-1] + AFTER:
-        raise WaveError(f"{wave['path']} leaves less than {AFTER * 1e9:g} ns after a slot")
+    after = np.broadcast_to(np.asarray(after, dtype=float), starts.shape)
+    if np.any(np.diff(starts) <= after[:-1]) or wave["time"][-1] < starts[-1] + after[-1]:
+        raise WaveError(f"{wave['path']} leaves less than {after.max() * 1e9:g} ns after a slot")
     before = np.interp(starts - SETTLE, wave["time"], wave["int"])
-    after = np.interp(starts + AFTER, wave["time"], wave["int"])
-    return after - before
+    later = np.interp(starts + after, wave["time"], wave["int"])
+    return later - before
 
 
-def second_step_time(wave, slot, before, lsb):
+def second_step_time(wave, slot, before, lsb, after=AFTER):
     """Time from a pair's first arrival to the middle of its second step."""
-    window = (wave["time"] > slot[0]) & (wave["time"] < slot[0] + AFTER)
+    window = (wave["time"] > slot[0]) & (wave["time"] < slot[0] + after)
     above = np.flatnonzero(wave["int"][window] >= before + SECOND_STEP * lsb)
     if len(above) == 0:
         return np.nan
     return wave["time"][window][above[0]] - slot[0]
 
 
-def measure_range(slots, steps, name, wave=None):
+def falls(time, signal):
+    threshold = (signal.min() + signal.max()) / 2
+    index = np.flatnonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def held_waits(wave, slots, after):
+    """Wait of each pair, from its first avalanche to the hold fall that starts a held second count.
+
+    A direct count's hold falls one latency after its avalanche, the median over the first
+    counts. A pair with no second hold fall, or whose second count starts within HELD of that
+    latency, was not held and has no wait.
+    """
+    found = falls(wave["time"], wave["hold"])
+    inside = []
+    for slot in slots:
+        slot_falls = found[(found > slot[0]) & (found < slot[0] + after)]
+        if len(slot_falls) == 0 or len(slot_falls) > 2:
+            raise WaveError(f"{wave['path']} has {len(slot_falls)} hold falls in the slot at {slot[0] * 1e9:.1f} ns")
+        inside.append(slot_falls)
+    latency = np.median([slot_falls[0] - slot[0] for slot, slot_falls in zip(slots, inside)])
+    waits = []
+    for slot, slot_falls in zip(slots, inside):
+        held = len(slot_falls) == 2 and slot_falls[1] - slot[1] > latency + HELD
+        waits.append(slot_falls[1] - slot[0] if held else np.nan)
+    return np.array(waits)
+
+
+def measure_range(slots, steps, name, wave=None, after=AFTER):
+    """Figures of one range, and the second step of each pair over the local single step by spacing.
+
+    With a wave the coarse figures are added: the latest second step, the wait and the worst
+    held pair.
+    """
     single = np.array([len(slot) == 1 for slot in slots])
     if single.sum() < 2:
         raise WaveError(f"the {name} range has fewer than two single counts")
@@ -151,8 +194,9 @@ def measure_range(slots, steps, name, wave=None):
     pairs = ~single
     if not pairs.any():
         raise WaveError(f"the {name} range has no pairs")
+    pair_slots = [slot for slot, flag in zip(slots, pairs) if flag]
     counted = steps[pairs] / lsb[pairs]
-    spacing_ns = np.array([(slot[1] - slot[0]) * 1e9 for slot in np.array(slots, dtype=object)[pairs]])
+    spacing_ns = np.array([(slot[1] - slot[0]) * 1e9 for slot in pair_slots])
     distance = np.abs(counted - np.round(counted))
 
     # smallest spacing from which every pair counts two whole steps
@@ -171,27 +215,35 @@ def measure_range(slots, steps, name, wave=None):
         "dead_time_ns": dead_time,
         "pairs": int(pairs.sum()),
     }
+    curve = list(zip(spacing_ns[order], counted[order] - 1))
 
     # A pair that arrives inside the coarse wait is deferred, so its second step comes late.
     if wave is not None:
         second = np.nan
         if whole_two.any():
-            pair_slots = [slot for slot, flag in zip(slots, pairs) if flag]
             before = np.interp([slot[0] - SETTLE for slot in pair_slots], wave["time"], wave["int"])
-            times = [second_step_time(wave, slot, level, step)
+            times = [second_step_time(wave, slot, level, step, after)
                      for slot, level, step, whole in zip(pair_slots, before, lsb[pairs], whole_two) if whole]
             second = np.nanmax(times) if not np.all(np.isnan(times)) else np.nan
         figures["second_step_ns"] = second * 1e9
-    return figures
+
+        # The held pairs alone, which the wait sets. The distance over every pair stays under
+        # its own name.
+        waits = held_waits(wave, pair_slots, after)
+        held = ~np.isnan(waits)
+        figures["worst_all_lsb"] = figures.pop("worst_lsb")
+        figures["wait_ns"] = waits[held].max() * 1e9 if held.any() else np.nan
+        figures["worst_lsb"] = distance[held].max() if held.any() else np.nan
+        figures["held_pairs"] = int(held.sum())
+    return figures, curve
 
 
-def load_slots(name):
-    wave = read_wave(name, ("int", "range"))
+def load_slots(name, needed=("int", "range")):
+    wave = read_wave(name, needed)
     arrivals = find_arrivals(wave["time"], wave["trig"])
     if len(arrivals) < 3:
         raise WaveError(f"{wave['path']} has {len(arrivals)} arrivals")
-    slots = group(arrivals)
-    return wave, slots, slot_steps(wave, slots)
+    return wave, group(arrivals)
 
 
 def coarse_slots(wave, slots):
@@ -204,22 +256,33 @@ def coarse_slots(wave, slots):
     return coarse, threshold
 
 
-def measure(name, top=None):
-    wave, slots, steps = load_slots(name)
-    coarse, threshold = coarse_slots(wave, slots)
+def write_table(path, curves):
+    lines = ["range,spacing_ns,second_over_isolated"]
+    for name, curve in curves.items():
+        lines += [f"{name},{spacing:g},{second:.5f}" for spacing, second in curve]
+    Path(path).write_text("\n".join(lines) + "\n")
 
-    fine = measure_range([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse], "fine")
-    rough = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse], "coarse", wave)
+
+def measure(name, top=None):
+    """Figures of the pair sweeps, and the second-step table written beside the first file."""
+    wave, slots = load_slots(name, ("int", "range", "hold"))
+    coarse, threshold = coarse_slots(wave, slots)
+    steps = slot_steps(wave, slots, np.where(coarse, COARSE_AFTER, AFTER))
+
+    fine, fine_curve = measure_range([slot for slot, flag in zip(slots, coarse) if not flag], steps[~coarse], "fine")
+    rough, coarse_curve = measure_range([slot for slot, flag in zip(slots, coarse) if flag], steps[coarse],
+                                        "coarse", wave, COARSE_AFTER)
     if np.isnan(fine["dead_time_ns"]):
         raise WaveError("no fine pair counted two whole steps at the widest spacing")
+    curves = {"fine_bottom": fine_curve}
 
     figures = dict(fine)
     if top is not None:
         # The top run holds the fine sweep alone, from the top of the staircase.
-        top_wave, top_slots, top_steps = load_slots(top)
+        top_wave, top_slots = load_slots(top)
         if top_wave["range"].max() > threshold:
             raise WaveError(f"{top_wave['path']} is not in the fine range")
-        high = measure_range(top_slots, top_steps, "top fine")
+        high, curves["fine_top"] = measure_range(top_slots, slot_steps(top_wave, top_slots), "top fine")
         if np.isnan(high["dead_time_ns"]):
             raise WaveError("no fine pair at the top counted two whole steps at the widest spacing")
         figures["partial_steps"] = fine["partial_steps"] + high["partial_steps"]
@@ -230,6 +293,8 @@ def measure(name, top=None):
             figures[f"top_{key}"] = high[key]
     for key, value in rough.items():
         figures[f"coarse_{key}"] = value
+    curves["coarse"] = coarse_curve
+    write_table(wave["path"].parent / TABLE, curves)
     return figures
 
 

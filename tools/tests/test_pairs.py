@@ -13,19 +13,54 @@ import pairs  # noqa: E402
 
 LSB = 0.7e-3
 START = 0.2
-HEADER = "time v(trig) v(xchan.xpix.int) v(range)"
+HIGH = 1.8
+WAIT = 45e-9  # coarse wait of the synthetic sweeps
+HEADER = "time v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.hold)"
+TOP_HEADER = "time v(trig) v(xchan.xpix.int) v(range)"
+EDGE = 0.1e-9
 
 
 # SYNTHETIC SWEEPS
 
-def sweep_rows(counted, coarse_counted=None, lsb=LSB, ratio=4.0):
-    """Rows of one fine and one coarse sweep, with the steps that each pair leaves."""
+class Trace:
+    """Knots of one signal, each change a 0.1 ns ramp."""
+
+    def __init__(self, value):
+        self.knots = [(0.0, value)]
+
+    def step(self, time, value):
+        last = self.knots[-1][1]
+        self.knots += [(time, last), (time + EDGE, value)]
+
+    def at(self, times):
+        knots = np.array(self.knots)
+        return np.interp(times, knots[:, 0], knots[:, 1])
+
+
+def count_starts(arrivals, steps, coarse, wait):
+    """Start and step of each count of a slot.
+
+    A second count in the fine range waits for the first sequence, one in the coarse range for
+    the wait. A slot of fewer than 1.5 steps is one count.
+    """
+    if len(arrivals) == 1 or steps < 1.5:
+        return [(arrivals[0], steps)]
+    second = max(arrivals[1], arrivals[0] + (wait if coarse else 6e-9))
+    return [(arrivals[0], 1.0), (second, steps - 1.0)]
+
+
+def sweep_rows(counted, coarse_counted=None, lsb=LSB, ratio=4.0, wait=WAIT):
+    """Rows of one fine and one coarse sweep, with the steps that each pair leaves.
+
+    Each count pulls hold low for 4 ns and moves the level 2 ns after it starts.
+    """
     slots = pairs.schedule()
     coarse_counted = counted if coarse_counted is None else coarse_counted
-    rows = [(0.0, 0.0, START, 0.0)]
-    level = START
+    trig, level, select, hold = Trace(0.0), Trace(START), Trace(0.0), Trace(HIGH)
+    value = START
     start = pairs.FIRST_NS * 1e-9
-    for step_lsb, range_level, results in ((lsb, 0.0, counted), (lsb * ratio, 1.8, coarse_counted)):
+    sweeps = ((lsb, False, counted, pairs.FINE_SLOT_NS), (lsb * ratio, True, coarse_counted, pairs.COARSE_SLOT_NS))
+    for step_lsb, coarse, results, slot_ns in sweeps:
         pair_index = 0
         for slot in slots:
             if len(slot) == 2:
@@ -34,22 +69,22 @@ def sweep_rows(counted, coarse_counted=None, lsb=LSB, ratio=4.0):
             else:
                 steps = 1.0
             arrivals = [start + offset * 1e-9 for offset in slot]
-
-            # The level moves 3 ns after the first arrival and settles well before the next slot.
             for arrival in arrivals:
-                rows.append((arrival - 0.05e-9, 0.0, level, range_level))
-                rows.append((arrival + 0.05e-9, 1.0, level, range_level))
-                rows.append((arrival + 0.45e-9, 1.0, level, range_level))
-                rows.append((arrival + 0.55e-9, 0.0, level, range_level))
-            level_after = level + steps * step_lsb
-            rows.append((arrivals[-1] + 3e-9, 0.0, level_after, range_level))
-            level = level_after
-            start += pairs.SLOT_NS * 1e-9
-        rows.append((start - 1e-9, 0.0, level, range_level))
+                trig.step(arrival - 0.05e-9, 1.0)
+                trig.step(arrival + 0.45e-9, 0.0)
+            for begin, count in count_starts(arrivals, steps, coarse, wait):
+                hold.step(begin, 0.0)
+                value += count * step_lsb
+                level.step(begin + 2e-9, value)
+                hold.step(begin + 4e-9, HIGH)
+            start += slot_ns * 1e-9
+        if not coarse:
+            select.step(start + pairs.RANGE_PAUSE_NS * 0.5e-9, HIGH)
         start += pairs.RANGE_PAUSE_NS * 1e-9
-    rows.append((start, 0.0, level, 1.8))
-    rows.sort(key=lambda row: row[0])
-    return np.array(rows)
+
+    times = np.unique(np.concatenate([np.array(trace.knots)[:, 0] for trace in (trig, level, select, hold)]
+                                     + [[start]]))
+    return np.column_stack([times] + [trace.at(times) for trace in (trig, level, select, hold)])
 
 
 def write_rows(path, rows, header=HEADER):
@@ -195,14 +230,14 @@ def test_committed_train_matches_generator(tmp_path):
 def top_rows(counted, level=0.45):
     """The fine sweep alone, raised to the top of the staircase, as the second run writes it."""
     rows = sweep_rows(counted)
-    fine = rows[rows[:, 3] == 0.0].copy()
+    fine = rows[rows[:, 3] == 0.0, :4].copy()
     fine[:, 2] += level - START
     return fine
 
 
 def test_top_sweep_is_added(tmp_path):
     bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(4.5)))
-    top = write_rows(tmp_path / "pairs_top.txt", top_rows(dead_time_steps(6.0)))
+    top = write_rows(tmp_path / "pairs_top.txt", top_rows(dead_time_steps(6.0)), TOP_HEADER)
     result = figures(run("measure", bottom, "--top", top))
     assert result["partial_steps"] == 0
     assert result["bottom_dead_time_ns"] == 4.5
@@ -216,7 +251,7 @@ def test_top_partial_steps_are_counted(tmp_path):
     counted[-3] = 1.8
     counted[-7] = 2.15
     bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
-    top = write_rows(tmp_path / "pairs_top.txt", top_rows(counted))
+    top = write_rows(tmp_path / "pairs_top.txt", top_rows(counted), TOP_HEADER)
     result = figures(run("measure", bottom, "--top", top))
     assert result["top_partial_steps"] == 2
     assert result["bottom_partial_steps"] == 0
@@ -227,8 +262,8 @@ def test_top_partial_steps_are_counted(tmp_path):
 def test_top_in_the_coarse_range_fails(tmp_path):
     bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
     rows = top_rows(dead_time_steps(3.0))
-    rows[:, 3] = 1.8
-    top = write_rows(tmp_path / "pairs_top.txt", rows)
+    rows[:, 3] = HIGH
+    top = write_rows(tmp_path / "pairs_top.txt", rows, TOP_HEADER)
     assert_fails(run("measure", bottom, "--top", top), "not in the fine range")
 
 
@@ -237,12 +272,108 @@ def test_missing_top_file_fails(tmp_path):
     assert_fails(run("measure", bottom, "--top", tmp_path / "absent.txt"), "cannot read")
 
 
-# COARSE SECOND STEP
+# COARSE WAIT
+
+def test_coarse_slots_hold_two_waits():
+    assert pairs.COARSE_SLOT_NS >= 2 * pairs.LONGEST_WAIT_NS + 10
+    assert pairs.COARSE_AFTER * 1e9 > pairs.LONGEST_WAIT_NS + 10
+    assert pairs.COARSE_AFTER * 1e9 < pairs.COARSE_SLOT_NS
+    lines = (TOOLS.parent / "benches" / "pwl" / "pairs.pwl").read_text().splitlines()
+    rises = [float(line.split()[1].rstrip("n")) + 0.05 for line in lines if line.startswith("+ ") and len(line.split()) == 9]
+    starts = [time for time in rises if time >= 5900]
+    slot_starts = [time for index, time in enumerate(starts) if index == 0 or time - starts[index - 1] > 30]
+    assert len(slot_starts) == len(pairs.schedule())
+    assert np.allclose(np.diff(slot_starts), pairs.COARSE_SLOT_NS)
+
 
 def test_coarse_second_step_time(tmp_path):
-    # The synthetic level takes both steps 3 ns after the last arrival, so the widest pair
-    # (25 ns) gives the latest second step.
+    # Every coarse pair is held for the synthetic wait, and its level moves 2 ns (and one
+    # sample) after the held hold fall.
     wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
     result = figures(run("measure", wave))
-    assert 27.9 < result["coarse_second_step_ns"] < 28.1
+    assert abs(result["coarse_second_step_ns"] - (WAIT * 1e9 + 2.1)) < 0.01
     assert "second_step_ns" not in result
+
+
+def test_coarse_wait_from_the_held_hold_fall(tmp_path):
+    wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(4.0)))
+    result = figures(run("measure", wave))
+    assert abs(result["coarse_wait_ns"] - (WAIT * 1e9 + 0.05)) < 1e-3
+    assert result["coarse_held_pairs"] == sum(1 for spacing in pairs.spacings() if spacing >= 4.0)
+    assert result["coarse_dead_time_ns"] == 4.0
+    assert result["coarse_partial_steps"] == 0
+
+
+def test_held_count_at_the_longest_wait_is_read(tmp_path):
+    wait = pairs.LONGEST_WAIT_NS * 1e-9
+    wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(4.0), wait=wait))
+    result = figures(run("measure", wave))
+    assert result["coarse_partial_steps"] == 0
+    assert result["coarse_dead_time_ns"] == 4.0
+    assert abs(result["coarse_wait_ns"] - (pairs.LONGEST_WAIT_NS + 0.05)) < 1e-3
+
+
+def test_worst_coarse_pair_of_the_held_ones(tmp_path):
+    # A pair below the dead time leaves 1.2 steps and is not held; the worst held pair is 1.95.
+    coarse = [2.0 if spacing >= 5.0 else 1.0 for spacing in pairs.spacings() if spacing > 0]
+    coarse[0] = 1.2
+    coarse[pairs.spacings().index(20.0) - 1] = 1.95
+    wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0), coarse))
+    result = figures(run("measure", wave))
+    assert abs(result["coarse_worst_lsb"] - 0.05) < 1e-6
+    assert abs(result["coarse_worst_all_lsb"] - 0.2) < 1e-6
+    assert result["coarse_partial_steps"] == 1
+    assert result["coarse_dead_time_ns"] == 5.0
+
+
+def test_missing_hold_column_fails(tmp_path):
+    rows = sweep_rows(dead_time_steps(3.0))
+    wave = write_rows(tmp_path / "pairs.txt", rows[:, :4], header=TOP_HEADER)
+    assert_fails(run("measure", wave), "no hold column")
+
+
+def test_three_hold_falls_in_a_slot_fail(tmp_path):
+    # A third hold fall 60 ns into the coarse pair at 3 ns, after its held count.
+    rows = sweep_rows(dead_time_steps(3.0))
+    first = (pairs.FIRST_NS + len(pairs.schedule()) * pairs.FINE_SLOT_NS + pairs.RANGE_PAUSE_NS) * 1e-9
+    glitch = first + 9 * pairs.COARSE_SLOT_NS * 1e-9 + 60e-9 + np.array([0.0, 0.1e-9, 2e-9, 2.1e-9])
+    added = np.column_stack([glitch] + [np.interp(glitch, rows[:, 0], rows[:, column]) for column in range(1, 4)]
+                            + [[HIGH, 0.0, 0.0, HIGH]])
+    rows = np.concatenate([rows, added])
+    rows = rows[np.argsort(rows[:, 0])]
+    assert_fails(run("measure", write_rows(tmp_path / "pairs.txt", rows)), "3 hold falls")
+
+
+# SECOND-STEP TABLE
+
+def read_table(path):
+    lines = path.read_text().splitlines()
+    assert lines[0] == "range,spacing_ns,second_over_isolated"
+    table = {}
+    for line in lines[1:]:
+        name, spacing, second = line.split(",")
+        table.setdefault(name, []).append((float(spacing), float(second)))
+    return table
+
+
+def test_second_step_table(tmp_path):
+    bottom_steps = lambda spacing: 1.0 if spacing < 4.0 else 1.95
+    top_steps = [2.0] * pair_count()
+    top_steps[-1] = 1.9
+    bottom = write_rows(tmp_path / "pairs.txt", sweep_rows(bottom_steps, dead_time_steps(5.0)))
+    top = write_rows(tmp_path / "pairs_top.txt", top_rows(top_steps), TOP_HEADER)
+    figures(run("measure", bottom, "--top", top))
+    table = read_table(tmp_path / pairs.TABLE)
+    assert sorted(table) == ["coarse", "fine_bottom", "fine_top"]
+    spacings = [spacing for spacing in pairs.spacings() if spacing > 0]
+    for name, expected in (("fine_bottom", [bottom_steps(spacing) - 1 for spacing in spacings]),
+                           ("fine_top", [1.0] * (pair_count() - 1) + [0.9]),
+                           ("coarse", [dead_time_steps(5.0)(spacing) - 1 for spacing in spacings])):
+        assert [spacing for spacing, _ in table[name]] == spacings
+        assert np.allclose([second for _, second in table[name]], expected, atol=1e-5), name
+
+
+def test_second_step_table_without_top(tmp_path):
+    wave = write_rows(tmp_path / "pairs.txt", sweep_rows(dead_time_steps(3.0)))
+    figures(run("measure", wave))
+    assert sorted(read_table(tmp_path / pairs.TABLE)) == ["coarse", "fine_bottom"]
