@@ -13,12 +13,13 @@ EDGE_NS = 0.1
 HIGH_V = 1.0
 
 # COARSE TRAIN
-SPACING_NS = 30.0
+LONGEST_WAIT_NS = 50.0  # longest coarse wait at any corner
+SPACING_NS = LONGEST_WAIT_NS + 5.0  # both ranges, so the ratio compares steps after the same gap
 FINE_GROUP = 5
 COARSE_GROUP = 27
 COARSE_BANDS = 4
-RANGE_DELAY_NS = 60.0  # last count of a group to the range change
-PAUSE_NS = 180.0  # last count of a group to the first of the next
+RANGE_DELAY_NS = SPACING_NS + 5.0  # last count of a group to the range change
+PAUSE_NS = RANGE_DELAY_NS + 120.0  # last count of a group to the first of the next
 
 
 def even(count, spacing_ns, first_ns=FIRST_NS):
@@ -53,8 +54,8 @@ def pulses(times):
 
 def coarse():
     # Fine groups open and close the train, so the fine counts sit at the mean level of the
-    # coarse ones. The range pin needs 100 ns before the next avalanche and guard about 60 ns
-    # to settle after a change.
+    # coarse ones. The range changes after the last count of a group has been read, one spacing
+    # on, and 120 ns before the next group, for the range pin's 100 ns and guard's settling.
     times = []
     changes = []
     first_ns = FIRST_NS

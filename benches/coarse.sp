@@ -1,4 +1,4 @@
-* fine and coarse groups in turn up the staircase, 30 ns spacing
+* fine and coarse groups in turn up the staircase, 55 ns spacing
 .include spice/channel.sp
 .include spice/pixel.sp
 .include benches/spad.sp
@@ -8,7 +8,7 @@ vsupply vsrc 0 {vdd}
 
 .control
 save v(trig) v(xchan.xpix.int) v(col) v(range) v(xchan.xpix.guard) v(xchan.xpix.hold)
-tran 0.5n 5.72u
+tran 0.5n 8.85u
 
 * GUARD AT THE HOLD FALLS
 * Mean guard - int in each range, without the first count of a group, as in the staircase

@@ -9,7 +9,9 @@ TOOLS = Path(__file__).resolve().parents[1]
 CASES = TOOLS.parent / "tests" / "cases"
 SCRIPT = TOOLS / "staircase.py"
 sys.path.insert(0, str(TOOLS))
+sys.path.insert(0, str(TOOLS.parent / "benches"))
 
+import arrivals  # noqa: E402
 import staircase  # noqa: E402
 
 LSB = 0.7e-3
@@ -177,10 +179,11 @@ def test_double_step(tmp_path):
 
 # COARSE RANGE
 
+# The coarse bench's own train timing.
 COARSE_LSB = 2.8e-3
-SPACING = 30e-9
-PAUSE = 180e-9
-RANGE_DELAY = 60e-9
+SPACING = arrivals.SPACING_NS * 1e-9
+PAUSE = arrivals.PAUSE_NS * 1e-9
+RANGE_DELAY = arrivals.RANGE_DELAY_NS * 1e-9
 RANGE_HIGH = 1.8
 
 
@@ -301,7 +304,7 @@ def test_coarse_single_arrival_group(tmp_path):
 
 def test_coarse_range_change_too_soon(tmp_path):
     # A range change less than one spacing after the last count would land in its step.
-    assert_fails(coarse_run(tmp_path, banded("fcf"), delay=20e-9), "changes range")
+    assert_fails(coarse_run(tmp_path, banded("fcf"), delay=SPACING - 5e-9), "changes range")
 
 
 def test_coarse_needs_both_ranges(tmp_path):
