@@ -23,6 +23,8 @@ COMMAND = "make datasheet"
 # Rows judged on a model, on the drawn core alone, or in the channel with the core extracted.
 MODEL_ROWS = {"model_inl", "model_agreement", "model_dead_time"}
 RESPONSE_RATES_HZ = (3e6, 10e6, 30e6, 60e6, 100e6, 200e6, 400e6)
+SECOND_STEP_TABLE = "second_step.csv"  # written by the pairs bench's post script
+SECOND_STEP_RANGES = ("fine_bottom", "fine_top", "coarse")
 
 
 class DatasheetError(Exception):
@@ -121,7 +123,62 @@ def spec_table(config, name, run, waiting, source):
     return "\n".join(lines)
 
 
+def second_step_curves(spec, corners=CORNERS):
+    """Second step over the isolated step against spacing, by corner and range, from the pairs runs."""
+    curves = {}
+    for corner in corners:
+        path = Path(spec) / "pairs" / corner / SECOND_STEP_TABLE
+        if not path.exists():
+            raise DatasheetError(f"{path} is missing; run the pairs bench at {corner}")
+        found = {}
+        with path.open() as handle:
+            for number, entry in enumerate(csv.DictReader(handle), start=2):
+                try:
+                    point = (float(entry["spacing_ns"]), float(entry["second_over_isolated"]))
+                except (KeyError, TypeError, ValueError):
+                    raise DatasheetError(f"{path} line {number} is not a range, a spacing and a ratio")
+                found.setdefault(entry["range"], []).append(point)
+        missing = [name for name in SECOND_STEP_RANGES if name not in found]
+        if missing:
+            raise DatasheetError(f"{path} has no {', '.join(missing)} rows")
+        curves[corner] = {name: np.array(sorted(found[name])) for name in SECOND_STEP_RANGES}
+    return curves
+
+
+def coarse_rate(figures):
+    """The pairs figures of one corner with the highest coarse count rate, 1 / coarse wait, added."""
+    wait = figures.get("coarse_wait_ns", math.nan)
+    if wait > 0:
+        figures = dict(figures, coarse_rate_mhz=1e3 / wait)
+    return figures
+
+
 # PLOTS
+
+def second_step_plot(curves, path, pyplot):
+    # Pairs below the dead time count once, and are left out so the scale shows the shortfall.
+    def counted(points):
+        return points[:, 0], np.where(points[:, 1] > 0.5, points[:, 1], np.nan)
+
+    lowest = np.nanmin([np.nanmin(counted(points)[1]) for ranges in curves.values() for points in ranges.values()])
+    figure, (fine, coarse) = pyplot.subplots(1, 2, figsize=(6, 2.8), sharey=True)
+    for index, (corner, ranges) in enumerate(curves.items()):
+        color = f"C{index}"
+        fine.plot(*counted(ranges["fine_bottom"]), color=color, label=corner)
+        fine.plot(*counted(ranges["fine_top"]), color=color, linestyle="--")
+        coarse.plot(*counted(ranges["coarse"]), color=color, label=corner)
+    fine.set_title("fine, bottom (solid) and top (dashed)", fontsize=8)
+    coarse.set_title("coarse", fontsize=8)
+    fine.set_ylabel("second step / isolated step")
+    for axes in (fine, coarse):
+        axes.set_xlabel("pair spacing (ns)")
+        axes.set_xlim(0, 26)
+        axes.set_ylim(min(0.85, lowest - 0.01), 1.02)
+        axes.grid(linewidth=0.3)
+    coarse.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
 
 def plots(run, highrate_run, folder):
     # Imported here, so the tests of the tables run without Matplotlib.
@@ -189,6 +246,9 @@ def plots(run, highrate_run, folder):
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "ripple.png", dpi=80)
+
+    # SECOND STEP AGAINST SPACING
+    second_step_plot(second_step_curves(spec), folder / "second_step.png", pyplot)
 
     # COUNT RESPONSE
     # The model's runs go to a scratch folder, so nothing but the plots lands in doc/.
@@ -266,7 +326,7 @@ def document(run, highrate_run, date):
     rate_table = highrate.table(dead_time, trains, "tt")
     follows = highrate.follows(dead_time, trains)
     power = {corner: highrate.read_figures(spec / "power" / corner / "run.log") for corner in CORNERS}
-    pairs = {corner: highrate.read_figures(spec / "pairs" / corner / "post.log") for corner in CORNERS}
+    pairs = {corner: coarse_rate(highrate.read_figures(spec / "pairs" / corner / "post.log")) for corner in CORNERS}
     coarse = {corner: highrate.read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
     count = {corner: highrate.read_figures(spec / "count" / corner / "post.log") for corner in CORNERS}
     devices = pixel_devices()
@@ -315,9 +375,11 @@ seeds at tt.
 {corner_row("fine step, mean of 512 counts (mV)", count, "step_mv")}
 {corner_row("int after 512 fine counts (V)", count, "top_v")}
 {corner_row("fine step in the coarse bench (mV)", coarse, "fine_step_mv")}
-{corner_row("coarse step at 30 ns spacing (mV)", coarse, "coarse_step_mv")}
+{corner_row("coarse step in the coarse bench (mV)", coarse, "coarse_step_mv")}
 {corner_row("fine dead time (ns)", pairs, "dead_time_ns")}
 {corner_row("coarse dead time (ns)", pairs, "coarse_dead_time_ns")}
+{corner_row("coarse wait, first avalanche to a held second count (ns)", pairs, "coarse_wait_ns")}
+{corner_row("highest coarse count rate, 1 / coarse wait (Mcounts/s)", pairs, "coarse_rate_mhz")}
 {corner_row("latest second step of a coarse pair (ns)", pairs, "coarse_second_step_ns")}
 {corner_row("pixel supply current at 10 Mcounts/s, fine range (uA)", power, "idd_fine_ua")}
 {corner_row("pixel supply current at 10 Mcounts/s, coarse range (uA)", power, "idd_coarse_ua")}
@@ -328,8 +390,20 @@ supply current excludes the column source and the shared bias masters.
 A dead time is the least spacing from which every pair of avalanches counts two whole steps.
 In the coarse range the shaper holds each sequence until the follower has recovered from the
 last coarse swing return, so a second avalanche inside that wait is counted when the wait ends,
-up to the latest second step above, and a third one inside it is lost. The coarse range keeps up
-with avalanches 30 ns apart.
+up to the latest second step above, and a third one inside it is lost. The coarse range
+therefore counts at most one avalanche per wait, and the highest coarse count rate above is
+1 / wait. The wait is the longest of the held pairs of the pairs bench at that corner.
+
+## Step after a short gap
+
+![Second step against pair spacing](plots/second_step.png)
+
+The second step of a pair over an isolated step, against the spacing of the pair, from the
+pairs bench at each corner. The fine pairs run from the bottom and from the top of the
+staircase. Below the dead time the second avalanche is lost and the pair is left out of the
+plot. Above it the second step is short while guard recovers from the first swing return, so
+under Poisson arrivals the step depends on the time since the last count. The pairs bench's
+post script writes the points in `second_step.csv` in its run folder.
 
 ## Area
 

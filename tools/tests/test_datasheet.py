@@ -8,6 +8,7 @@ TOOLS = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(TOOLS))
 
 import datasheet  # noqa: E402
+import pairs  # noqa: E402
 
 
 def write_values(folder, name, rows):
@@ -85,3 +86,61 @@ def test_count_response_without_parameters_fails(tmp_path):
     write_model_run(tmp_path, params=False)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.count_response(tmp_path, tmp_path / "work")
+
+
+# SECOND STEP AND COARSE RATE
+
+def write_second_steps(spec, corners=datasheet.CORNERS, ranges=datasheet.SECOND_STEP_RANGES):
+    """A pairs run folder for each corner, holding the table as the pairs post script writes it."""
+    for offset, corner in enumerate(corners):
+        folder = spec / "pairs" / corner
+        folder.mkdir(parents=True)
+        curves = {name: [(spacing, min(1.0, 0.9 + 0.005 * spacing) - 0.01 * offset) for spacing in (2.0, 5.0, 25.0)]
+                  for name in ranges}
+        pairs.write_table(folder / pairs.TABLE, curves)
+
+
+def test_second_step_curves_of_every_corner(tmp_path):
+    write_second_steps(tmp_path)
+    curves = datasheet.second_step_curves(tmp_path)
+    assert list(curves) == list(datasheet.CORNERS)
+    for offset, corner in enumerate(datasheet.CORNERS):
+        for name in datasheet.SECOND_STEP_RANGES:
+            assert curves[corner][name][:, 0].tolist() == [2.0, 5.0, 25.0]
+            assert curves[corner][name][0, 1] == pytest.approx(0.91 - 0.01 * offset)
+
+
+def test_second_step_missing_corner_fails(tmp_path):
+    write_second_steps(tmp_path, corners=("tt", "ss_cold", "ff_hot"))
+    with pytest.raises(datasheet.DatasheetError, match="fs_hot"):
+        datasheet.second_step_curves(tmp_path)
+
+
+def test_second_step_without_the_top_run_fails(tmp_path):
+    write_second_steps(tmp_path, ranges=("fine_bottom", "coarse"))
+    with pytest.raises(datasheet.DatasheetError, match="no fine_top rows"):
+        datasheet.second_step_curves(tmp_path)
+
+
+def test_second_step_garbled_table_fails(tmp_path):
+    write_second_steps(tmp_path)
+    table = tmp_path / "pairs" / "ff_hot" / pairs.TABLE
+    table.write_text(table.read_text().replace("25,", "twenty-five,"))
+    with pytest.raises(datasheet.DatasheetError, match="line"):
+        datasheet.second_step_curves(tmp_path)
+
+
+def test_second_step_plot(tmp_path):
+    matplotlib = pytest.importorskip("matplotlib")
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    write_second_steps(tmp_path)
+    datasheet.second_step_plot(datasheet.second_step_curves(tmp_path), tmp_path / "second_step.png", pyplot)
+    assert (tmp_path / "second_step.png").stat().st_size > 1000
+    pyplot.close("all")
+
+
+def test_coarse_rate_from_the_wait():
+    assert datasheet.coarse_rate({"coarse_wait_ns": 40.0})["coarse_rate_mhz"] == pytest.approx(25.0)
+    assert "coarse_rate_mhz" not in datasheet.coarse_rate({"coarse_dead_time_ns": 4.25})
