@@ -33,9 +33,10 @@ vsupply vsrc 0 {vdd}
 
 * CAPACITANCE PROBES
 * A lone unit MIM cell gives Cp, and Cint is 140 of them. A second counter cell with every
-* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current. The sources reach
-* the inner pkt and sw nodes by their flattened names. The probes share only the quiet vdd and
-* vnw with the channel and draw no current from them.
+* switch off, its pkt driven at the level, gives Cp + Cpp from its AC current, and driven at sw
+* with pkt held, the swing coupling that a count moves into int. The sources reach the inner pkt
+* and sw nodes by their flattened names. The probes share only the quiet vdd and vnw with the
+* channel and draw no current from them.
 .param acpkt=1 acswing=0
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
@@ -101,6 +102,21 @@ foreach level 150 250 350 450 550
   set cpp = "$&cpp"
   set ctot = "$&ctot"
 
+  * SWING COUPLING AT THIS LEVEL
+  * The drawn cell couples more than one unit cell from sw into pkt through its wiring, and all
+  * of it reaches int with each count, so Ci is solved with this in place of Cp.
+  alterparam acpkt = 0
+  alterparam acswing = 1
+  reset
+  ac lin 1 1meg 1meg
+  let cswing = imag(i(vprobepkt))/(2*pi*1e6)
+  let cswing_ff = cswing*1e15
+  echo cswing_at{$level}_ff = $&cswing_ff
+  set cswing = "$&cswing"
+  alterparam acpkt = 1
+  alterparam acswing = 0
+  reset
+
   * ZERO SWING
   alter vrefhsrc dc = 0.2
   tran 0.1n 1200n
@@ -120,7 +136,7 @@ foreach level 150 250 350 450 550
   let step = (last - first)/16
 
   * Ci from the difference of the two steps, then q from the zero-swing step
-  let ci = $cp*dvs/(step - $zero_step) - $ctot
+  let ci = $cswing*dvs/(step - $zero_step) - $ctot
   let q = ($cp + $cpp)*$vos - $zero_step*($ctot + ci)
   let q_fc = q*1e15
   let ci_ff = ci*1e15

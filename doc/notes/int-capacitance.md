@@ -55,5 +55,39 @@ fell by 5.6% at every level, as the coupling did, while the zero-swing step rose
 and kept the normal step within 2% of the old one (0.717 against 0.722 mV at 150 mV, 0.665
 against 0.654 mV at 550 mV).
 
-Open. The method needs the measured swing coupling in place of the unit cell, or budgets that
-allow for the wiring, before Ci and q can be judged on the drawn cell.
+## Measured swing coupling
+The levels bench now solves Ci with the swing coupling Cs of the drawn cell in place of Cp:
+
+- Ci = Cs dVs / (dV - dV0) - (Cint + Cp + Cpp)
+
+Cs is the AC current into pkt of the probe cell, driven at sw with pkt held at the level, at each
+of the five levels (`cswing_atLEVEL_ff`). It is the charge that every count moves from the swing
+into int, because pkt is joined to int while the swing falls and held at guard while it returns.
+Cint stays 140 unit cells, Cp + Cpp stays the AC capacitance at pkt, and q follows from the same
+formula as before with the new Ci.
+
+From `signoff sim signoff/bogtally.toml levels --corner X` at tt, ss_cold and fs_hot
+(2026-12-23, drawn core extracted, shaper of that date):
+
+| figure | budget | tt | ss_cold | fs_hot |
+|---|---|---|---|---|
+| Cp, one unit cell | | 10.13 fF | 12.26 fF | 8.27 fF |
+| Cs, every level | | 10.91 fF | 13.05 fF | 9.05 fF |
+| Ci, five levels | 50 fF max | 218.4 to 221.0 fF | 221.8 to 224.8 fF | 218.9 to 230.3 fF |
+| change of Ci | 10 fF max | 2.6 fF | 3.0 fF | 11.4 fF |
+| q, five levels | -0.03 to +0.05 fC | -0.040 to -0.046 | -0.042 to -0.053 | -0.037 to -0.044 |
+| change of q | 0.02 fC max | 0.006 | 0.011 | 0.007 |
+
+Cs does not change with the level, and it exceeds the unit cell by 7.8% at tt, 6.4% at ss_cold
+and 9.5% at fs_hot, since the wiring does not follow the MIM corner. The unit-cell formula on
+the steps that the same tt run prints gives Ci of 99.7 to 102.1 fF and q of -0.033 to -0.046 fC,
+as before. The change of Ci at fs_hot comes from the bottom level alone (230.3 fF at 0.15 V
+against 218.9 to 219.9 fF above), where Vos is 10.6 mV against 3.7 mV or less above it.
+
+Ci at tt agrees with the model bench's AC capacitance of int less 140 unit cells, 221 fF (Model
+step against the transistors, Note). Most of it is wiring that the extraction reports between the
+Cint array's top plate and its grounded bottom plates, which scales every step alike and does
+not bend the staircase. Ci and q are now measurements of the drawn cell, and both miss their
+budgets at every corner, as does the change of Ci at fs_hot. The Ci budget was written for the
+follower input and the switches, not for the array's own wiring, so it has to allow for that
+wiring, or the extraction's plate overlap has to be checked, before Ci can be judged.
