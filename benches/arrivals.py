@@ -13,7 +13,7 @@ EDGE_NS = 0.1
 HIGH_V = 1.0
 
 # COARSE TRAIN
-LONGEST_WAIT_NS = 50.0  # longest coarse wait at any corner
+LONGEST_WAIT_NS = 40.0  # longest coarse wait at any corner
 SPACING_NS = LONGEST_WAIT_NS + 5.0  # both ranges, so the ratio compares steps after the same gap
 FINE_GROUP = 5
 COARSE_GROUP = 27

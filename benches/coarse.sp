@@ -8,7 +8,7 @@ vsupply vsrc 0 {vdd}
 
 .control
 save v(trig) v(xchan.xpix.int) v(col) v(range) v(xchan.xpix.guard) v(xchan.xpix.hold)
-tran 0.5n 8.85u
+tran 0.5n 7.53u
 
 * GUARD AT THE HOLD FALLS
 * Mean guard - int in each range, without the first count of a group, as in the staircase

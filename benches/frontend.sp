@@ -22,7 +22,8 @@ x1 anode vq 0 quench
 * SHAPER
 * Fine range. The coarse timer only delays a start and leaves the phases as they are.
 vrange range 0 0
-x2 anode range vq vbp hold xfer swh swl vdd_shaper 0 shaper
+vclear clear 0 0
+x2 anode range clear vq vbp hold xfer swh swl vdd_shaper 0 shaper
 
 * SWITCH GATE LOADS
 * The counter cell switches, with their channels held at a mid-range Cint level, plus 3 fF of wire.

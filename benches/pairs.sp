@@ -13,7 +13,7 @@ vsupply vsrc 0 {vdd}
 .control
 set num_threads=1
 save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.hold)
-tran 0.5n 13.15u
+tran 0.5n 11.85u
 * Time is written with 13 digits, since six repeat a time point in a long run.
 set numdgt=12
 set wr_singlescale

@@ -1,8 +1,13 @@
-* range changes at the top of a fine staircase
+* range changes at the top of a fine staircase, and a coarse avalanche held at a clear fall
 .include spice/channel.sp
 .include spice/pixel.sp
 .include benches/spad.sp
-vtrig trig 0 0
+* Two coarse avalanches 10 ns apart end 10 ns before the clear falls. Unless clear stops the
+* sequence and empties the request latch, the second is held by the coarse wait across the fall,
+* or counts into int while the reset has no time to settle.
+.param held=0 theld=400n
+vtrig trig 0 pwl(0 0 {theld-20.05n} 0 {theld-19.95n} {held} {theld-19.55n} {held} {theld-19.45n} 0
++ {theld-10.05n} 0 {theld-9.95n} {held} {theld-9.55n} {held} {theld-9.45n} 0)
 
 * After 512 fine counts int and guard sit near 0.51 V. Both runs start there with no clear and
 * change range at 200 ns with no pulse in flight, the first up and the second down.
@@ -15,7 +20,30 @@ vsupply vsrc 0 {vdd}
 save v(xchan.xpix.int) v(xchan.xpix.guard) v(range) v(vsrc)
 let kick_threshold_mv = 0.1
 
+* HELD AVALANCHE AT THE CLEAR FALL
+* Range rises while clear is high. The new frame's level is read against a clear with no
+* avalanche, so the clear's own charge injection cancels.
+alterparam clearon = 1
+alterparam tclear = 400n
+alterparam trange = 50n
+alterparam held = 1
+reset
+tran 0.2n 700n
+meas tran int_held find v(xchan.xpix.int) at=690n
+set int_held_v = "$&int_held"
+alterparam held = 0
+reset
+tran 0.2n 700n
+meas tran int_clean find v(xchan.xpix.int) at=690n
+let int_held = $int_held_v
+let clear_held_lsb = abs(int_held - int_clean)/0.7e-3
+print int_held int_clean clear_held_lsb
+
 * RANGE UP
+alterparam clearon = 0
+alterparam trange = 200n
+reset
+
 tran 0.2n 1.2u 0 1n
 let guard_error = 1000*(v(xchan.xpix.guard) - v(xchan.xpix.int))
 meas tran before find guard_error at=195n

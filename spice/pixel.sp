@@ -1,6 +1,6 @@
 .subckt pixel anode vq vbp vrst vrefl vrefh clear range sel col vnw vdd vss
 xquench anode vq vss quench
-xshaper anode range vq vbp hold xfer swh swl vdd vss shaper
+xshaper anode range clear vq vbp hold xfer swh swl vdd vss shaper
 xcell hold xfer swh swl clear range vrst vrefl vrefh int guard vnw vdd vss counter_cell
 xota int guard guard vbp vnw vdd vss ota
 xreadout int sel col vss readout

@@ -11,7 +11,7 @@ import staircase
 from staircase import SETTLE, WaveError, find_arrivals
 
 # SCHEDULE
-LONGEST_WAIT_NS = 50.0  # longest coarse wait at any corner
+LONGEST_WAIT_NS = 40.0  # longest coarse wait at any corner
 FIRST_NS = 500.0
 FINE_SLOT_NS = 80.0  # one pair or one reference count a slot
 COARSE_SLOT_NS = 2 * LONGEST_WAIT_NS + 10.0  # the held second count opens a wait of its own

@@ -1,150 +1,150 @@
 * generated file, do not edit: python3 benches/arrivals.py (seed 1)
-* fine and coarse groups of 5 and 27 in turn at 55 ns, 9 groups, 180 ns pause for each of the 8 range changes
-* 133 arrivals, first at 500.00 ns, last at 8760.00 ns
+* fine and coarse groups of 5 and 27 in turn at 45 ns, 9 groups, 170 ns pause for each of the 8 range changes
+* 133 arrivals, first at 500.00 ns, last at 7440.00 ns
 vtrig trig 0 pwl(
 + 0 0
 + 499.95n 0 500.05n 1 500.45n 1 500.55n 0
-+ 554.95n 0 555.05n 1 555.45n 1 555.55n 0
-+ 609.95n 0 610.05n 1 610.45n 1 610.55n 0
-+ 664.95n 0 665.05n 1 665.45n 1 665.55n 0
-+ 719.95n 0 720.05n 1 720.45n 1 720.55n 0
-+ 899.95n 0 900.05n 1 900.45n 1 900.55n 0
-+ 954.95n 0 955.05n 1 955.45n 1 955.55n 0
-+ 1009.95n 0 1010.05n 1 1010.45n 1 1010.55n 0
-+ 1064.95n 0 1065.05n 1 1065.45n 1 1065.55n 0
++ 544.95n 0 545.05n 1 545.45n 1 545.55n 0
++ 589.95n 0 590.05n 1 590.45n 1 590.55n 0
++ 634.95n 0 635.05n 1 635.45n 1 635.55n 0
++ 679.95n 0 680.05n 1 680.45n 1 680.55n 0
++ 849.95n 0 850.05n 1 850.45n 1 850.55n 0
++ 894.95n 0 895.05n 1 895.45n 1 895.55n 0
++ 939.95n 0 940.05n 1 940.45n 1 940.55n 0
++ 984.95n 0 985.05n 1 985.45n 1 985.55n 0
++ 1029.95n 0 1030.05n 1 1030.45n 1 1030.55n 0
++ 1074.95n 0 1075.05n 1 1075.45n 1 1075.55n 0
 + 1119.95n 0 1120.05n 1 1120.45n 1 1120.55n 0
-+ 1174.95n 0 1175.05n 1 1175.45n 1 1175.55n 0
-+ 1229.95n 0 1230.05n 1 1230.45n 1 1230.55n 0
-+ 1284.95n 0 1285.05n 1 1285.45n 1 1285.55n 0
-+ 1339.95n 0 1340.05n 1 1340.45n 1 1340.55n 0
-+ 1394.95n 0 1395.05n 1 1395.45n 1 1395.55n 0
-+ 1449.95n 0 1450.05n 1 1450.45n 1 1450.55n 0
-+ 1504.95n 0 1505.05n 1 1505.45n 1 1505.55n 0
-+ 1559.95n 0 1560.05n 1 1560.45n 1 1560.55n 0
++ 1164.95n 0 1165.05n 1 1165.45n 1 1165.55n 0
++ 1209.95n 0 1210.05n 1 1210.45n 1 1210.55n 0
++ 1254.95n 0 1255.05n 1 1255.45n 1 1255.55n 0
++ 1299.95n 0 1300.05n 1 1300.45n 1 1300.55n 0
++ 1344.95n 0 1345.05n 1 1345.45n 1 1345.55n 0
++ 1389.95n 0 1390.05n 1 1390.45n 1 1390.55n 0
++ 1434.95n 0 1435.05n 1 1435.45n 1 1435.55n 0
++ 1479.95n 0 1480.05n 1 1480.45n 1 1480.55n 0
++ 1524.95n 0 1525.05n 1 1525.45n 1 1525.55n 0
++ 1569.95n 0 1570.05n 1 1570.45n 1 1570.55n 0
 + 1614.95n 0 1615.05n 1 1615.45n 1 1615.55n 0
-+ 1669.95n 0 1670.05n 1 1670.45n 1 1670.55n 0
-+ 1724.95n 0 1725.05n 1 1725.45n 1 1725.55n 0
-+ 1779.95n 0 1780.05n 1 1780.45n 1 1780.55n 0
-+ 1834.95n 0 1835.05n 1 1835.45n 1 1835.55n 0
-+ 1889.95n 0 1890.05n 1 1890.45n 1 1890.55n 0
-+ 1944.95n 0 1945.05n 1 1945.45n 1 1945.55n 0
-+ 1999.95n 0 2000.05n 1 2000.45n 1 2000.55n 0
-+ 2054.95n 0 2055.05n 1 2055.45n 1 2055.55n 0
-+ 2109.95n 0 2110.05n 1 2110.45n 1 2110.55n 0
-+ 2164.95n 0 2165.05n 1 2165.45n 1 2165.55n 0
-+ 2219.95n 0 2220.05n 1 2220.45n 1 2220.55n 0
-+ 2274.95n 0 2275.05n 1 2275.45n 1 2275.55n 0
-+ 2329.95n 0 2330.05n 1 2330.45n 1 2330.55n 0
-+ 2509.95n 0 2510.05n 1 2510.45n 1 2510.55n 0
-+ 2564.95n 0 2565.05n 1 2565.45n 1 2565.55n 0
-+ 2619.95n 0 2620.05n 1 2620.45n 1 2620.55n 0
++ 1659.95n 0 1660.05n 1 1660.45n 1 1660.55n 0
++ 1704.95n 0 1705.05n 1 1705.45n 1 1705.55n 0
++ 1749.95n 0 1750.05n 1 1750.45n 1 1750.55n 0
++ 1794.95n 0 1795.05n 1 1795.45n 1 1795.55n 0
++ 1839.95n 0 1840.05n 1 1840.45n 1 1840.55n 0
++ 1884.95n 0 1885.05n 1 1885.45n 1 1885.55n 0
++ 1929.95n 0 1930.05n 1 1930.45n 1 1930.55n 0
++ 1974.95n 0 1975.05n 1 1975.45n 1 1975.55n 0
++ 2019.95n 0 2020.05n 1 2020.45n 1 2020.55n 0
++ 2189.95n 0 2190.05n 1 2190.45n 1 2190.55n 0
++ 2234.95n 0 2235.05n 1 2235.45n 1 2235.55n 0
++ 2279.95n 0 2280.05n 1 2280.45n 1 2280.55n 0
++ 2324.95n 0 2325.05n 1 2325.45n 1 2325.55n 0
++ 2369.95n 0 2370.05n 1 2370.45n 1 2370.55n 0
++ 2539.95n 0 2540.05n 1 2540.45n 1 2540.55n 0
++ 2584.95n 0 2585.05n 1 2585.45n 1 2585.55n 0
++ 2629.95n 0 2630.05n 1 2630.45n 1 2630.55n 0
 + 2674.95n 0 2675.05n 1 2675.45n 1 2675.55n 0
-+ 2729.95n 0 2730.05n 1 2730.45n 1 2730.55n 0
-+ 2909.95n 0 2910.05n 1 2910.45n 1 2910.55n 0
-+ 2964.95n 0 2965.05n 1 2965.45n 1 2965.55n 0
-+ 3019.95n 0 3020.05n 1 3020.45n 1 3020.55n 0
-+ 3074.95n 0 3075.05n 1 3075.45n 1 3075.55n 0
-+ 3129.95n 0 3130.05n 1 3130.45n 1 3130.55n 0
-+ 3184.95n 0 3185.05n 1 3185.45n 1 3185.55n 0
-+ 3239.95n 0 3240.05n 1 3240.45n 1 3240.55n 0
-+ 3294.95n 0 3295.05n 1 3295.45n 1 3295.55n 0
++ 2719.95n 0 2720.05n 1 2720.45n 1 2720.55n 0
++ 2764.95n 0 2765.05n 1 2765.45n 1 2765.55n 0
++ 2809.95n 0 2810.05n 1 2810.45n 1 2810.55n 0
++ 2854.95n 0 2855.05n 1 2855.45n 1 2855.55n 0
++ 2899.95n 0 2900.05n 1 2900.45n 1 2900.55n 0
++ 2944.95n 0 2945.05n 1 2945.45n 1 2945.55n 0
++ 2989.95n 0 2990.05n 1 2990.45n 1 2990.55n 0
++ 3034.95n 0 3035.05n 1 3035.45n 1 3035.55n 0
++ 3079.95n 0 3080.05n 1 3080.45n 1 3080.55n 0
++ 3124.95n 0 3125.05n 1 3125.45n 1 3125.55n 0
++ 3169.95n 0 3170.05n 1 3170.45n 1 3170.55n 0
++ 3214.95n 0 3215.05n 1 3215.45n 1 3215.55n 0
++ 3259.95n 0 3260.05n 1 3260.45n 1 3260.55n 0
++ 3304.95n 0 3305.05n 1 3305.45n 1 3305.55n 0
 + 3349.95n 0 3350.05n 1 3350.45n 1 3350.55n 0
-+ 3404.95n 0 3405.05n 1 3405.45n 1 3405.55n 0
-+ 3459.95n 0 3460.05n 1 3460.45n 1 3460.55n 0
-+ 3514.95n 0 3515.05n 1 3515.45n 1 3515.55n 0
-+ 3569.95n 0 3570.05n 1 3570.45n 1 3570.55n 0
-+ 3624.95n 0 3625.05n 1 3625.45n 1 3625.55n 0
-+ 3679.95n 0 3680.05n 1 3680.45n 1 3680.55n 0
-+ 3734.95n 0 3735.05n 1 3735.45n 1 3735.55n 0
-+ 3789.95n 0 3790.05n 1 3790.45n 1 3790.55n 0
-+ 3844.95n 0 3845.05n 1 3845.45n 1 3845.55n 0
-+ 3899.95n 0 3900.05n 1 3900.45n 1 3900.55n 0
-+ 3954.95n 0 3955.05n 1 3955.45n 1 3955.55n 0
-+ 4009.95n 0 4010.05n 1 4010.45n 1 4010.55n 0
-+ 4064.95n 0 4065.05n 1 4065.45n 1 4065.55n 0
-+ 4119.95n 0 4120.05n 1 4120.45n 1 4120.55n 0
-+ 4174.95n 0 4175.05n 1 4175.45n 1 4175.55n 0
++ 3394.95n 0 3395.05n 1 3395.45n 1 3395.55n 0
++ 3439.95n 0 3440.05n 1 3440.45n 1 3440.55n 0
++ 3484.95n 0 3485.05n 1 3485.45n 1 3485.55n 0
++ 3529.95n 0 3530.05n 1 3530.45n 1 3530.55n 0
++ 3574.95n 0 3575.05n 1 3575.45n 1 3575.55n 0
++ 3619.95n 0 3620.05n 1 3620.45n 1 3620.55n 0
++ 3664.95n 0 3665.05n 1 3665.45n 1 3665.55n 0
++ 3709.95n 0 3710.05n 1 3710.45n 1 3710.55n 0
++ 3879.95n 0 3880.05n 1 3880.45n 1 3880.55n 0
++ 3924.95n 0 3925.05n 1 3925.45n 1 3925.55n 0
++ 3969.95n 0 3970.05n 1 3970.45n 1 3970.55n 0
++ 4014.95n 0 4015.05n 1 4015.45n 1 4015.55n 0
++ 4059.95n 0 4060.05n 1 4060.45n 1 4060.55n 0
 + 4229.95n 0 4230.05n 1 4230.45n 1 4230.55n 0
-+ 4284.95n 0 4285.05n 1 4285.45n 1 4285.55n 0
-+ 4339.95n 0 4340.05n 1 4340.45n 1 4340.55n 0
-+ 4519.95n 0 4520.05n 1 4520.45n 1 4520.55n 0
-+ 4574.95n 0 4575.05n 1 4575.45n 1 4575.55n 0
-+ 4629.95n 0 4630.05n 1 4630.45n 1 4630.55n 0
-+ 4684.95n 0 4685.05n 1 4685.45n 1 4685.55n 0
-+ 4739.95n 0 4740.05n 1 4740.45n 1 4740.55n 0
-+ 4919.95n 0 4920.05n 1 4920.45n 1 4920.55n 0
-+ 4974.95n 0 4975.05n 1 4975.45n 1 4975.55n 0
-+ 5029.95n 0 5030.05n 1 5030.45n 1 5030.55n 0
++ 4274.95n 0 4275.05n 1 4275.45n 1 4275.55n 0
++ 4319.95n 0 4320.05n 1 4320.45n 1 4320.55n 0
++ 4364.95n 0 4365.05n 1 4365.45n 1 4365.55n 0
++ 4409.95n 0 4410.05n 1 4410.45n 1 4410.55n 0
++ 4454.95n 0 4455.05n 1 4455.45n 1 4455.55n 0
++ 4499.95n 0 4500.05n 1 4500.45n 1 4500.55n 0
++ 4544.95n 0 4545.05n 1 4545.45n 1 4545.55n 0
++ 4589.95n 0 4590.05n 1 4590.45n 1 4590.55n 0
++ 4634.95n 0 4635.05n 1 4635.45n 1 4635.55n 0
++ 4679.95n 0 4680.05n 1 4680.45n 1 4680.55n 0
++ 4724.95n 0 4725.05n 1 4725.45n 1 4725.55n 0
++ 4769.95n 0 4770.05n 1 4770.45n 1 4770.55n 0
++ 4814.95n 0 4815.05n 1 4815.45n 1 4815.55n 0
++ 4859.95n 0 4860.05n 1 4860.45n 1 4860.55n 0
++ 4904.95n 0 4905.05n 1 4905.45n 1 4905.55n 0
++ 4949.95n 0 4950.05n 1 4950.45n 1 4950.55n 0
++ 4994.95n 0 4995.05n 1 4995.45n 1 4995.55n 0
++ 5039.95n 0 5040.05n 1 5040.45n 1 5040.55n 0
 + 5084.95n 0 5085.05n 1 5085.45n 1 5085.55n 0
-+ 5139.95n 0 5140.05n 1 5140.45n 1 5140.55n 0
-+ 5194.95n 0 5195.05n 1 5195.45n 1 5195.55n 0
-+ 5249.95n 0 5250.05n 1 5250.45n 1 5250.55n 0
-+ 5304.95n 0 5305.05n 1 5305.45n 1 5305.55n 0
-+ 5359.95n 0 5360.05n 1 5360.45n 1 5360.55n 0
-+ 5414.95n 0 5415.05n 1 5415.45n 1 5415.55n 0
-+ 5469.95n 0 5470.05n 1 5470.45n 1 5470.55n 0
-+ 5524.95n 0 5525.05n 1 5525.45n 1 5525.55n 0
-+ 5579.95n 0 5580.05n 1 5580.45n 1 5580.55n 0
-+ 5634.95n 0 5635.05n 1 5635.45n 1 5635.55n 0
-+ 5689.95n 0 5690.05n 1 5690.45n 1 5690.55n 0
-+ 5744.95n 0 5745.05n 1 5745.45n 1 5745.55n 0
-+ 5799.95n 0 5800.05n 1 5800.45n 1 5800.55n 0
-+ 5854.95n 0 5855.05n 1 5855.45n 1 5855.55n 0
-+ 5909.95n 0 5910.05n 1 5910.45n 1 5910.55n 0
++ 5129.95n 0 5130.05n 1 5130.45n 1 5130.55n 0
++ 5174.95n 0 5175.05n 1 5175.45n 1 5175.55n 0
++ 5219.95n 0 5220.05n 1 5220.45n 1 5220.55n 0
++ 5264.95n 0 5265.05n 1 5265.45n 1 5265.55n 0
++ 5309.95n 0 5310.05n 1 5310.45n 1 5310.55n 0
++ 5354.95n 0 5355.05n 1 5355.45n 1 5355.55n 0
++ 5399.95n 0 5400.05n 1 5400.45n 1 5400.55n 0
++ 5569.95n 0 5570.05n 1 5570.45n 1 5570.55n 0
++ 5614.95n 0 5615.05n 1 5615.45n 1 5615.55n 0
++ 5659.95n 0 5660.05n 1 5660.45n 1 5660.55n 0
++ 5704.95n 0 5705.05n 1 5705.45n 1 5705.55n 0
++ 5749.95n 0 5750.05n 1 5750.45n 1 5750.55n 0
++ 5919.95n 0 5920.05n 1 5920.45n 1 5920.55n 0
 + 5964.95n 0 5965.05n 1 5965.45n 1 5965.55n 0
-+ 6019.95n 0 6020.05n 1 6020.45n 1 6020.55n 0
-+ 6074.95n 0 6075.05n 1 6075.45n 1 6075.55n 0
-+ 6129.95n 0 6130.05n 1 6130.45n 1 6130.55n 0
-+ 6184.95n 0 6185.05n 1 6185.45n 1 6185.55n 0
-+ 6239.95n 0 6240.05n 1 6240.45n 1 6240.55n 0
-+ 6294.95n 0 6295.05n 1 6295.45n 1 6295.55n 0
-+ 6349.95n 0 6350.05n 1 6350.45n 1 6350.55n 0
-+ 6529.95n 0 6530.05n 1 6530.45n 1 6530.55n 0
-+ 6584.95n 0 6585.05n 1 6585.45n 1 6585.55n 0
++ 6009.95n 0 6010.05n 1 6010.45n 1 6010.55n 0
++ 6054.95n 0 6055.05n 1 6055.45n 1 6055.55n 0
++ 6099.95n 0 6100.05n 1 6100.45n 1 6100.55n 0
++ 6144.95n 0 6145.05n 1 6145.45n 1 6145.55n 0
++ 6189.95n 0 6190.05n 1 6190.45n 1 6190.55n 0
++ 6234.95n 0 6235.05n 1 6235.45n 1 6235.55n 0
++ 6279.95n 0 6280.05n 1 6280.45n 1 6280.55n 0
++ 6324.95n 0 6325.05n 1 6325.45n 1 6325.55n 0
++ 6369.95n 0 6370.05n 1 6370.45n 1 6370.55n 0
++ 6414.95n 0 6415.05n 1 6415.45n 1 6415.55n 0
++ 6459.95n 0 6460.05n 1 6460.45n 1 6460.55n 0
++ 6504.95n 0 6505.05n 1 6505.45n 1 6505.55n 0
++ 6549.95n 0 6550.05n 1 6550.45n 1 6550.55n 0
++ 6594.95n 0 6595.05n 1 6595.45n 1 6595.55n 0
 + 6639.95n 0 6640.05n 1 6640.45n 1 6640.55n 0
-+ 6694.95n 0 6695.05n 1 6695.45n 1 6695.55n 0
-+ 6749.95n 0 6750.05n 1 6750.45n 1 6750.55n 0
-+ 6929.95n 0 6930.05n 1 6930.45n 1 6930.55n 0
-+ 6984.95n 0 6985.05n 1 6985.45n 1 6985.55n 0
-+ 7039.95n 0 7040.05n 1 7040.45n 1 7040.55n 0
-+ 7094.95n 0 7095.05n 1 7095.45n 1 7095.55n 0
-+ 7149.95n 0 7150.05n 1 7150.45n 1 7150.55n 0
-+ 7204.95n 0 7205.05n 1 7205.45n 1 7205.55n 0
++ 6684.95n 0 6685.05n 1 6685.45n 1 6685.55n 0
++ 6729.95n 0 6730.05n 1 6730.45n 1 6730.55n 0
++ 6774.95n 0 6775.05n 1 6775.45n 1 6775.55n 0
++ 6819.95n 0 6820.05n 1 6820.45n 1 6820.55n 0
++ 6864.95n 0 6865.05n 1 6865.45n 1 6865.55n 0
++ 6909.95n 0 6910.05n 1 6910.45n 1 6910.55n 0
++ 6954.95n 0 6955.05n 1 6955.45n 1 6955.55n 0
++ 6999.95n 0 7000.05n 1 7000.45n 1 7000.55n 0
++ 7044.95n 0 7045.05n 1 7045.45n 1 7045.55n 0
++ 7089.95n 0 7090.05n 1 7090.45n 1 7090.55n 0
 + 7259.95n 0 7260.05n 1 7260.45n 1 7260.55n 0
-+ 7314.95n 0 7315.05n 1 7315.45n 1 7315.55n 0
-+ 7369.95n 0 7370.05n 1 7370.45n 1 7370.55n 0
-+ 7424.95n 0 7425.05n 1 7425.45n 1 7425.55n 0
-+ 7479.95n 0 7480.05n 1 7480.45n 1 7480.55n 0
-+ 7534.95n 0 7535.05n 1 7535.45n 1 7535.55n 0
-+ 7589.95n 0 7590.05n 1 7590.45n 1 7590.55n 0
-+ 7644.95n 0 7645.05n 1 7645.45n 1 7645.55n 0
-+ 7699.95n 0 7700.05n 1 7700.45n 1 7700.55n 0
-+ 7754.95n 0 7755.05n 1 7755.45n 1 7755.55n 0
-+ 7809.95n 0 7810.05n 1 7810.45n 1 7810.55n 0
-+ 7864.95n 0 7865.05n 1 7865.45n 1 7865.55n 0
-+ 7919.95n 0 7920.05n 1 7920.45n 1 7920.55n 0
-+ 7974.95n 0 7975.05n 1 7975.45n 1 7975.55n 0
-+ 8029.95n 0 8030.05n 1 8030.45n 1 8030.55n 0
-+ 8084.95n 0 8085.05n 1 8085.45n 1 8085.55n 0
-+ 8139.95n 0 8140.05n 1 8140.45n 1 8140.55n 0
-+ 8194.95n 0 8195.05n 1 8195.45n 1 8195.55n 0
-+ 8249.95n 0 8250.05n 1 8250.45n 1 8250.55n 0
-+ 8304.95n 0 8305.05n 1 8305.45n 1 8305.55n 0
-+ 8359.95n 0 8360.05n 1 8360.45n 1 8360.55n 0
-+ 8539.95n 0 8540.05n 1 8540.45n 1 8540.55n 0
-+ 8594.95n 0 8595.05n 1 8595.45n 1 8595.55n 0
-+ 8649.95n 0 8650.05n 1 8650.45n 1 8650.55n 0
-+ 8704.95n 0 8705.05n 1 8705.45n 1 8705.55n 0
-+ 8759.95n 0 8760.05n 1 8760.45n 1 8760.55n 0
++ 7304.95n 0 7305.05n 1 7305.45n 1 7305.55n 0
++ 7349.95n 0 7350.05n 1 7350.45n 1 7350.55n 0
++ 7394.95n 0 7395.05n 1 7395.45n 1 7395.55n 0
++ 7439.95n 0 7440.05n 1 7440.45n 1 7440.55n 0
 + )
 vrangewave rangewave 0 pwl(
 + 0 0
-+ 780.00n 0 781.00n 1
-+ 2390.00n 1 2391.00n 0
-+ 2790.00n 0 2791.00n 1
-+ 4400.00n 1 4401.00n 0
-+ 4800.00n 0 4801.00n 1
-+ 6410.00n 1 6411.00n 0
-+ 6810.00n 0 6811.00n 1
-+ 8420.00n 1 8421.00n 0
++ 730.00n 0 731.00n 1
++ 2070.00n 1 2071.00n 0
++ 2420.00n 0 2421.00n 1
++ 3760.00n 1 3761.00n 0
++ 4110.00n 0 4111.00n 1
++ 5450.00n 1 5451.00n 0
++ 5800.00n 0 5801.00n 1
++ 7140.00n 1 7141.00n 0
 + )
