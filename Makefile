@@ -99,7 +99,8 @@ crossings: setup
 review: setup
 	$(call simulate,signoff/bogtally.toml,$(REVIEW_BENCHES),$(REVIEW_CORNERS),review)
 
-# Poisson trains through the whole channel against both dead-time responses, at typical
+# Poisson trains through the whole channel in both ranges against both dead-time responses, and
+# the model's mean step in build/highrate/mean_step.txt, at typical
 highrate: setup
-	$(call simulate,signoff/bogtally.toml,model highrate_30 highrate_100,tt,highrate)
+	$(call simulate,signoff/bogtally.toml,model highrate_30 highrate_100 highrate_coarse_30 highrate_coarse_100,tt,highrate)
 	$(PYTHON) tools/highrate.py table build/highrate tt | tee -a build/highrate.md

@@ -149,6 +149,13 @@ def main():
               f"Poisson photons at {rate_mhz} Mcounts/s for {duration_ns:g} ns, {len(photons)} photons",
               photons)
 
+    # The coarse trains stop near 100 counts, well inside the followers' range.
+    for rate_mhz, duration_ns in ((30, 4000.0), (100, 2500.0)):
+        photons = poisson(rate_mhz * 1e6, duration_ns, rng)
+        write(folder, f"highrate_coarse_{rate_mhz}.inc", pulses(photons),
+              f"Poisson photons at {rate_mhz} Mcounts/s for {duration_ns:g} ns, {len(photons)} photons, coarse range",
+              photons)
+
 
 if __name__ == "__main__":
     main()

@@ -30,7 +30,7 @@ module bogtally #(
   real e_v[1:LEVELS];
   real r_v[1:LEVELS];     // coarse packet left on pkt when xfer opens
   real dq_dvdd_c_per_v, ileak_bottom_a, ileak_top_a;
-  real g0_v, tau_guard_s, t_return_s, t_dead_s, t_dead_coarse_s, t_step_s, col_shift_v;
+  real g0_v, tau_guard_s, t_return_s, t_dead_s, t_dead_coarse_s, coarse_wait_s, t_step_s, col_shift_v;
   logic loaded = 1'b0;
   logic leaky = 1'b0;
   logic paralyzable = 1'b0;  // +response=paralyzable, else the non-paralyzable response
@@ -43,6 +43,9 @@ module bogtally #(
   int count_units = 1;
   logic struck = 1'b0;
   real strike_s = 0.0;    // last avalanche, counted or not
+  logic waiting = 1'b0;   // a coarse count's wait is running
+  logic holding = 1'b0;   // an avalanche is held for the end of the wait
+  int waits = 0;          // coarse waits opened so far
   int clears = 0;         // rising edges of clear seen so far
   int landed = 0;         // packets landed since the last clear
 
@@ -89,6 +92,7 @@ module bogtally #(
     add_name("t_return_s");
     add_name("t_dead_s");
     add_name("t_dead_coarse_s");
+    add_name("coarse_wait_s");
     add_name("t_step_s");
     add_name("col_shift_v");
   endtask
@@ -190,6 +194,7 @@ module bogtally #(
     t_return_s = value_of("t_return_s");
     t_dead_s = value_of("t_dead_s");
     t_dead_coarse_s = value_of("t_dead_coarse_s");
+    coarse_wait_s = value_of("coarse_wait_s");
     t_step_s = value_of("t_step_s");
     col_shift_v = value_of("col_shift_v");
 
@@ -202,8 +207,12 @@ module bogtally #(
     if (!(cpc_f > 0.0)) $fatal(1, "bogtally: %s: cpc_f must be positive", path);
     if (!(cint_f > 0.0)) $fatal(1, "bogtally: %s: cint_f must be positive", path);
     if (!(tau_guard_s > 0.0)) $fatal(1, "bogtally: %s: tau_guard_s must be positive", path);
-    if (t_return_s < 0.0 || t_dead_s < 0.0 || t_dead_coarse_s < 0.0 || t_step_s < 0.0)
-      $fatal(1, "bogtally: %s: t_return_s, t_dead_s, t_dead_coarse_s and t_step_s must not be negative", path);
+    if (t_return_s < 0.0 || t_dead_s < 0.0 || t_dead_coarse_s < 0.0 || coarse_wait_s < 0.0 || t_step_s < 0.0)
+      $fatal(1, "bogtally: %s: t_return_s, t_dead_s, t_dead_coarse_s, coarse_wait_s and t_step_s must not be negative",
+             path);
+    if (coarse_wait_s < t_dead_coarse_s)
+      $fatal(1, "bogtally: %s: coarse_wait_s = %g is shorter than t_dead_coarse_s = %g",
+             path, coarse_wait_s, t_dead_coarse_s);
   endtask
 
   // LEVEL TABLES
@@ -319,33 +328,65 @@ module bogtally #(
   end
 
   // COUNTING
-  // Each range has its own dead time, the coarse one set by the wait for guard's recovery. In the
-  // non-paralyzable response the dead time runs from the last counted avalanche. In the
-  // paralyzable one every avalanche restarts it, as the anode's recovery after a passive quench
-  // does, so a lost avalanche also holds off the next.
+  // Each range has its own dead time. In the non-paralyzable response the dead time runs from the
+  // last counted avalanche. In the paralyzable one every avalanche restarts it, as the anode's
+  // recovery after a passive quench does, so a lost avalanche also holds off the next.
+  //
+  // A coarse count also opens the shaper's wait for guard's recovery. An avalanche inside the
+  // wait but past the dead time is held, and its count starts when the wait ends, with a wait of
+  // its own. Any other avalanche inside the wait is lost. The paralyzable response keeps the
+  // wait and the hold, and only its dead time restarts on every avalanche.
   function real dead_time();
     return range ? t_dead_coarse_s : t_dead_s;
   endfunction
 
   function automatic bit live(input real now);
-    if (paralyzable) return !struck || now - strike_s >= dead_time() - TIME_SLACK_S;
+    if (paralyzable && struck && now - strike_s < dead_time() - TIME_SLACK_S) return 1'b0;
     return !counted || now - count_s >= dead_time() - TIME_SLACK_S;
   endfunction
 
-  always @(posedge avalanche) begin : accept
-    real now, delta;
+  function automatic bit in_wait(input real now);
+    return range && waiting && now - count_s < coarse_wait_s - TIME_SLACK_S;
+  endfunction
+
+  task automatic start_count(input real now);
+    real delta;
     int units;
+    settle(now);
+    units = range ? COARSE_UNITS : 1;
+    delta = count_step(v, units, vdd, guard_disturbance(now));
+    counted = 1'b1;
+    count_s = now;
+    count_units = units;
+    waiting = range;
+    waits++;
+    fork
+      land(delta, clears);
+    join_none
+  endtask
+
+  // A clear, or a count that opened a later wait, cancels the held start.
+  task automatic start_held(input int wait_at_hold);
+    #((count_s + coarse_wait_s - now_s()) * 1e9);
+    if (holding && waits == wait_at_hold && !clear) begin
+      holding = 1'b0;
+      start_count(now_s());
+    end
+  endtask
+
+  always @(posedge avalanche) begin : accept
+    real now;
     now = now_s();
-    if (loaded && !clear && live(now)) begin
-      settle(now);
-      units = range ? COARSE_UNITS : 1;
-      delta = count_step(v, units, vdd, guard_disturbance(now));
-      counted = 1'b1;
-      count_s = now;
-      count_units = units;
-      fork
-        land(delta, clears);
-      join_none
+    if (loaded && !clear) begin
+      if (!in_wait(now)) begin
+        if (live(now)) start_count(now);
+      end
+      else if (!holding && live(now)) begin
+        holding = 1'b1;
+        fork
+          start_held(waits);
+        join_none
+      end
     end
     if (loaded) begin
       struck = 1'b1;
@@ -358,6 +399,8 @@ module bogtally #(
     if (clear) begin
       clears++;
       landed = 0;
+      waiting = 1'b0;
+      holding = 1'b0;
     end
     v = vrst_v;
     settled_s = now_s();

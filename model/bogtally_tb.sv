@@ -128,6 +128,8 @@ module bogtally_tb #(
     int range_from = 0;
     int coarse = 0;
     real end_ns;
+    real second_clear_ns = 0.0;
+    real second_clear_width_ns = CLEAR_NS;
 
     if (!$value$plusargs("arrivals=%s", arrivals_path)) $fatal(1, "bogtally_tb: staircase needs +arrivals=FILE");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "bogtally_tb: staircase needs +out=FILE");
@@ -135,6 +137,10 @@ module bogtally_tb #(
     if ($value$plusargs("range=%d", coarse) && coarse != 0) range = 1'b1;
     if ($value$plusargs("range_from=%d", range_from) && (range_from < 1 || range_from > arrival_ns.size()))
       $fatal(1, "bogtally_tb: +range_from=%0d is outside 1 to %0d", range_from, arrival_ns.size());
+    if ($value$plusargs("second_clear=%f", second_clear_ns) && !(second_clear_ns > CLEAR_NS))
+      $fatal(1, "bogtally_tb: +second_clear must come after the %.0f ns clear", CLEAR_NS);
+    void'($value$plusargs("second_clear_width=%f", second_clear_width_ns));
+    if (!(second_clear_width_ns > 0.0)) $fatal(1, "bogtally_tb: +second_clear_width must be positive");
     end_ns = arrival_ns[arrival_ns.size() - 1] + TAIL_NS;
 
     out_fd = $fopen(out_path, "w");
@@ -146,6 +152,12 @@ module bogtally_tb #(
       begin
         #(CLEAR_NS);
         clear = 1'b0;
+        if (second_clear_ns > 0.0) begin
+          #(second_clear_ns - $realtime);
+          clear = 1'b1;
+          #(second_clear_width_ns);
+          clear = 1'b0;
+        end
       end
       if (range_from > 0) begin
         #(arrival_ns[range_from - 1] - RANGE_LEAD_NS);
@@ -202,15 +214,40 @@ module bogtally_tb #(
     last_int = int_v;
   end
 
+  // RESPONSES
+  // Each count opens a window W whose first T_dead loses avalanches. The first avalanche of
+  // the rest is held and starts the next count when the window ends, and one that comes later
+  // starts it at once. The fine range is the case W = T_dead. From a window's start, the time to
+  // the first avalanche that can count, t, has its tail P(t > x) = G(x), and a count comes every
+  // W + E[(t - W)+] on average. Non-paralyzable, t is T_dead plus an exponential wait. Paralyzable,
+  // t is the end of the first gap of T_dead or more between avalanches, and G solves
+  // G'(x) = -n exp(-n T_dead) G(x - T_dead) with G = 1 up to T_dead.
+  function automatic real counted_rate(input real rate_hz, input real window_s, input real dead_s,
+                                       input bit restarting);
+    real c, tail_s, term;
+    if (!restarting || dead_s <= 0.0)
+      return rate_hz / (rate_hz * window_s + $exp(-rate_hz * (window_s - dead_s)));
+    c = rate_hz * $exp(-rate_hz * dead_s);
+    tail_s = $exp(rate_hz * dead_s) / rate_hz;
+    for (int k = 0; k * dead_s <= window_s; k++) begin
+      term = (window_s - k * dead_s) ** (k + 1);
+      for (int factor = 1; factor <= k + 1; factor++) term = term / factor;
+      tail_s = tail_s - ((k % 2) ? -1.0 : 1.0) * c ** k * term;
+    end
+    return 1.0 / (window_s + tail_s);
+  endfunction
+
   // POISSON
   task automatic run_poisson();
     real rate_hz;
     int events;
     int frame = DEFAULT_FRAME;
     int sent = 0;
+    int landings = 0;
     real start_ns, next_ns;
     real active_s = 0.0;
-    real rate_in_hz, rate_counted_hz, rate_expected_hz;
+    real rise_v = 0.0;
+    real rate_in_hz, rate_counted_hz, rate_expected_hz, window_s, error_pct;
     int coarse = 0;
 
     if (!$value$plusargs("rate=%f", rate_hz)) $fatal(1, "bogtally_tb: poisson needs +rate=HZ");
@@ -242,20 +279,27 @@ module bogtally_tb #(
 
       drive_arrivals();
       active_s = active_s + (next_ns - start_ns) * 1e-9;
-      #(dut.t_step_s * 1e9 + FRAME_SETTLE_NS);
+
+      // A held avalanche counts up to one wait after the frame's last arrival.
+      #(dut.coarse_wait_s * 1e9 + dut.t_step_s * 1e9 + FRAME_SETTLE_NS);
+      rise_v = rise_v + int_v - dut.vrst_v;
+      landings = landings + dut.landed;
     end
+    if (landings == 0) $fatal(1, "bogtally_tb: no count landed");
 
     // rates
     rate_in_hz = events / active_s;
     rate_counted_hz = rises / active_s;
-    if (dut.paralyzable) rate_expected_hz = rate_in_hz * $exp(-rate_in_hz * dut.dead_time());
-    else rate_expected_hz = rate_in_hz / (1.0 + rate_in_hz * dut.dead_time());
+    window_s = range ? dut.coarse_wait_s : dut.dead_time();
+    rate_expected_hz = counted_rate(rate_in_hz, window_s, dut.dead_time(), dut.paralyzable);
+    error_pct = 100.0 * (rate_counted_hz > rate_expected_hz ? rate_counted_hz - rate_expected_hz
+                                                            : rate_expected_hz - rate_counted_hz) / rate_expected_hz;
+    $display("mean_step_v = %.9e", rise_v / landings);
     $display("rate_in_hz = %.9e", rate_in_hz);
     $display("rate_counted_hz = %.9e", rate_counted_hz);
     $display("rate_expected_hz = %.9e", rate_expected_hz);
-    $display("dead_time_error_pct = %.6f",
-             100.0 * (rate_counted_hz > rate_expected_hz ? rate_counted_hz - rate_expected_hz
-                                                         : rate_expected_hz - rate_counted_hz) / rate_expected_hz);
+    if (range) $display("hold_error_pct = %.6f", error_pct);
+    else $display("dead_time_error_pct = %.6f", error_pct);
   endtask
 
   // MODE

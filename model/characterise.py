@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import pairs  # noqa: E402
 import staircase  # noqa: E402
-from highrate import compile_model, pwl_arrivals, run_model  # noqa: E402
+from highrate import LONGEST_WAIT_NS, compile_model, pwl_arrivals, run_model  # noqa: E402
 from staircase import WaveError  # noqa: E402
 
 SPICE_OPTIONS = ".option reltol=1e-4 chgtol=1e-18"
@@ -27,12 +27,14 @@ RESET_V = 0.15
 
 # PAIR SWEEP
 # Fine range, then coarse. The close spacings find each range's dead time, the wide fine ones the
-# follower's recovery after a swing return.
+# follower's recovery after a swing return. A held coarse pair's second count opens a wait of its
+# own, so a coarse slot holds two waits and the time to the next slot's hold fall.
 PAIR_SPACINGS_NS = [3.0 + 0.25 * index for index in range(21)] + [10.0, 12.0, 15.0, 20.0]
 RECOVERY_SPACINGS_NS = (10.0, 12.0, 15.0, 20.0)
 PAIR_FIRST_NS = 500.0
-PAIR_SLOT_NS = 80.0
+PAIR_SLOT_NS = {"fine": 80.0, "coarse": 2 * LONGEST_WAIT_NS + 10.0}
 PAIR_RANGE_PAUSE_NS = 200.0
+HELD_LATE_NS = 1.0  # a second hold fall this much later than a direct one is a held start
 
 # AGREEMENT RUNS
 # 16 counts at 50 ns from a clear to each level, in both ranges. A coarse run from 0.50 V ends
@@ -40,6 +42,8 @@ PAIR_RANGE_PAUSE_NS = 200.0
 AGREEMENT_LEVELS_MV = {"bottom": 150, "middle": 350, "top": 500}
 AGREEMENT_RANGES = ("fine", "coarse")
 AGREEMENT_COUNTS = 16
+AGREEMENT_FIRST_NS = 500.0
+AGREEMENT_SPACING_NS = {"fine": 50.0, "coarse": LONGEST_WAIT_NS + 5.0}
 AGREEMENT_STOP_NS = 1400
 COARSE_RANGE_NS = 10  # range rises while clear is high
 START_TOLERANCE_V = 0.01  # int after the clear against vrst
@@ -87,41 +91,48 @@ def pair_schedule():
     start = PAIR_FIRST_NS
     for section in ("fine", "coarse"):
         if section == "coarse":
-            range_ns = start + PAIR_RANGE_PAUSE_NS / 2 - PAIR_SLOT_NS
+            range_ns = start + PAIR_RANGE_PAUSE_NS / 2 - PAIR_SLOT_NS["fine"]
             start += PAIR_RANGE_PAUSE_NS
             first_coarse = len(arrivals)
         for slot in slots:
             arrivals += [start + offset for offset in slot]
-            start += PAIR_SLOT_NS
+            start += PAIR_SLOT_NS[section]
     return arrivals, range_ns, first_coarse, start
+
+
+def trig_source(arrivals_ns):
+    return ["vtrig trig 0 pwl(", "+ 0 0", *[f"+ {pairs.pulse(time_ns)}" for time_ns in arrivals_ns], "+ )"]
 
 
 def pair_deck():
     arrivals, range_ns, _, end_ns = pair_schedule()
-    points = ["+ 0 0"] + [f"+ {pairs.pulse(time_ns)}" for time_ns in arrivals]
     stop_ns = end_ns + 20.0
+    vectors = "v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl) v(xchan.xpix.hold)"
     return "\n".join([
         "* close avalanche pairs in the fine range, then in the coarse range, for the model",
         ".include spice/channel.sp",
         ".include spice/pixel.sp",
         ".include benches/spad.sp",
-        "vtrig trig 0 pwl(",
-        *points,
-        "+ )",
+        *trig_source(arrivals),
         "vsupply vsrc 0 {vdd}",
         ".include benches/fixture.sp",
         f".param trange={range_ns:.0f}n coarse=1",
         ".control",
-        "save v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
+        f"save {vectors}",
         f"tran 0.5n {stop_ns:.0f}n",
         "set numdgt=12",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata pairs.txt v(trig) v(xchan.xpix.int) v(range) v(xchan.xpix.xfer) v(xchan.xpix.swl)",
+        f"wrdata pairs.txt {vectors}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def agreement_arrivals(range_name):
+    """Arrival times in ns of an agreement run. The coarse counts come after the longest wait."""
+    return [AGREEMENT_FIRST_NS + index * AGREEMENT_SPACING_NS[range_name] for index in range(AGREEMENT_COUNTS)]
 
 
 def agreement_deck(name, range_name, reset_mv):
@@ -131,13 +142,19 @@ def agreement_deck(name, range_name, reset_mv):
     if not 150 <= reset_mv <= 560:
         raise CharacterisationError(f"reset level {reset_mv} mV lies outside 150 to 560 mV")
     vectors = "v(trig) v(xchan.xpix.int) v(range)"
-    coarse = [f".param trange={COARSE_RANGE_NS}n coarse=1"] if range_name == "coarse" else []
+    if range_name == "coarse":
+        trig = trig_source(agreement_arrivals("coarse"))
+        coarse = [f".param trange={COARSE_RANGE_NS}n coarse=1"]
+    else:
+        trig = [".include benches/pwl/step.inc"]
+        coarse = []
+    spacing = AGREEMENT_SPACING_NS[range_name]
     return "\n".join([
-        f"* {AGREEMENT_COUNTS} {range_name} counts at 50 ns from a clear to {reset_mv} mV",
+        f"* {AGREEMENT_COUNTS} {range_name} counts at {spacing:g} ns from a clear to {reset_mv} mV",
         ".include spice/channel.sp",
         ".include spice/pixel.sp",
         ".include benches/spad.sp",
-        ".include benches/pwl/step.inc",
+        *trig,
         "vsupply vsrc 0 {vdd}",
         ".include benches/fixture.sp",
         *coarse,
@@ -235,8 +252,73 @@ def counted_by_range(wave):
     return slots, {"fine": fine, "coarse": rough}
 
 
+def hold_falls(wave):
+    """Times (s) at which hold falls through its midpoint."""
+    hold = wave["hold"]
+    half = (hold.min() + hold.max()) / 2
+    index = np.flatnonzero((hold[:-1] >= half) & (hold[1:] < half))
+    fraction = (hold[index] - half) / (hold[index] - hold[index + 1])
+    return wave["time"][index] + fraction * (wave["time"][index + 1] - wave["time"][index])
+
+
+def coarse_waits(wave, slots, coarse):
+    """The wait (s) of each held coarse pair, by spacing in ns.
+
+    The model starts a held count when the wait after the last count's start ends. On the
+    transistors a held count runs the same sequence from its hold fall as a direct one, so the
+    wait is the time between the pair's two hold falls. A pair is held when its second fall comes
+    later after the second avalanche than the first fall after the first.
+    """
+    falls = hold_falls(wave)
+    waits = {}
+    for slot, flag in zip(slots, coarse):
+        if not flag or len(slot) != 2:
+            continue
+        inside = falls[(falls > slot[0]) & (falls < slot[0] + pairs.AFTER)]
+        spacing = round((slot[1] - slot[0]) * 1e9, 2)
+        if len(inside) > 2:
+            raise CharacterisationError(f"the coarse pair at {spacing:g} ns has {len(inside)} hold falls")
+        if len(inside) == 2 and inside[1] - slot[1] > inside[0] - slot[0] + HELD_LATE_NS * 1e-9:
+            waits[spacing] = inside[1] - inside[0]
+    return waits
+
+
+def passing_time(wave, start, level):
+    """First time (s) after start, within a slot, at which int reaches level."""
+    window = (wave["time"] > start) & (wave["time"] < start + pairs.AFTER)
+    above = np.flatnonzero(wave["int"][window] >= level)
+    return wave["time"][window][above[0]] if len(above) else math.nan
+
+
+def held_step_gaps(wave, spacings_ns):
+    """Time (s) between the middles of the two steps of the coarse pairs at spacings_ns.
+
+    A held pair's second step comes one wait after its first, whatever the time from an
+    avalanche to its step, so the gap shows the wait on int.
+    """
+    arrivals = staircase.find_arrivals(wave["time"], wave["trig"])
+    slots = pairs.group(arrivals)
+    steps = pairs.slot_steps(wave, slots)
+    coarse, _ = pairs.coarse_slots(wave, slots)
+    picked = [slot for slot, flag in zip(slots, coarse) if flag]
+    single = np.array([len(slot) == 1 for slot in picked])
+    positions = np.arange(len(picked))
+    lsb = np.interp(positions, positions[single], steps[coarse][single])
+    gaps = {}
+    for slot, local in zip(picked, lsb):
+        spacing = round((slot[1] - slot[0]) * 1e9, 2) if len(slot) == 2 else None
+        if spacing in spacings_ns:
+            before = np.interp(slot[0] - staircase.SETTLE, wave["time"], wave["int"])
+            gaps[spacing] = (passing_time(wave, slot[0], before + 1.5 * local)
+                             - passing_time(wave, slot[0], before + 0.5 * local))
+    missing = [spacing for spacing in spacings_ns if not math.isfinite(gaps.get(spacing, math.nan))]
+    if missing:
+        raise CharacterisationError(f"{wave['path']} has no second step in the held coarse pairs at {missing} ns")
+    return gaps
+
+
 def pair_parameters(folder):
-    wave = pairs.read_wave(folder / "pairs.txt", ("int", "range", "xfer", "swl"))
+    wave = pairs.read_wave(folder / "pairs.txt", ("int", "range", "xfer", "swl", "hold"))
     slots, counted_ranges = counted_by_range(wave)
     counted = counted_ranges["fine"]
     dead_time_ns = dead_time(counted, "fine")
@@ -259,11 +341,27 @@ def pair_parameters(folder):
     t_step = time[falls[0]] - first
     t_return = time[rises[0]] - first
 
+    # COARSE WAIT
+    # The pair sweep and the coarse agreement runs are spaced for waits up to LONGEST_WAIT_NS, and
+    # a longer one would hold the next slot's first avalanche.
+    coarse, _ = pairs.coarse_slots(wave, slots)
+    waits = coarse_waits(wave, slots, coarse)
+    if not waits:
+        raise CharacterisationError("no coarse pair of the sweep was held, so the coarse wait is not measured")
+    wait = float(np.median(list(waits.values())))
+    if wait > LONGEST_WAIT_NS * 1e-9:
+        raise CharacterisationError(
+            f"the coarse wait of {wait * 1e9:.2f} ns is longer than the {LONGEST_WAIT_NS:g} ns the sweeps are spaced for")
+
     deficits = [2.0 - counted[spacing] for spacing in RECOVERY_SPACINGS_NS]
     amplitude, tau = recovery_fit(RECOVERY_SPACINGS_NS, deficits)
     return {
         "dead_time_ns": dead_time_ns,
         "dead_time_coarse_ns": dead_time_coarse_ns,
+        "coarse_wait_s": wait,
+        "coarse_wait_spread_s": max(waits.values()) - min(waits.values()),
+        "held_pairs": sorted(waits),
+        "held_step_gaps": held_step_gaps(wave, sorted(waits)),
         "t_step_s": t_step,
         "t_return_s": t_return,
         "deficit_amplitude": amplitude,
@@ -329,6 +427,7 @@ def parameters(vdd, levels, follower, pair):
     values["t_return_s"] = pair["t_return_s"]
     values["t_dead_s"] = pair["dead_time_ns"] * 1e-9
     values["t_dead_coarse_s"] = pair["dead_time_coarse_ns"] * 1e-9
+    values["coarse_wait_s"] = pair["coarse_wait_s"]
     values["t_step_s"] = pair["t_step_s"]
     values["col_shift_v"] = 0.0
     return values
@@ -368,7 +467,13 @@ def step_errors(model, transistor):
 
 
 def pair_comparison(transistor, model):
-    """Model dead time of each range against the transistors', and the largest difference of a pair."""
+    """Model dead time of each range against the transistors', and the largest difference of a pair.
+
+    A held coarse pair counts twice in both, so the coarse dead time is still the least spacing
+    from which both avalanches count. That holds while the held count lands before the slot's
+    level is read and its own wait ends before the next slot, which the coarse slot of
+    2 LONGEST_WAIT_NS + 10 ns and the check on the measured wait keep.
+    """
     figures = {}
     for range_name in ("fine", "coarse"):
         reference, found = transistor.get(range_name), model.get(range_name)
@@ -380,6 +485,13 @@ def pair_comparison(transistor, model):
         figures[f"dead_time{suffix}_difference_ns"] = own - dead_time(reference, range_name)
         figures[f"pair_difference{suffix}"] = max(abs(found[spacing] - reference[spacing]) for spacing in reference)
     return figures
+
+
+def held_wait_difference(transistor, model):
+    """The largest difference (s) of a held pair's step gap, model less transistors, with its sign."""
+    if not transistor or set(model) != set(transistor):
+        raise CharacterisationError("the model's held coarse pairs differ from the transistors'")
+    return max((model[spacing] - transistor[spacing] for spacing in transistor), key=abs)
 
 
 # MODEL
@@ -431,13 +543,14 @@ def main(argv=None):
         # AGREEMENT
         # The model starts each run from the level at which the transistors start, after the
         # reset pair's own step at the clear fall.
-        write_arrivals(folder / "step_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/step.inc"))
+        for range_name in AGREEMENT_RANGES:
+            write_arrivals(folder / f"{range_name}_arrivals.txt", np.array(agreement_arrivals(range_name)) * 1e-9)
         transistor_steps, model_steps, starts = {}, {}, {}
         for name, range_name, _, reset_mv in agreement_runs():
             start, transistor_steps[name] = run_step(folder / f"{name}.txt", range_name, reset_mv * 1e-3)
             starts[name] = start
             write_parameters(folder / f"{name}.params", {**values, "vrst_v": start}, corner)
-            plusargs = [f"+params={folder / f'{name}.params'}", "+mode=staircase", "+arrivals=step_arrivals.txt",
+            plusargs = [f"+params={folder / f'{name}.params'}", "+mode=staircase", f"+arrivals={range_name}_arrivals.txt",
                         f"+out=model_{name}.txt", f"+range={int(range_name == 'coarse')}"]
             run_model(binary, folder, f"model_{name}", plusargs)
             _, model_steps[name] = run_step(folder / f"model_{name}.txt", range_name, start)
@@ -448,8 +561,11 @@ def main(argv=None):
         write_arrivals(folder / "pair_arrivals.txt", np.array(arrivals_ns) * 1e-9)
         run_model(binary, folder, "model_pairs", common + ["+mode=staircase", "+arrivals=pair_arrivals.txt",
                                                      "+out=model_pairs.txt", f"+range_from={first_coarse + 1}"])
-        _, model_counted = counted_by_range(pairs.read_wave(folder / "model_pairs.txt", ("int", "range")))
+        model_wave = pairs.read_wave(folder / "model_pairs.txt", ("int", "range"))
+        _, model_counted = counted_by_range(model_wave)
         pair_figures = pair_comparison(pair["counted"], model_counted)
+        pair_figures["held_wait_difference_ns"] = 1e9 * held_wait_difference(
+            pair["held_step_gaps"], held_step_gaps(model_wave, pair["held_pairs"]))
 
         # STAIRCASE AND POISSON TRAINS
         write_arrivals(folder / "count_arrivals.txt", pwl_arrivals(ROOT / "benches/pwl/count.inc"))
@@ -460,8 +576,10 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = {key: pool.submit(run_model, binary, folder, f"model_poisson_{key[0]}_{key[1]}", plusargs)
                     for key, plusargs in trains.items()}
-            dead = {key: need(job.result(), "dead_time_error_pct", f"the model's Poisson run {key}")
-                    for key, job in jobs.items()}
+            found = {key: job.result() for key, job in jobs.items()}
+        response_errors = {
+            key: need(found[key], "hold_error_pct" if key[1] else "dead_time_error_pct", f"the model's Poisson run {key}")
+            for key in trains}
 
         count_levels = staircase_levels(folder / "model_count.txt", 512)
         count_step = staircase.positive(staircase.mean_step(count_levels), "model mean step")
@@ -474,11 +592,10 @@ def main(argv=None):
         "inl_lsb": inl,
         "dnl_lsb": dnl,
         "step_error_pct": errors[worst],
-        "dead_time_error_pct": max(dead[("nonparalyzable", 0)], dead[("nonparalyzable", 1)]),
-        "dead_time_error_fine_pct": dead[("nonparalyzable", 0)],
-        "dead_time_error_coarse_pct": dead[("nonparalyzable", 1)],
-        "dead_time_error_paralyzable_fine_pct": dead[("paralyzable", 0)],
-        "dead_time_error_paralyzable_coarse_pct": dead[("paralyzable", 1)],
+        "dead_time_error_pct": response_errors[("nonparalyzable", 0)],
+        "hold_error_pct": response_errors[("nonparalyzable", 1)],
+        "dead_time_error_paralyzable_pct": response_errors[("paralyzable", 0)],
+        "hold_error_paralyzable_pct": response_errors[("paralyzable", 1)],
     }
     for name, range_name, position, _ in agreement_runs():
         label = f"{range_name}_{position}"
@@ -491,6 +608,9 @@ def main(argv=None):
         "model_top_v": count_levels[-1],
         "dead_time_ns": pair["dead_time_ns"],
         "dead_time_coarse_ns": pair["dead_time_coarse_ns"],
+        "coarse_wait_ns": pair["coarse_wait_s"] * 1e9,
+        "coarse_wait_spread_ns": pair["coarse_wait_spread_s"] * 1e9,
+        "held_pairs": len(pair["held_pairs"]),
         **pair_figures,
         "tau_guard_ns": values["tau_guard_s"] * 1e9,
         "g0_mv": values["g0_v"] * 1e3,

@@ -217,3 +217,125 @@ def test_zero_swing_runs_must_start_at_their_levels():
     del levels["start_at150_mv"]
     with pytest.raises(characterise.CharacterisationError, match="printed no start_at150_mv"):
         characterise.check_levels(levels)
+
+
+# COARSE WAIT
+
+def sweep_wave(slots, wait_ns, range_ns, step=2.8e-3, fine_step=0.7e-3, delay_ns=1.0, land_ns=3.0):
+    """A pair sweep on a 0.25 ns grid. A coarse pair's second avalanche past 4 ns is held for wait_ns."""
+    time = np.arange(0.0, slots[-1][0] + 150.0, 0.25)
+    trig = np.zeros_like(time)
+    level = np.full_like(time, 0.15)
+    hold = np.full_like(time, 1.8)
+    for slot in slots:
+        coarse = slot[0] > range_ns
+        starts = [slot[0]]
+        if len(slot) == 2 and slot[1] - slot[0] > 4.0:
+            starts.append(slot[0] + wait_ns if coarse and slot[1] - slot[0] < wait_ns else slot[1])
+        for arrival in slot:
+            trig[(time >= arrival) & (time < arrival + 0.5)] = 1.0
+        for start in starts:
+            hold[(time >= start + delay_ns) & (time < start + delay_ns + 2.0)] = 0.0
+            level[time >= start + land_ns] += step if coarse else fine_step
+    wave = {"time": time * 1e-9, "trig": trig, "int": level, "range": np.where(time > range_ns, 1.8, 0.0),
+            "hold": hold, "path": Path("sweep.txt")}
+    return wave
+
+
+def sweep_slots(range_ns=600.0):
+    fine = [[500.0], [580.0]]
+    coarse = [[700.0], [810.0, 813.0], [920.0, 930.0], [1030.0, 1045.0], [1140.0], [1250.0, 1278.0], [1360.0]]
+    return fine + coarse, range_ns
+
+
+def test_coarse_wait_is_the_time_between_the_hold_falls_of_a_held_pair():
+    slots, range_ns = sweep_slots()
+    wave = sweep_wave(slots, 27.0, range_ns)
+    coarse = np.array([slot[0] > range_ns for slot in slots])
+    waits = characterise.coarse_waits(wave, [[time * 1e-9 for time in slot] for slot in slots], coarse)
+    # the 3 ns pair is one count and the 28 ns pair counts its second avalanche at once
+    assert sorted(waits) == [10.0, 15.0]
+    assert np.allclose(list(waits.values()), 27e-9, rtol=0, atol=1e-12)
+
+
+def test_a_coarse_pair_with_three_hold_falls_stops_the_run():
+    slots, range_ns = sweep_slots()
+    wave = sweep_wave(slots, 27.0, range_ns)
+    wave["hold"][(wave["time"] > 950e-9) & (wave["time"] < 951e-9)] = 0.0
+    coarse = np.array([slot[0] > range_ns for slot in slots])
+    with pytest.raises(characterise.CharacterisationError, match="3 hold falls"):
+        characterise.coarse_waits(wave, [[time * 1e-9 for time in slot] for slot in slots], coarse)
+
+
+def test_held_step_gap_shows_the_wait_on_int():
+    slots, range_ns = sweep_slots()
+    gaps = characterise.held_step_gaps(sweep_wave(slots, 27.0, range_ns), [10.0, 15.0])
+    assert np.allclose(list(gaps.values()), 27e-9, rtol=0, atol=0.26e-9)
+    late = characterise.held_step_gaps(sweep_wave(slots, 29.0, range_ns), [10.0, 15.0])
+    difference = characterise.held_wait_difference(gaps, late)
+    assert difference == pytest.approx(2e-9, abs=0.26e-9)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.held_wait_difference(gaps, {10.0: 27e-9})
+
+
+def test_held_step_gap_of_a_pair_without_a_second_step_stops_the_run():
+    slots, range_ns = sweep_slots()
+    with pytest.raises(characterise.CharacterisationError, match="no second step"):
+        characterise.held_step_gaps(sweep_wave(slots, 27.0, range_ns), [3.0])
+
+
+def test_coarse_slots_hold_two_of_the_longest_waits():
+    arrivals, range_ns, first_coarse, _ = characterise.pair_schedule()
+    starts = [time for index, time in enumerate(arrivals[first_coarse:])
+              if index == 0 or time - arrivals[first_coarse + index - 1] > 30.0]
+    assert min(np.diff(starts)) >= 2 * characterise.LONGEST_WAIT_NS + 10.0
+    # the held second count lands before the slot's level is read
+    assert characterise.LONGEST_WAIT_NS + 5.0 < characterise.pairs.AFTER * 1e9
+
+
+def test_coarse_agreement_counts_come_after_the_longest_wait(tmp_path):
+    coarse = characterise.agreement_arrivals("coarse")
+    assert len(coarse) == characterise.AGREEMENT_COUNTS
+    assert min(np.diff(coarse)) >= characterise.LONGEST_WAIT_NS + 5.0
+    assert coarse[-1] + 50.0 <= characterise.AGREEMENT_STOP_NS
+
+    deck = tmp_path / "agree.sp"
+    deck.write_text(characterise.agreement_deck("agree_coarse_top", "coarse", 500))
+    assert np.allclose(characterise.pwl_arrivals(deck) * 1e9, coarse, rtol=0, atol=1e-6)
+    fine = characterise.agreement_deck("agree_fine_top", "fine", 500)
+    assert ".include benches/pwl/step.inc" in fine
+    step = characterise.pwl_arrivals(ROOT / "benches" / "pwl" / "step.inc") * 1e9
+    assert np.allclose(step, characterise.agreement_arrivals("fine"), rtol=0, atol=1e-6)
+
+
+def test_pair_deck_saves_hold():
+    assert "v(xchan.xpix.hold)" in characterise.pair_deck().split("wrdata pairs.txt")[1].splitlines()[0]
+
+
+def run_model_sweep(folder, params):
+    arrivals_ns, _, first_coarse, _ = characterise.pair_schedule()
+    characterise.write_arrivals(folder / "pair_arrivals.txt", np.array(arrivals_ns) * 1e-9)
+    binary = characterise.compile_model(folder)
+    characterise.run_model(binary, folder, "model_pairs", [
+        f"+params={CASES / params}", "+mode=staircase", "+arrivals=pair_arrivals.txt", "+out=model_pairs.txt",
+        f"+range_from={first_coarse + 1}"])
+    wave = characterise.pairs.read_wave(folder / "model_pairs.txt", ("int", "range"))
+    return wave, characterise.counted_by_range(wave)[1]
+
+
+def test_pair_sweep_reads_the_dead_time_with_the_longest_wait(tmp_path):
+    wave, counted = run_model_sweep(tmp_path, "params_longest_wait.txt")
+    assert characterise.dead_time(counted["coarse"], "coarse") == 4.25
+    assert characterise.dead_time(counted["fine"], "fine") == 4.5
+    held = [spacing for spacing in counted["coarse"] if spacing >= 4.25]
+    assert np.allclose([counted["coarse"][spacing] for spacing in held], 2.0, rtol=0, atol=1e-6)
+    gaps = characterise.held_step_gaps(wave, held)
+    assert np.allclose(list(gaps.values()), 50e-9, rtol=0, atol=0.26e-9)
+
+
+def test_pair_sweep_with_a_short_coarse_slot_misreads_the_longest_wait(tmp_path, monkeypatch):
+    # The held count's own wait runs into the next slot, which holds that slot's first avalanche.
+    monkeypatch.setitem(characterise.PAIR_SLOT_NS, "coarse", 80.0)
+    _, counted = run_model_sweep(tmp_path, "params_longest_wait.txt")
+    assert not np.allclose([counted["coarse"][spacing] for spacing in counted["coarse"] if spacing >= 4.25], 2.0,
+                           rtol=0, atol=0.05)

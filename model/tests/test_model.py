@@ -17,6 +17,7 @@ COARSE_UNITS = 4
 FIRST_NS = 500.0
 SPACING_NS = 20.0
 RANGE_PAUSE_NS = 200.0
+SLACK_NS = 1e-6  # the model's half step of its time grid
 MASK = (1 << 64) - 1
 
 
@@ -73,6 +74,46 @@ def reference_steps(params, arrivals_ns, range_from=None, vdd=None, paralyzable=
     return np.array(steps)
 
 
+def reference_starts(params, arrivals_ns, coarse, paralyzable=False):
+    """Start times (ns) of the counts on the model's rules, one range throughout."""
+    dead = 1e9 * (params["t_dead_coarse_s"] if coarse else params["t_dead_s"])
+    wait = 1e9 * params["coarse_wait_s"] if coarse else dead
+    starts = []
+    strike = None
+    held = False
+    for arrival in arrivals_ns:
+        if held and arrival >= starts[-1] + wait - SLACK_NS:
+            starts.append(starts[-1] + wait)
+            held = False
+        restarted = paralyzable and strike is not None and arrival - strike < dead - SLACK_NS
+        since = arrival - starts[-1] if starts else math.inf
+        if since < wait - SLACK_NS:
+            held = held or (not restarted and since >= dead - SLACK_NS)
+        elif not restarted and since >= dead - SLACK_NS:
+            starts.append(arrival)
+        strike = arrival
+    if held:
+        starts.append(starts[-1] + wait)
+    return starts
+
+
+def held_rate(rate_hz, wait_s, dead_s, paralyzable=False):
+    """Count rate of a counter that holds one avalanche through the wait, worked as in the testbench."""
+    if not paralyzable:
+        return rate_hz / (rate_hz * wait_s + math.exp(-rate_hz * (wait_s - dead_s)))
+    c = rate_hz * math.exp(-rate_hz * dead_s)
+    tail = math.exp(rate_hz * dead_s) / rate_hz
+    tail -= sum((-c) ** k * (wait_s - k * dead_s) ** (k + 1) / math.factorial(k + 1)
+                for k in range(int(wait_s / dead_s) + 1))
+    return 1 / (wait_s + tail)
+
+
+def landing_times(wave, step):
+    """Times (ns) at which int rises by more than half a step."""
+    rises = np.flatnonzero(np.diff(wave["int"]) > step / 2)
+    return wave["time"][rises + 1] * 1e9
+
+
 def fine_then_coarse(fine, coarse, spacing_ns=SPACING_NS):
     times = [FIRST_NS + spacing_ns * index for index in range(fine)]
     start = times[-1] + RANGE_PAUSE_NS
@@ -118,8 +159,7 @@ def run_poisson(image, folder, params, rate_hz, events, seed, coarse=False, resp
                       f"+rate={rate_hz:g}", f"+events={events}", f"+seed={seed}", f"+range={int(coarse)}",
                       f"+response={response}")
     assert result.returncode == 0, result.stdout + result.stderr
-    pairs = [line.split(" = ") for line in result.stdout.splitlines()[-4:]]
-    return {name: float(value) for name, value in pairs}
+    return staircase.parse_figures(result.stdout)
 
 
 def splitmix64(seed):
@@ -265,7 +305,7 @@ def test_poisson_dead_time_and_seed(image, tmp_path):
     second = run_poisson(image, tmp_path, "params_dead.txt", rate_hz, events, seed=1)
 
     assert first == second
-    assert list(first) == ["rate_in_hz", "rate_counted_hz", "rate_expected_hz", "dead_time_error_pct"]
+    assert list(first) == ["mean_step_v", "rate_in_hz", "rate_counted_hz", "rate_expected_hz", "dead_time_error_pct"]
     assert first["dead_time_error_pct"] < 2.0
 
     uniform = splitmix64(1)
@@ -285,7 +325,8 @@ def test_poisson_dead_time_in_the_coarse_range(image, tmp_path):
     assert coarse["rate_expected_hz"] == pytest.approx(
         coarse["rate_in_hz"] / (1 + coarse["rate_in_hz"] * params["t_dead_coarse_s"]), rel=1e-9)
     assert coarse["rate_counted_hz"] < 0.9 * fine["rate_counted_hz"]
-    assert coarse["dead_time_error_pct"] < 2.0
+    assert "dead_time_error_pct" not in coarse
+    assert coarse["hold_error_pct"] < 2.0
 
 
 @pytest.mark.parametrize("response", ["nonparalyzable", "paralyzable"])
@@ -306,6 +347,137 @@ def test_poisson_follows_its_own_response(image, tmp_path, response):
     assert found["dead_time_error_pct"] < 1.0
 
 
+# HELD COARSE AVALANCHES
+# params_hold: T_dead 5 ns in both ranges, a 30 ns coarse wait, each step landing 2 ns after its start.
+
+@pytest.mark.parametrize("arrivals_ns, starts_ns", [
+    ([500, 503, 540], [500, 540]),  # lost inside T_dead, then counted at once after the wait
+    ([500, 510], [500, 530]),  # held and counted when the wait ends
+    ([500, 510, 520], [500, 530]),  # two inside the wait, the second lost
+    ([500, 529, 531, 536], [500, 530, 560]),  # the held count opens its own wait
+])
+@pytest.mark.parametrize("response", ["nonparalyzable", "paralyzable"])
+def test_coarse_wait_holds_one_avalanche(image, tmp_path, arrivals_ns, starts_ns, response):
+    params = read_params("params_hold.txt")
+    wave, _, _ = run_staircase(image, tmp_path, "params_hold.txt", arrivals_ns,
+                               extra=["+range=1", f"+response={response}"])
+    coarse_step = COARSE_UNITS * params["cp_f"] * params["vswing_v"] / (params["cint_f"] + COARSE_UNITS * params["cp_f"])
+
+    assert reference_starts(params, arrivals_ns, coarse=True, paralyzable=response == "paralyzable") == starts_ns
+    landed = landing_times(wave, coarse_step)
+    assert np.allclose(landed, np.array(starts_ns) + params["t_step_s"] * 1e9, rtol=0, atol=0.26)
+    assert wave["int"][-1] == pytest.approx(params["vrst_v"] + len(starts_ns) * coarse_step, rel=1e-6)
+
+
+def test_fine_range_has_no_wait(image, tmp_path):
+    params = read_params("params_hold.txt")
+    arrivals_ns = [500.0, 510.0, 520.0]
+    wave, _, steps = run_staircase(image, tmp_path, "params_hold.txt", arrivals_ns)
+    fine_step = params["cp_f"] * params["vswing_v"] / (params["cint_f"] + params["cp_f"])
+    assert reference_starts(params, arrivals_ns, coarse=False) == arrivals_ns
+    assert np.allclose(steps, fine_step, rtol=1e-6, atol=0)
+    assert np.allclose(landing_times(wave, fine_step), np.array(arrivals_ns) + 2.0, rtol=0, atol=0.26)
+
+
+def test_paralyzable_response_restarts_the_dead_time_inside_the_wait(image, tmp_path):
+    # 507 ns is past T_dead of the count but not of the lost avalanche at 503 ns. The
+    # non-paralyzable response holds it, and the count at 530 ns then holds 540 ns for 560 ns.
+    # The paralyzable one loses it, so the wait runs out empty and 540 ns counts at once.
+    params = read_params("params_hold.txt")
+    arrivals_ns = [500.0, 503.0, 507.0, 540.0]
+    expected = {"nonparalyzable": [500.0, 530.0, 560.0], "paralyzable": [500.0, 540.0]}
+    coarse_step = COARSE_UNITS * params["cp_f"] * params["vswing_v"] / (params["cint_f"] + COARSE_UNITS * params["cp_f"])
+    for response, starts_ns in expected.items():
+        folder = tmp_path / response
+        folder.mkdir()
+        wave, _, _ = run_staircase(image, folder, "params_hold.txt", arrivals_ns,
+                                   extra=["+range=1", f"+response={response}"])
+        assert reference_starts(params, arrivals_ns, coarse=True, paralyzable=response == "paralyzable") == starts_ns
+        assert np.allclose(landing_times(wave, coarse_step), np.array(starts_ns) + 2.0, rtol=0, atol=0.26)
+
+
+def test_clear_drops_a_held_avalanche_and_ends_the_wait(image, tmp_path):
+    # Without the clear, 510 ns would be held to 530 ns and 527 ns lost.
+    params = read_params("params_hold.txt")
+    arrivals_ns = [500.0, 510.0, 527.0]
+    assert reference_starts(params, arrivals_ns, coarse=True) == [500.0, 530.0]
+    wave, _, _ = run_staircase(image, tmp_path, "params_hold.txt", arrivals_ns,
+                               extra=["+range=1", "+second_clear=520", "+second_clear_width=5"])
+    coarse_step = COARSE_UNITS * params["cp_f"] * params["vswing_v"] / (params["cint_f"] + COARSE_UNITS * params["cp_f"])
+
+    assert np.allclose(landing_times(wave, coarse_step), [502.0, 529.0], rtol=0, atol=0.26)
+    cleared = (wave["time"] > 520.1e-9) & (wave["time"] < 528.9e-9)
+    assert np.all(wave["int"][cleared] == params["vrst_v"])
+    assert wave["int"][-1] == pytest.approx(params["vrst_v"] + coarse_step, rel=1e-6)
+
+
+def test_long_train_matches_the_reference_rules(image, tmp_path):
+    params = read_params("params_hold.txt")
+    rng = np.random.default_rng(7)
+    arrivals_ns = 500.0 + np.cumsum(np.round(rng.uniform(0.5, 40.0, 3000), 1))
+    for response in ("nonparalyzable", "paralyzable"):
+        expected = reference_starts(params, arrivals_ns, coarse=True, paralyzable=response == "paralyzable")
+        path = tmp_path / "arrivals.txt"
+        path.write_text("".join(f"{time_ns:.1f}\n" for time_ns in arrivals_ns))
+        result = simulate(image, tmp_path, f"+params={CASES / 'params_hold.txt'}", "+mode=staircase",
+                          f"+arrivals={path}", f"+out={tmp_path / 'stair.txt'}", "+range=1", f"+response={response}")
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert f"counts = {len(expected)}" in result.stdout.splitlines()
+
+
+@pytest.mark.parametrize("response", ["nonparalyzable", "paralyzable"])
+def test_held_poisson_train_follows_its_formula(image, tmp_path, response):
+    params = read_params("params_hold.txt")
+    wait, dead = params["coarse_wait_s"], params["t_dead_coarse_s"]
+    rate_hz, events = 30e6, 200000
+    found = run_poisson(image, tmp_path, "params_hold.txt", rate_hz, events, seed=1, coarse=True, response=response)
+    rate_in = found["rate_in_hz"]
+    paralyzable = response == "paralyzable"
+
+    assert found["rate_expected_hz"] == pytest.approx(held_rate(rate_in, wait, dead, paralyzable), rel=1e-9)
+    assert found["hold_error_pct"] < 1.0
+    # the counter without the hold, and one dead for the whole wait, are far off
+    assert found["rate_counted_hz"] < 0.9 * rate_in / (1 + rate_in * dead)
+    assert found["rate_counted_hz"] > 1.1 * rate_in / (1 + rate_in * wait)
+
+    # the same train by the reference rules, frame by frame, counts the same
+    uniform = splitmix64(1)
+    counts = 0
+    for first in range(0, events, 256):
+        arrivals, time_ns = [], 0.0
+        for _ in range(min(256, events - first)):
+            time_ns = time_ns - math.log(next(uniform)) / rate_hz * 1e9
+            arrivals.append(time_ns)
+        counts += len(reference_starts(params, arrivals, coarse=True, paralyzable=paralyzable))
+    active_s = events / rate_in
+    assert round(found["rate_counted_hz"] * active_s) == counts
+
+
+def test_held_formula_falls_back_to_both_dead_time_responses():
+    # with the wait no longer than T_dead the counter holds nothing
+    rate_hz, dead = 50e6, 6e-9
+    assert held_rate(rate_hz, dead, dead) == pytest.approx(rate_hz / (1 + rate_hz * dead), rel=1e-12)
+    assert held_rate(rate_hz, dead, dead, paralyzable=True) == pytest.approx(rate_hz * math.exp(-rate_hz * dead),
+                                                                             rel=1e-12)
+    # the figure of the design review's Poisson run, 35 ns wait and 4.25 ns T_dead at 30 Mcounts/s
+    assert held_rate(30e6, 35e-9, 4.25e-9) == pytest.approx(20.72e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("coarse", [False, True])
+def test_mean_step_of_a_poisson_train(image, tmp_path, coarse):
+    params = read_params("params_hold.txt")
+    units = COARSE_UNITS if coarse else 1
+    step = units * params["cp_f"] * params["vswing_v"] / (params["cint_f"] + units * params["cp_f"])
+    found = run_poisson(image, tmp_path, "params_hold.txt", 10e6, 2000, seed=2, coarse=coarse)
+    assert found["mean_step_v"] == pytest.approx(step, rel=1e-9)
+
+
+def test_mean_step_falls_with_the_rate_when_guard_recovers(image, tmp_path):
+    slow = run_poisson(image, tmp_path, "params_table.txt", 1e6, 2000, seed=2)
+    fast = run_poisson(image, tmp_path, "params_table.txt", 100e6, 2000, seed=2)
+    assert fast["mean_step_v"] < slow["mean_step_v"]
+
+
 # FAILURES
 
 @pytest.mark.parametrize("params, message", [
@@ -315,6 +487,9 @@ def test_poisson_follows_its_own_response(image, tmp_path, response):
     ("params_repeated.txt", "level2_v is given twice"),
     ("params_unknown.txt", "unknown name col_gain"),
     ("params_order.txt", "does not lie above"),
+    ("params_wait_missing.txt", "coarse_wait_s is missing"),
+    ("params_wait_negative.txt", "must not be negative"),
+    ("params_wait_short.txt", "coarse_wait_s = 4e-09 is shorter than t_dead_coarse_s = 5e-09"),
 ])
 def test_bad_parameter_file_stops_vvp(image, tmp_path, params, message):
     result = simulate(image, tmp_path, f"+params={CASES / params}", "+mode=poisson",
