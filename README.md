@@ -170,15 +170,33 @@ previous swing return, q the net charge of the switches and Ci the rest of the c
 int. In the coarse range the packet and its stray are those of the four cells, and r is the
 part of the packet's swing still on pkt when xfer opens, which goes to guard when hold rises
 (up to 9.5 mV at the top of the staircase at ss_cold, note on the model step at three levels).
-In the fine range r is taken as zero. int leaks between
-counts, and an avalanche closer than the dead time of its range (T_dead fine, T_dead coarse) to
-the last accepted one is lost, which gives the non-paralyzable response m = n/(1 + n T_dead) of
-section 3 of "Dynamic range extension for photon counting arrays". This is the default and the
-response that the specification names. Run with `+response=paralyzable`, every avalanche
-restarts the dead time whether it is counted or not, as the anode's recovery after a passive
-quench does, which gives m = n exp(-n T_dead). The channel holds a coarse avalanche that comes
-inside the coarse wait and counts it when the wait ends, and the model does not, so above about
-25 Mcounts/s the model's coarse count rate is too high.
+In the fine range r is taken as zero. int leaks between counts.
+
+In the fine range an avalanche closer than T_dead to the last accepted one is lost, which gives
+the non-paralyzable response m = n/(1 + n T_dead) of section 3 of "Dynamic range extension for
+photon counting arrays". In the coarse range the model holds avalanches as the shaper does.
+Every coarse count opens a wait W, the shaper's coarse timer. An avalanche in the first
+T_dead coarse of the wait is lost, the first one after that is held and starts the next count
+when the wait ends, and that count opens a wait of its own. Further avalanches while one is
+held are lost, and an avalanche after the wait counts at once. A clear drops a held avalanche
+and ends the wait. This held response gives
+
+    m = n / (n W + exp(-n (W - T_dead)))
+
+which is the fine range's formula when W = T_dead. A held avalanche whose wait ends after range
+has fallen counts in the fine range, as the channel's request latch does (design review, R26).
+The non-paralyzable response is the default and the one that the specification names.
+
+Run with `+response=paralyzable`, every avalanche restarts the dead time whether it is counted,
+held or lost, as the anode's recovery after a passive quench does, which gives
+m = n exp(-n T_dead) in the fine range. In the coarse range the wait and the hold are kept, and
+only the dead time restarts, so an avalanche is held only if it comes T_dead or more after the
+avalanche before it. From the start of a wait, the first avalanche that can count is then the
+one that ends the first gap of T_dead or more. Its time t has P(t > x) = G(x) with
+G'(x) = -n exp(-n T_dead) G(x - T_dead) and G = 1 up to T_dead, and a count comes every
+W + E[(t - W)+] on average, which the testbench sums in closed form. The paralyzable response
+counts slightly less than the non-paralyzable one in the coarse range (0.35% at 30 Mcounts/s
+with W = 26.4 ns), because the wait already covers most of the anode's recovery.
 
 | port | type | use |
 |---|---|---|
@@ -204,6 +222,16 @@ decks through the sign-off header and netlist, with the drawn core extracted:
 | leak | the current that holds int at the bottom and top levels |
 | T_dead, g and its time constant | a pair sweep in the fine range (3 to 8 ns, then 10 to 20 ns) |
 | T_dead coarse | the same sweep in the coarse range |
+| W (`coarse_wait_s`) | the median time between the two hold falls of the held pairs of the coarse sweep |
+
+A coarse pair is held when its second hold fall comes later after the second avalanche than
+the first fall after the first. A held count runs the same sequence from its hold fall as a
+direct one, so the time between the two falls is the wait from the start of the first count,
+which is where the model opens it. The time between the middles of the pair's two steps on int
+agrees with it within 0.05 ns at tt. The fine pairs are 80 ns apart, and the coarse ones 110 ns,
+twice the longest wait at any corner (50 ns) plus 10 ns, because a held pair's second count
+opens a wait of its own that must end before the next pair. A measured wait above 50 ns, or a
+sweep without a held pair, stops the bench.
 
 The zero-swing counts start from a clear to vrst at their level. Held through 1e12 ohm alone,
 int sat off its level by the leak times the resistance, tens of millivolts at fs_hot.
@@ -219,20 +247,68 @@ the figures below. The decks run two at a time.
 | `model_dead_time_ns`, `model_dead_time_coarse_ns` | the model's dead time from its own run of the pair sweep's arrivals |
 | `dead_time_difference_ns`, `dead_time_coarse_difference_ns` | model less transistors |
 | `pair_difference`, `pair_difference_coarse` | largest difference of a pair's counted steps, in steps of its range |
-| `dead_time_error_pct` | the worse of two seeded Poisson trains of 200000 avalanches at 30 MHz, one in each range, against n/(1 + n T_dead) (the locked row `model_dead_time`) |
-| `dead_time_error_paralyzable_fine_pct`, `..._coarse_pct` | the same trains in the paralyzable mode, against n exp(-n T_dead) |
+| `coarse_wait_ns`, `coarse_wait_spread_ns`, `held_pairs` | W, the spread of the held pairs' waits, and their number |
+| `held_wait_difference_ns` | largest difference of the time between a held pair's two step middles, model less transistors |
+| `dead_time_error_pct` | a seeded Poisson train of 200000 avalanches at 30 MHz in the fine range against n/(1 + n T_dead) (the locked row `model_dead_time`) |
+| `hold_error_pct` | the same train in the coarse range against n/(n W + exp(-n (W - T_dead))) (the project row `model_hold`, 2% at most) |
+| `dead_time_error_paralyzable_pct`, `hold_error_paralyzable_pct` | the same trains in the paralyzable mode, against its response in each range |
 | `inl_lsb` | the model over the 512 arrivals of the count bench, measured as on the transistors |
 
-An agreement run is 16 counts at 50 ns (the arrivals of the step bench) after a clear to a vrst
-of 0.15, 0.35 or 0.50 V through the counter cell's own reset pair. In the coarse runs range
-rises 10 ns into the clear. The coarse run from 0.50 V ends near 0.545 V, inside the followers'
+A held pair counts two steps in the model and on the transistors, so the coarse dead time is
+still the least spacing from which both avalanches count. That holds while the held count lands
+before the pair's level is read, 70 ns after its first avalanche, and its own wait ends before
+the next pair, which the 110 ns slot and the 50 ns bound on W keep. With 80 ns slots and a
+50 ns wait, the model misreads its own sweep (model/tests). The model writes its staircase
+every 0.25 ns, which is the resolution of `held_wait_difference_ns`.
+
+An agreement run is 16 counts after a clear to a vrst of 0.15, 0.35 or 0.50 V through the
+counter cell's own reset pair, 50 ns apart in the fine range (the arrivals of the step bench)
+and 55 ns apart in the coarse range, 5 ns above the longest wait. In the coarse runs range
+rises 10 ns into the clear. The coarse run from 0.50 V ends near 0.54 V, inside the followers'
 range. The model starts each run from the level at which the transistors start, about 0.5 mV
 below vrst after the reset pair lets go. A run that starts more than 10 mV from its vrst, or that
 is not in its range at every count, stops the bench.
 
-The model stops with a non-zero exit on a missing, garbled, incomplete or repeated parameter or
-an unknown response, and the bench on an unknown logic level or a non-finite output
-(model/tests).
+Figures of the model bench at two corners (`signoff sim signoff/bogtally.toml model --corner X`,
+2026-12-23, drawn core extracted, the other blocks schematic):
+
+| figure | tt | fs_hot |
+|---|---|---|
+| `coarse_wait_ns` (W), spread over the held pairs | 26.41, 0.59 | 26.61, 0.65 |
+| `held_pairs` | 20 | 20 |
+| `dead_time_coarse_ns`, `dead_time_coarse_difference_ns` | 4.25, 0 | 4.25, 0 |
+| `pair_difference_coarse` (coarse steps) | 0.0057 | 0.025 |
+| `held_wait_difference_ns` | 0.60 | 0.41 |
+| `hold_error_pct` (row `model_hold`) | 0.030 | 0.0080 |
+| `hold_error_paralyzable_pct` | 0.019 | 0.0038 |
+| `dead_time_error_pct` (row `model_dead_time`) | 0.0023 | 0.0023 |
+| `dead_time_error_paralyzable_pct` | 0.014 | 0.014 |
+| `step_error_pct` (row `model_agreement`) | 0.59 | 0.98 |
+| `inl_lsb` (row `model_inl`) | 5.29 | 8.80 |
+
+The fine train gives the same error at both corners because its T_dead is 4.5 ns at both and
+the train is seeded. The worst agreement run is the coarse run from 0.50 V at both corners.
+
+`make highrate` (2026-12-23, tt) runs the model bench and Poisson trains through the whole
+channel in both ranges. In the coarse range the trains are short, so that they stop near 100
+counts inside the followers' range, and the channel is counted by the falls of hold. On the
+arrivals of each coarse train, with W = 26.41 ns:
+
+| coarse train | photons | channel | model, non-paralyzable | model, paralyzable | model without the hold |
+|---|---|---|---|---|---|
+| 30 Mcounts/s, 4 us | 135 | 99 | 100 | 99 | 123 |
+| 100 Mcounts/s, 2.5 us | 236 | 87 | 91 | 90 | 169 (157 paralyzable) |
+
+The column without the hold is the model as it stood before, run on the same arrivals with W set
+to T_dead coarse in the `model.params` of that run. `make highrate` also writes the model's mean step a count at 1, 10 and 30 Mcounts/s of
+seeded Poisson arrivals in each range to `build/highrate/mean_step.txt` (fine 0.6912, 0.6887,
+0.6849 mV and coarse 2.690, 2.676, 2.667 mV at tt), in frames of 512 fine or 128 coarse
+arrivals from a clear, non-paralyzable.
+
+The model stops with a non-zero exit on a missing, garbled, incomplete or repeated parameter, a
+negative time, a coarse wait shorter than the coarse dead time or an unknown response, and the
+bench on an unknown logic level or a non-finite output (model/tests). The tests also run every
+response on short trains worked by hand and on long seeded trains against its formula.
 
 ## Using the repository
 
