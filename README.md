@@ -194,7 +194,7 @@ only the dead time restarts, so an avalanche is held only if it comes T_dead or 
 avalanche before it. From the start of a wait, the first avalanche that can count is then the
 one that ends the first gap of T_dead or more. Its time t has P(t > x) = G(x) with
 G'(x) = -n exp(-n T_dead) G(x - T_dead) and G = 1 up to T_dead, and a count comes every
-W + E[(t - W)+] on average, which the testbench sums in closed form. The paralyzable response
+W + E[(t - W)+] on average, which the testbench works out as a finite sum. The paralyzable response
 counts slightly less than the non-paralyzable one in the coarse range (0.35% at 30 Mcounts/s
 with W = 26.4 ns), because the wait already covers most of the anode's recovery.
 
