@@ -17,22 +17,22 @@ rtemp tsense 0 1meg
 * The deck is read with the tt column until then.
 .param corner=1
 .func pick(tt, ss_cold, ff_hot, fs_hot) {corner == 1 ? tt : corner == 2 ? ss_cold : corner == 3 ? ff_hot : corner == 4 ? fs_hot : -1}
-.param run_n_down       = {pick(0.281n, 0.360n, 0.243n, 0.485n)}
-.param run_n_down_edge  = {pick(0.523n, 0.715n, 0.432n, 0.663n)}
-.param run_n_up         = {pick(3.998n, 5.068n, 3.400n, 3.964n)}
-.param run_n_up_edge    = {pick(0.492n, 0.752n, 0.426n, 0.492n)}
-.param run_up           = {pick(0.495n, 0.704n, 0.400n, 0.609n)}
-.param run_up_edge      = {pick(0.216n, 0.278n, 0.173n, 0.247n)}
-.param run_down         = {pick(4.072n, 5.217n, 3.436n, 4.098n)}
-.param run_down_edge    = {pick(0.107n, 0.134n, 0.105n, 0.119n)}
-.param hold_d_down      = {pick(1.064n, 1.487n, 0.845n, 1.306n)}
-.param hold_d_down_edge = {pick(0.073n, 0.080n, 0.066n, 0.086n)}
-.param hold_d_up        = {pick(5.178n, 6.813n, 4.275n, 5.287n)}
-.param hold_d_up_edge   = {pick(0.987n, 1.199n, 0.839n, 1.087n)}
-.param xfer_d_up        = {pick(1.629n, 2.343n, 1.253n, 1.870n)}
-.param xfer_d_up_edge   = {pick(0.987n, 1.200n, 0.840n, 1.088n)}
-.param xfer_d_down      = {pick(4.597n, 5.931n, 3.856n, 4.707n)}
-.param xfer_d_down_edge = {pick(0.072n, 0.079n, 0.065n, 0.084n)}
+.param run_n_down       = {pick(0.299n, 0.378n, 0.254n, 0.528n)}
+.param run_n_down_edge  = {pick(0.554n, 0.765n, 0.453n, 0.708n)}
+.param run_n_up         = {pick(4.301n, 5.627n, 4.252n, 4.166n)}
+.param run_n_up_edge    = {pick(0.724n, 1.118n, 0.834n, 0.653n)}
+.param run_up           = {pick(0.517n, 0.739n, 0.417n, 0.648n)}
+.param run_up_edge      = {pick(0.224n, 0.291n, 0.181n, 0.264n)}
+.param run_down         = {pick(4.382n, 5.807n, 4.282n, 4.323n)}
+.param run_down_edge    = {pick(0.142n, 0.172n, 0.143n, 0.140n)}
+.param hold_d_down      = {pick(1.077n, 1.516n, 0.851n, 1.327n)}
+.param hold_d_down_edge = {pick(0.075n, 0.083n, 0.067n, 0.088n)}
+.param hold_d_up        = {pick(5.529n, 7.454n, 5.153n, 5.547n)}
+.param hold_d_up_edge   = {pick(1.056n, 1.283n, 0.900n, 1.163n)}
+.param xfer_d_up        = {pick(1.683n, 2.426n, 1.293n, 1.930n)}
+.param xfer_d_up_edge   = {pick(1.057n, 1.283n, 0.899n, 1.163n)}
+.param xfer_d_down      = {pick(4.918n, 6.533n, 4.707n, 4.938n)}
+.param xfer_d_down_edge = {pick(0.074n, 0.082n, 0.067n, 0.087n)}
 
 .control
 * CORNER FROM VDD AND TEMPERATURE

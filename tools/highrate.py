@@ -9,10 +9,9 @@ from pathlib import Path
 import numpy as np
 
 import staircase
-from staircase import WaveError
+from staircase import LONGEST_WAIT_NS, WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
-LONGEST_WAIT_NS = 50.0  # coarse wait at its longest corner, which every coarse spacing allows for
 RATES_MHZ = (30, 100)
 COARSE_RATES_MHZ = (30, 100)
 RESPONSES = ("nonparalyzable", "paralyzable")

@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 
 import staircase
-from staircase import SETTLE, WaveError, find_arrivals
+from staircase import LONGEST_WAIT_NS, SETTLE, WaveError, find_arrivals
 
 # SCHEDULE
-LONGEST_WAIT_NS = 40.0  # longest coarse wait at any corner
 FIRST_NS = 500.0
 FINE_SLOT_NS = 80.0  # one pair or one reference count a slot
 COARSE_SLOT_NS = 2 * LONGEST_WAIT_NS + 10.0  # the held second count opens a wait of its own

@@ -11,6 +11,7 @@ CINT = 1.4e-12  # integration capacitor (F)
 SETTLE = 0.5e-9  # level sampled this long before an arrival (s)
 HOLD_START = 1e-6  # droop hold begins this long after the last arrival (s)
 TAIL = 64  # steps in the tail mean
+LONGEST_WAIT_NS = 40.0  # coarse wait at its longest corner, which every coarse spacing allows for
 
 
 class WaveError(Exception):

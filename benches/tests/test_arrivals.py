@@ -78,3 +78,10 @@ def test_coarse_train_leaves_room_for_the_longest_wait():
         assert change - group[-1] > arrivals.SPACING_NS
         assert change - group[-1] > arrivals.LONGEST_WAIT_NS
         assert following[0] - change >= 100.0
+
+
+def test_coarse_spacing_follows_the_tools_longest_wait():
+    sys.path.insert(0, str(BENCHES.parent / "tools"))
+    import staircase
+
+    assert arrivals.LONGEST_WAIT_NS == staircase.LONGEST_WAIT_NS

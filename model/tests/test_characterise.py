@@ -330,12 +330,12 @@ def test_pair_sweep_reads_the_dead_time_with_the_longest_wait(tmp_path):
     held = [spacing for spacing in counted["coarse"] if spacing >= 4.25]
     assert np.allclose([counted["coarse"][spacing] for spacing in held], 2.0, rtol=0, atol=1e-6)
     gaps = characterise.held_step_gaps(wave, held)
-    assert np.allclose(list(gaps.values()), 50e-9, rtol=0, atol=0.26e-9)
+    assert np.allclose(list(gaps.values()), 40e-9, rtol=0, atol=0.26e-9)
 
 
 def test_pair_sweep_with_a_short_coarse_slot_misreads_the_longest_wait(tmp_path, monkeypatch):
     # The held count's own wait runs into the next slot, which holds that slot's first avalanche.
-    monkeypatch.setitem(characterise.PAIR_SLOT_NS, "coarse", 80.0)
+    monkeypatch.setitem(characterise.PAIR_SLOT_NS, "coarse", 2 * characterise.LONGEST_WAIT_NS - 5.0)
     _, counted = run_model_sweep(tmp_path, "params_longest_wait.txt")
     assert not np.allclose([counted["coarse"][spacing] for spacing in counted["coarse"] if spacing >= 4.25], 2.0,
                            rtol=0, atol=0.05)
