@@ -384,6 +384,91 @@ Coarse wait
    * - W2
      - The model drops a coarse avalanche that the channel holds.
      - minor
-     - None yet.
-     - model bench
-     - Open: the model's coarse count is high above about 25 Mcounts/s.
+     - The model holds one avalanche through the wait (R21).
+     - model bench, make highrate
+     - Met (R21).
+
+Changes after the coarse range
+------------------------------
+
+The design review of the plan gives R19 to R28 for its section "Changes after the coarse
+range". The full findings are in the review-findings note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R19
+     - The wait follows VDD - Vth, and held coarse pairs at fs_hot were 0.06 to 0.11 of a step
+       short.
+     - serious
+     - Measured first: the shortfall was the deferred sequence ending early, not guard's
+       recovery. Three done units, later swh, same sink (note on the coarse wait curve).
+     - pairs bench, every corner
+     - CI_R19
+   * - R20
+     - 0.75 % of supply margin before the shaper is drawn.
+     - serious
+     - Request latch set slowed, timer chain reordered, charge per count printed.
+     - power bench
+     - CI_R20
+   * - R21
+     - The model loses a coarse avalanche that the channel holds.
+     - serious
+     - The model holds one avalanche through the wait W from the pair sweep.
+     - model bench, make highrate
+     - CI_R21
+   * - R22
+     - The levels bench took Cp as one unit cell.
+     - minor
+     - The measured swing coupling of the cell at each level.
+     - make review (levels)
+     - Done: coupling 10.9, 13.1 and 9.1 fF at tt, ss_cold and fs_hot. Ci 218 to 230 fF and q
+       -0.037 to -0.053 fC, both over their budgets (note on the integration capacitance).
+   * - R23
+     - The step depends on the time since the last count.
+     - serious for users
+     - Datasheet curve of the second step against spacing, both ranges, four corners, and the
+       model's mean step at 1, 10 and 30 Mcounts/s.
+     - pairs bench, make highrate
+     - CI_R23
+   * - R24
+     - A held coarse avalanche does not follow n/(1 + n T_dead).
+     - serious
+     - The locked row on the fine train; the coarse train against n/(nW + exp(-n(W - T)))
+       in the project row model_hold.
+     - model bench, model tests on known trains
+     - CI_R24
+   * - R25
+     - 3.8 uA cannot hold while the wait grows.
+     - serious
+     - A wire estimate on every shaper node, a slower request set, a static timer chain.
+     - power bench
+     - CI_R25
+   * - R26
+     - A held coarse avalanche lands in the wrong range or frame.
+     - serious
+     - Clear empties the request latch and timer and stops sequences; range changes only while
+       clear is high.
+     - range bench (clear_held_lsb)
+     - CI_R26
+   * - R27
+     - The swing gaps rest on a wire estimate.
+     - serious
+     - Pull-ups at l = 0.4 um.
+     - front-end bench, one run with half the estimate
+     - Met: 0.363 ns at ff_hot with half the estimate (note on the swing gap with half the
+       wire).
+   * - R28
+     - The wait must be sized from a measured curve, and the pairs slot must hold two waits.
+     - serious
+     - Curve measured at fs_hot at the top of the sweep; benches from one longest wait of 40 ns
+       (coarse spacing 45 ns, pair slots 90 ns).
+     - pairs bench (coarse_wait_ns, coarse_worst_lsb)
+     - CI_R28

@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot")
 COMMAND = "make datasheet"
 
 # Rows judged on a model, on the drawn core alone, or in the channel with the core extracted.
-MODEL_ROWS = {"model_inl", "model_agreement", "model_dead_time"}
+MODEL_ROWS = {"model_inl", "model_agreement", "model_dead_time", "model_hold"}
 RESPONSE_RATES_HZ = (3e6, 10e6, 30e6, 60e6, 100e6, 200e6, 400e6)
 SECOND_STEP_TABLE = "second_step.csv"  # written by the pairs bench's post script
 SECOND_STEP_RANGES = ("fine_bottom", "fine_top", "coarse")
@@ -293,6 +293,26 @@ def count_response(highrate_run, work):
     return model_figures["dead_time_ns"] * 1e-9, points
 
 
+def mean_steps(path):
+    """The model's mean step (V a count) by range and rate, from the high-rate run."""
+    steps = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror or error}")
+    for line in lines:
+        fields = line.split()
+        try:
+            range_name, rate, step_mv = fields[0], int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{path}: unreadable line {line!r}")
+        steps[(range_name, rate)] = step_mv * 1e-3
+    expected = {(range_name, rate) for range_name in highrate.STEP_FRAMES for rate in highrate.STEP_RATES_MHZ}
+    if set(steps) != expected:
+        raise DatasheetError(f"{path} does not hold the mean step of both ranges at every rate")
+    return steps
+
+
 # DOCUMENT
 
 def area_rows(run):
@@ -325,6 +345,10 @@ def document(run, highrate_run, date):
     dead_time, trains = highrate.results(highrate_run, "tt")
     rate_table = highrate.table(dead_time, trains, "tt")
     follows = highrate.follows(dead_time, trains)
+    wait, coarse_dead_time, coarse_trains = highrate.coarse_results(highrate_run, "tt")
+    coarse_rate_table = highrate.coarse_table(wait, coarse_dead_time, coarse_trains, "tt")
+    coarse_follows = highrate.coarse_follows(wait, coarse_dead_time, coarse_trains)
+    step_rate_table = highrate.step_table(mean_steps(Path(highrate_run) / "mean_step.txt"), "tt")
     power = {corner: highrate.read_figures(spec / "power" / corner / "run.log") for corner in CORNERS}
     pairs = {corner: coarse_rate(highrate.read_figures(spec / "pairs" / corner / "post.log")) for corner in CORNERS}
     coarse = {corner: highrate.read_figures(spec / "coarse" / corner / "post.log") for corner in CORNERS}
@@ -453,7 +477,10 @@ the worst of the six is {model.get('step_error_pct', math.nan):.3g} %, and from 
 {model.get('model_step_fine_bottom_mv', math.nan):.4g} mV against {model.get('transistor_step_fine_bottom_mv', math.nan):.4g} mV on the transistors. Its fine dead time is
 {model.get('dead_time_ns', math.nan):g} ns, its coarse dead time {model.get('dead_time_coarse_ns', math.nan):g} ns, and its end-point INL
 {model.get('inl_lsb', math.nan):.3g} LSB over 512 counts. The model drops an avalanche closer than the dead time
-of its range, and does not hold back a coarse avalanche for the wait.
+of its range. In the coarse range it holds the first avalanche after the dead time until the
+coarse wait ends, as the shaper does, with the wait of {model.get('coarse_wait_ns', math.nan):.3g} ns taken from the
+transistors' pair sweep, and its coarse Poisson train at 30 Mcounts/s is within
+{model.get('hold_error_pct', math.nan):.2g} % of the held response m = n / (n W + exp(-n (W - T_dead))).
 
 ## Count response
 
@@ -462,6 +489,14 @@ of its range, and does not hold back a coarse avalanche for the wait.
 {rate_table}
 
 {follows}
+
+{coarse_rate_table}
+
+{coarse_follows}
+
+The mean step depends on the time since the last count, so it falls slightly with the count rate.
+
+{step_rate_table}
 
 Section 3 of "Dynamic range extension for photon counting arrays" gives the paralyzable
 response m = n exp(-n T_dead) for passive recharge and the non-paralyzable one,

@@ -144,3 +144,26 @@ def test_second_step_plot(tmp_path):
 def test_coarse_rate_from_the_wait():
     assert datasheet.coarse_rate({"coarse_wait_ns": 40.0})["coarse_rate_mhz"] == pytest.approx(25.0)
     assert "coarse_rate_mhz" not in datasheet.coarse_rate({"coarse_dead_time_ns": 4.25})
+
+
+def test_mean_steps_of_both_ranges(tmp_path):
+    path = tmp_path / "mean_step.txt"
+    path.write_text("fine 1 0.69122\nfine 10 0.68873\nfine 30 0.68493\n"
+                    "coarse 1 2.68970\ncoarse 10 2.67592\ncoarse 30 2.66668\n")
+    steps = datasheet.mean_steps(path)
+    assert steps[("coarse", 10)] == pytest.approx(2.67592e-3)
+    assert "| fine | 0.6912 | 0.6887 | 0.6849 |" in datasheet.highrate.step_table(steps, "tt")
+
+
+def test_mean_steps_missing_rate_fails(tmp_path):
+    path = tmp_path / "mean_step.txt"
+    path.write_text("fine 1 0.69122\nfine 10 0.68873\ncoarse 1 2.68970\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mean_steps(path)
+
+
+def test_mean_steps_garbled_line_fails(tmp_path):
+    path = tmp_path / "mean_step.txt"
+    path.write_text("fine one 0.69122\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mean_steps(path)

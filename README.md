@@ -42,8 +42,8 @@ datasheet (doc/datasheet.md) gives every row with its figure and source.
 | vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
 | vrst | reference | 0.15 V | reset level of Cint |
 | vrefl, vrefh | reference | vrefh - vrefl = 0.100 V, both within 0.1 to 0.5 V | swing of the packet cells |
-| clear | digital in | 1 resets, at least 200 ns, and at least 3 us for the first clear after VDD and iref come up | sel must be high when clear falls |
-| range | digital in | 1 selects the coarse step | changed only between pulses, at least 100 ns before the next avalanche |
+| clear | digital in | 1 resets, at least 200 ns, and at least 3 us for the first clear after VDD and iref come up | sel must be high when clear falls; no count starts while clear is high, and a held coarse avalanche is dropped |
+| range | digital in | 1 selects the coarse step | changed only while clear is high |
 | sel | digital in | 1 selects the row | may go low while counting |
 | col | analog out | about int + 0.6 V | shared column line, loaded by one column source |
 
@@ -52,7 +52,14 @@ channel charge and reads 7.8 LSB away from a row selected throughout, at tt
 (`signoff sim signoff/bogtally.toml clear_unselected --corner tt`, 2026-12-22). No row runs that
 bench, so `signoff run` leaves it out.
 
-The range rule gives guard time to settle. At the top of a fine staircase the coarse cells'
+The range rule keeps a coarse avalanche that is held for the coarse wait from starting its
+count in the fine range, since clear empties the shaper's request latch and timer, and it gives
+guard time to settle. The range bench holds a coarse avalanche across the clear fall and reads
+the new frame's level against a clear with no avalanche (`clear_held_lsb`, note on clear and a
+held coarse avalanche). The coarse and pairs benches change range between groups of counts
+without a clear, as a test condition, at least 50 ns after the last count when no avalanche is
+held. At the top of a fine
+staircase the coarse cells'
 swing node and top plate move from their ties to sw and pkt when range rises, which kicks guard
 by 4.6 to 5.1 mV, and guard is back within 0.1 mV of int 18 to 21 ns later. Range falling kicks
 it by 3.9 to 5.5 mV for 21 to 22 ns (`signoff sim signoff/bogtally.toml range --corner X` at tt,
@@ -183,8 +190,8 @@ and ends the wait. This held response gives
 
     m = n / (n W + exp(-n (W - T_dead)))
 
-which is the fine range's formula when W = T_dead. A held avalanche whose wait ends after range
-has fallen counts in the fine range, as the channel's request latch does (design review, R26).
+which is the fine range's formula when W = T_dead. Range changes only while clear is high, and
+clear empties the shaper's request latch, so a held avalanche never meets a range change.
 The non-paralyzable response is the default and the one that the specification names.
 
 Run with `+response=paralyzable`, every avalanche restarts the dead time whether it is counted,
@@ -228,9 +235,9 @@ A coarse pair is held when its second hold fall comes later after the second ava
 the first fall after the first. A held count runs the same sequence from its hold fall as a
 direct one, so the time between the two falls is the wait from the start of the first count,
 which is where the model opens it. The time between the middles of the pair's two steps on int
-agrees with it within 0.05 ns at tt. The fine pairs are 80 ns apart, and the coarse ones 110 ns,
-twice the longest wait at any corner (50 ns) plus 10 ns, because a held pair's second count
-opens a wait of its own that must end before the next pair. A measured wait above 50 ns, or a
+agrees with it within 0.05 ns at tt. The fine pairs are 80 ns apart, and the coarse ones 90 ns,
+twice the longest wait allowed for at any corner (40 ns) plus 10 ns, because a held pair's second count
+opens a wait of its own that must end before the next pair. A measured wait above 40 ns, or a
 sweep without a held pair, stops the bench.
 
 The zero-swing counts start from a clear to vrst at their level. Held through 1e12 ohm alone,
@@ -257,13 +264,13 @@ the figures below. The decks run two at a time.
 A held pair counts two steps in the model and on the transistors, so the coarse dead time is
 still the least spacing from which both avalanches count. That holds while the held count lands
 before the pair's level is read, 70 ns after its first avalanche, and its own wait ends before
-the next pair, which the 110 ns slot and the 50 ns bound on W keep. With 80 ns slots and a
-50 ns wait, the model misreads its own sweep (model/tests). The model writes its staircase
+the next pair, which the 90 ns slot and the 40 ns bound on W keep. With 75 ns slots and a
+40 ns wait, the model misreads its own sweep (model/tests). The model writes its staircase
 every 0.25 ns, which is the resolution of `held_wait_difference_ns`.
 
 An agreement run is 16 counts after a clear to a vrst of 0.15, 0.35 or 0.50 V through the
 counter cell's own reset pair, 50 ns apart in the fine range (the arrivals of the step bench)
-and 55 ns apart in the coarse range, 5 ns above the longest wait. In the coarse runs range
+and 45 ns apart in the coarse range, 5 ns above the longest wait allowed for. In the coarse runs range
 rises 10 ns into the clear. The coarse run from 0.50 V ends near 0.54 V, inside the followers'
 range. The model starts each run from the level at which the transistors start, about 0.5 mV
 below vrst after the reset pair lets go. A run that starts more than 10 mV from its vrst, or that

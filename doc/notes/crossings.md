@@ -18,8 +18,34 @@ fine step and function limits), since the locked rows on that bench are mismatch
 `signoff sim`, and the list of benches is one variable.
 
 ## Results
-From `make crossings` on the drawn core in the channel, 2026-12-22, before the fs corner was
-locked and before the coarse wait, the fair coarse bench and the follower's 4/1 mirror:
+From `make crossings` on the shaper with the three done units, the slowed request latch, the
+clear gates and a wire estimate on every node, in the channel with the drawn core extracted,
+2026-12-23. The coarse bench spaces its counts 45 ns apart. `make crossings` ends with exit 1
+because the follower error row is missed at every crossing, as at the locked corners.
+
+| bench | figure | sf_cold | ff_hot_lowvdd | fs_hot | ss_cold_rclow | ff_hot_rchigh |
+|---|---|---|---|---|---|---|
+| frontend | pulse width, ns | 4.424 | 3.284 | 3.099 | 4.245 | 3.465 |
+| frontend | smallest phase gap, ns | 0.730 | 0.482 | 0.516 | 0.781 | 0.395 |
+| stability | follower error, mV | 8.461 | 8.671 | 14.10 | 9.287 | 8.304 |
+| stability | follower error span, mV | 8.836 | 10.19 | 14.73 | 8.801 | 9.808 |
+| stability | phase margin, deg | 84.96 | 82.78 | 82.80 | 84.84 | 82.98 |
+| stability | loop gain, dB | 30.29 | 29.00 | 29.14 | 30.38 | 29.05 |
+| step | fine step, mV | 0.7156 | 0.7138 | 0.7619 | 0.7237 | 0.7201 |
+| step | miscounts | 0 | 0 | 0 | 0 | 0 |
+| coarse | coarse ratio | 3.932 | 3.899 | 3.704 | 3.875 | 3.931 |
+| coarse | coarse ratio at the bottom | 3.789 | 3.725 | 3.422 | 3.724 | 3.776 |
+| coarse | coarse bench fine step, mV | 0.6905 | 0.6831 | 0.7069 | 0.6964 | 0.6926 |
+| coarse | guard - int at a fine hold fall, mV | 1.385 | 0.7247 | 3.286 | 2.562 | -0.1532 |
+| coarse | guard residual of a coarse return, mV | 0.2212 | 0.1414 | -0.3406 | 0.2017 | -0.0066 |
+
+Every row but the follower error is met at every crossing. The pulse width is longest at
+sf_cold (4.42 ns against 5 ns), since the three done units and the 0.4 um swing pull-ups lengthen
+the sequence at the slow cold corners. The coarse ratio is lowest at fs_hot (3.70), where the
+bottom of the staircase carries the follower's largest error (14 mV at int = 0.15 V).
+
+The table from 2026-12-22, before the fs corner was locked and before the coarse wait, the
+fair coarse bench and the follower's 4/1 mirror, was:
 
 | bench | figure | sf_cold | ff_hot_lowvdd | fs_hot | ss_cold_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|

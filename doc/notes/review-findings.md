@@ -483,3 +483,99 @@ range unchanged at 20 ns, the shaper idle within 0.9 us of a 1 us supply ramp at
 and the wait's mismatch about 2 % (0.6 ns) a pixel by hand calculation. It did not check a drawn
 shaper, where wire on the timer node lengthens the wait (about 30 % a femtofarad), or a full column
 of pixels on vq.
+
+## Review of the changes after the coarse range
+
+The design review of the plan gives R19 to R28 for its section "Changes after the coarse
+range". For R19 to R23 one reviewer with the specification and the changed section worked cases
+through it, with one 27 s front-end run at tt in the coarse range and two Poisson calculations of
+its own. The figures are those of the landed channel before this change.
+
+### R19 (serious)
+Failing case: The wait follows VDD - Vth (25.2, 27.0, 27.5 and 28.3 ns at ss_cold, tt, fs_hot and
+ff_hot), longest where the follower recovers fastest. At fs_hot every held coarse pair read 1.89
+to 1.94 steps, 4 of 50 beyond 0.1. The coarse bench's 30 ns spacing kept the wait from growing.
+
+Fix: Size the wait at fs_hot so that every held pair is within 0.05 of a step, space coarse counts
+at least 5 ns above the longest wait, and state the coarse range's highest rate, 1/wait.
+
+Covered by: The pairs bench at every corner (coarse_partial_steps, coarse_worst_lsb, coarse_wait_ns).
+
+### R20 (serious)
+Failing case: 3.97 uA at tt in the coarse range against 4 uA, before the shaper, quench and readout
+add their wires.
+
+Fix: 3.8 uA or less at tt in both ranges on the present estimates, with the power bench printing the
+shaper's and the phase drivers' charge a count. The tail is not the lever.
+
+Covered by: The power bench.
+
+### R21 (serious)
+Failing case: The model drops a coarse avalanche inside the coarse dead time, while the channel holds
+it and counts it when the wait ends. At 30 Mcounts/s with a 27 ns wait the channel counts about
+22.8 M/s and the model about 26.6 M/s.
+
+Fix: The model holds one avalanche through the wait, a parameter from the pair sweep.
+
+Covered by: The model bench and `make highrate` in the coarse range.
+
+### R22 (minor)
+Failing case: The levels bench solved Ci and q with Cp as one unit cell, while the drawn cell couples
+10.9 fF from the swing.
+
+Fix: The measured swing coupling in place of the unit cell.
+
+Covered by: `make review` (levels).
+
+### R23 (serious for users)
+Failing case: The second step of a fine pair is 0.94 to 0.96 of an isolated one at 4.5 to 10 ns
+and 0.98 at 20 ns (tt). Even spacing hides it.
+
+Fix: No circuit change. The datasheet gives the second-step curve for both ranges at every corner
+and the model's mean step at 1, 10 and 30 Mcounts/s.
+
+Covered by: The pairs bench and `make highrate`.
+
+### R24 (serious)
+Failing case: A counter that holds one avalanche through a 35 ns wait counts 20.7 Mcounts/s at 30
+Mcounts/s (T_dead 4.25 ns), against 26.6 from n/(1 + n T_dead).
+
+Fix: The locked row keeps its formula on the fine train, and the coarse train is judged against
+m = n / (n W + exp(-n (W - T_dead))) in a project row with the same 2 % limit.
+
+Covered by: The model bench, with a test of each response on a train of known answer.
+
+### R25 (serious)
+Failing case: The shaper draws 1.215 uA fine and 1.394 uA coarse at tt, the timer about 0.18 uA of
+it, and a longer sink stretches the wait and the current together. 22 of the shaper's 35 nodes
+carry no wire estimate.
+
+Fix: A wire estimate on every switching node, a timer budget of 0.1 uA at the longer wait from a
+smaller sink current, and the pixel at 3.85 uA or less at tt in both ranges.
+
+Covered by: The power bench with the timer's and the phase drivers' charge a count.
+
+### R26 (serious)
+Failing case: A coarse avalanche held when range falls runs in the fine range and adds one fine step,
+and one held when clear falls counts into the new frame.
+
+Fix: Clear high resets the request latch and the timer, and range changes only while clear is high.
+
+Covered by: The range bench with an avalanche held at the clear fall (`clear_held_lsb`).
+
+### R27 (serious)
+Failing case: The swing gaps at ff_hot are 0.316 and 0.317 ns against 0.3 ns, set by pull-ups
+charging about 8 fF of which 3 fF is the wire estimate.
+
+Fix: Pull-ups set for 0.35 ns or more at ff_hot with half the wire estimate.
+
+Covered by: The front-end bench, with the estimate halved once.
+
+### R28 (serious)
+Failing case: The held pairs' shortfall at fs_hot doubles from the bottom to the top of the coarse
+sweep, and above a 40 ns wait the held count's own wait runs into the pairs bench's next 80 ns slot.
+
+Fix: Size the wait at the top of the coarse sweep from a measured curve at fs_hot, space the coarse
+bench at the longest wait plus 5 ns, and give coarse pair slots twice the wait plus 10 ns.
+
+Covered by: The pairs bench at every corner.
