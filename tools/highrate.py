@@ -233,13 +233,13 @@ def coarse_results(folder, corner):
     return wait, dead_time, channel_trains(folder, corner, params, coarse=True)
 
 
-def table(dead_time, trains, corner):
+def train_table(intro, formulas, trains):
+    """Channel and model counts of each train, with the counts of two response formulas."""
     rows = [
-        f"Model at {corner} with its fine dead time of {dead_time * 1e9:g} ns from the pair sweep, on the "
-        "arrivals of each train.",
+        intro,
         "",
         "| train (Mcounts/s) | photons | arrivals | channel counts | model, non-paralyzable | model, paralyzable "
-        "| n/(1+nT) | n exp(-nT) |",
+        f"| {formulas[0][0]} | {formulas[1][0]} |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for train in trains:
@@ -248,32 +248,28 @@ def table(dead_time, trains, corner):
         rows.append(
             f"| {train['rate_mhz']} | {len(train['photons'])} | {len(train['arrivals'])} | {train['counts']:.0f} "
             f"| {train['nonparalyzable']} | {train['paralyzable']} "
-            f"| {rate_in / (1 + rate_in * dead_time) * duration:.1f} "
-            f"| {rate_in * math.exp(-rate_in * dead_time) * duration:.1f} |"
+            + "".join(f"| {response(rate_in) * duration:.1f} " for _, response in formulas) + "|"
         )
     return "\n".join(rows)
+
+
+def table(dead_time, trains, corner):
+    return train_table(
+        f"Model at {corner} with its fine dead time of {dead_time * 1e9:g} ns from the pair sweep, on the "
+        "arrivals of each train.",
+        [("n/(1+nT)", lambda rate: rate / (1 + rate * dead_time)),
+         ("n exp(-nT)", lambda rate: rate * math.exp(-rate * dead_time))],
+        trains)
 
 
 def coarse_table(wait, dead_time, trains, corner):
-    rows = [
+    return train_table(
         f"Model at {corner} in the coarse range with its wait W of {wait * 1e9:.2f} ns and its coarse dead time of "
         f"{dead_time * 1e9:g} ns from the pair sweep, on the arrivals of each train. The two formulas are the held "
         "response in each mode.",
-        "",
-        "| train (Mcounts/s) | photons | arrivals | channel counts | model, non-paralyzable | model, paralyzable "
-        "| n/(nW+exp(-n(W-T))) | paralyzable, held |",
-        "|---|---|---|---|---|---|---|---|",
-    ]
-    for train in trains:
-        duration = train["duration"]
-        rate_in = len(train["photons"]) / duration
-        rows.append(
-            f"| {train['rate_mhz']} | {len(train['photons'])} | {len(train['arrivals'])} | {train['counts']:.0f} "
-            f"| {train['nonparalyzable']} | {train['paralyzable']} "
-            f"| {held_rate(rate_in, wait, dead_time) * duration:.1f} "
-            f"| {held_rate(rate_in, wait, dead_time, paralyzable=True) * duration:.1f} |"
-        )
-    return "\n".join(rows)
+        [("n/(nW+exp(-n(W-T)))", lambda rate: held_rate(rate, wait, dead_time)),
+         ("paralyzable, held", lambda rate: held_rate(rate, wait, dead_time, paralyzable=True))],
+        trains)
 
 
 def step_table(steps, corner):
