@@ -125,11 +125,18 @@ Rows not met stand in `signoff/pending` with their reasons and figures. The foll
 the model INL are the five-transistor follower's gain, and each has three recorded attempts
 under doc/notes/attempts/. A depletion capacitance on int brings the model INL to 0.11 to
 1.24 LSB on the schematic, but Cint would then no longer be a count of unit cells, and that
-change of a device role waits for its review and its layout (model INL, attempt 2). The coarse pairs at fs_hot are guard's
-slowest recovery, and a longer coarse wait would not fit the coarse bench's 30 ns spacing at
-ff_hot (note on the coarse wait). The supply current is judged at tt in the worse of the two
-ranges. In the fine range it is 3.79 uA and in the coarse range 3.97 uA at tt (power bench,
-same run), so the coarse wait leaves the coarse range 0.07 uA over the plan's 3.9 uA budget.
+change of a device role waits for its review and its layout (model INL, attempt 2).
+
+In the coarse range the shaper holds a second avalanche that comes inside the coarse wait and
+counts it when the wait ends, so the coarse range counts at most one avalanche a wait, and its
+highest count rate is 1/wait (coarse wait and rate in the table above, pairs bench). Held pairs
+at fs_hot had come out short because a held sequence ended before the coarse packet was across,
+not because guard recovered slowly. A third unit in the shaper's done limiter fixed that, and
+the wait stayed near 30 ns (note on the coarse wait curve). The supply current is judged at tt
+in the worse of the two ranges. The pixel's target for the drawn wiring is 3.85 uA at tt in
+both ranges. The fine range meets it and the coarse range misses it by about 0.03 uA after three
+recorded attempts (note on the supply margin), with the power bench printing the shaper's, the
+timer's and the phase drivers' charge per count.
 
 ### Run time
 
@@ -159,9 +166,9 @@ beside it wait longer for a core (ripple 9.5 minutes in the run before, 11.3 to 
 | bogtally_core | step | 0.2 | 0.2 | 0.2 | 0.2 |
 
 At high rates the channel follows the paralyzable response m = n exp(-n T_dead) that a passive
-quench gives, not the model's default non-paralyzable one: 317 counts for 475 photons at 95
-Mcounts/s, against 322 and 346 counts of the model in its paralyzable and non-paralyzable
-modes on the same train with T_dead = 4.5 ns (`make highrate`, 2026-12-23, tt). The design review, with
+quench gives, not the model's default non-paralyzable one: 306 counts for 475 photons at 95
+Mcounts/s, against 315 and 342 counts of the model in its paralyzable and non-paralyzable
+modes on the same train with T_dead = 4.75 ns (`make highrate`, 2026-12-23, tt). The design review, with
 the findings and what covers each, is in the design review document under doc/, and each design
 failure met so far has a short note in doc/notes/.
 
@@ -299,18 +306,19 @@ the train is seeded. The worst agreement run is the coarse run from 0.50 V at bo
 `make highrate` (2026-12-23, tt) runs the model bench and Poisson trains through the whole
 channel in both ranges. In the coarse range the trains are short, so that they stop near 100
 counts inside the followers' range, and the channel is counted by the falls of hold. On the
-arrivals of each coarse train, with W = 26.41 ns:
+arrivals of each coarse train, with W = 27.48 ns and T_dead coarse 4.5 ns:
 
-| coarse train | photons | channel | model, non-paralyzable | model, paralyzable | model without the hold |
+| coarse train | photons | channel | model, non-paralyzable | model, paralyzable | n/(nW + exp(-n(W - T))) |
 |---|---|---|---|---|---|
-| 30 Mcounts/s, 4 us | 135 | 99 | 100 | 99 | 123 |
-| 100 Mcounts/s, 2.5 us | 236 | 87 | 91 | 90 | 169 (157 paralyzable) |
+| 30 Mcounts/s, 4 us | 135 | 99 | 100 | 99 | 97.3 |
+| 100 Mcounts/s, 2.5 us | 236 | 84 | 88 | 88 | 87.1 |
 
-The column without the hold is the model as it stood before, run on the same arrivals with W set
-to T_dead coarse in the `model.params` of that run. `make highrate` also writes the model's mean step a count at 1, 10 and 30 Mcounts/s of
-seeded Poisson arrivals in each range to `build/highrate/mean_step.txt` (fine 0.6912, 0.6887,
-0.6849 mV and coarse 2.690, 2.676, 2.667 mV at tt), in frames of 512 fine or 128 coarse
-arrivals from a clear, non-paralyzable.
+The model as it stood before, which dropped every coarse avalanche inside T_dead coarse and held
+none, gave 123 and 169 counts on the same trains with the shaper before this change (a scratch
+run with W set to T_dead coarse). `make highrate` also writes the model's mean step a count at
+1, 10 and 30 Mcounts/s of seeded Poisson arrivals in each range to `build/highrate/mean_step.txt`
+(fine 0.6900, 0.6875, 0.6837 mV and coarse 2.686, 2.673, 2.665 mV at tt), in frames of 512 fine
+or 128 coarse arrivals from a clear, non-paralyzable.
 
 The model stops with a non-zero exit on a missing, garbled, incomplete or repeated parameter, a
 negative time, a coarse wait shorter than the coarse dead time or an unknown response, and the
@@ -328,7 +336,7 @@ response on short trains worked by hand and on long seeded trains against its fo
 | `make tradeoff` | the follower sizings side by side at ss_cold and ff_hot |
 | `make crossings` | the short benches at the five crossings of process, supply and temperature |
 | `make review` | the single VDD step, junction and int-level runs at the three corners |
-| `make highrate` | Poisson trains at 30 and 100 Mcounts/s through the whole channel, against the model in both dead-time responses |
+| `make highrate` | Poisson trains at 30 and 100 Mcounts/s through the whole channel in both ranges, against the model in both dead-time responses, and the model's mean step at 1, 10 and 30 Mcounts/s |
 | `make datasheet` | remakes doc/datasheet.md and its plots from the last `make signoff` and `make highrate` |
 
 The commands install the Python packages that they need. The project needs ngspice, Magic,
@@ -354,5 +362,6 @@ The planted faults and the row that each must break:
 | fault | slip | row |
 |---|---|---|
 | quench_two_fingers | two quench fingers instead of four | pulse_width |
-| swing_pullups_long | swing latch pull-ups at l = 1 um, which also moves the model's coarse step at the top of the staircase | pulse_width, at ss_cold |
+| swing_pullups_long | swing latch pull-ups at l = 1 um instead of 0.4 um | pulse_width, at ss_cold |
+| clear_run_gate_open | the run latch without its clear gates, so a count starts while clear is high | clear_held |
 | fine_plate_open | the metal4 stub from pkt to the fine packet cell left out of the layout | core_fine_step |

@@ -82,3 +82,11 @@ power bench at tt gives 3.79 uA in the fine range (3.91 uA before) and 3.96 uA i
 range, against the plan's 3.9 uA budget. A sense source of 0.42/2 instead of the 4/2 tail unit,
 with a 0.42/6 sink to keep the wait, brought the coarse range to 3.92 uA but stretched the wait to
 29.0 ns at fs_hot and 29.3 ns at ff_hot, too close to the 30 ns spacing, so it was not kept.
+
+## Later change
+The coarse bench now spaces its counts 45 ns apart and the pairs bench gives coarse pairs 90 ns
+slots, from one longest wait of 40 ns, so the 30 ns bound above no longer holds the wait. The
+held pairs at fs_hot turned out to be short because a deferred sequence ended before the coarse
+packet was across. A third done unit fixed that, the timer's reset chain was reordered, and the
+wait is now 28 to 32 ns at the four corners with the same 0.42/8 sink (note on the coarse wait
+curve).
