@@ -52,7 +52,7 @@ xrun_bp run run_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xdone_n done_n swh done_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate on swh
 xdone_lim done_s vq done_t vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three quench units in series, about 0.7 uA, hold a deferred sequence
 xdone_lim2 done_t vq done_u vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ until the coarse packet is across, slowest at fs_hot
-xdone_lim3 done_u vq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 
+xdone_lim3 done_u vq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdone_p done_n swh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * HOLD, NOR OF RUN AND DELAYED XFER
@@ -107,7 +107,7 @@ xswl_uh swl swh swl_m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.12
 * In the coarse range slow is pulled to vdd while hold is low, and after the sequence a long
 * device on the quench bias discharges it. ready rises once slow has fallen below an nfet
 * threshold and the sense source has charged ready. The source is a narrow pfet on the tail bias,
-* so the stage draws tens of nA on the slow ramp and trips low on it, which lengthens the wait.
+* so the stage draws little on the slow ramp and trips low on it, which lengthens the wait.
 * Clear high empties slow and holds ready high. In the fine range slow is never reset and ready
 * stays high.
 xrng_p range_n range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -119,7 +119,7 @@ xtmr_frame slow_c clear slow_r vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12
 xtmr_hold slow hold slow_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets slow during the sequence, next to slow so the others stay static
 xtmr_clear slow clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, empties slow while clear is high
 xtmr_sink slow vq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long on the quench bias, a single device so that no inner node keeps charge from the last count
-xtmr_src ready_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow on the tail bias, about 50 nA
+xtmr_src ready_s vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow on the tail bias
 xtmr_up ready slow ready_s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtmr_dn ready slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, sets the threshold
 
