@@ -23,8 +23,9 @@ uses the median, 26.41 ns.
 - Once the model holds, its coarse train cannot meet the locked dead-time row, whose formula
   has no wait (R24). That row now runs on the fine train alone, and the coarse train is judged
   against the held response by the project row `model_hold`, with the same 2% limit.
-- With the pair sweep's 80 ns slot and the longest wait of 50 ns, a held pair's second count
-  opens its own wait until 100 ns, which holds the next slot's first avalanche and misreads
-  the pairs. The model shows this on the sweep's arrivals with W = 50 ns (model/tests). The
-  coarse slot is now 110 ns, twice the longest wait plus 10 ns, and the coarse agreement runs
-  space their counts 55 ns apart. A measured wait above 50 ns stops the model bench.
+- With the pair sweep's 80 ns slot and a wait of 50 ns, a held pair's second count opens its own
+  wait until 100 ns, which holds the next slot's first avalanche and misreads the pairs. The
+  longest wait the benches allow for is now 40 ns (the shaper's is 28 to 32 ns), and the model
+  shows the same misreading with W = 40 ns and a 75 ns slot (model/tests). The coarse slot is
+  90 ns, twice the longest wait plus 10 ns, and the coarse agreement runs space their counts
+  45 ns apart. A measured wait above 40 ns stops the model bench.
