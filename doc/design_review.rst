@@ -411,19 +411,22 @@ range". The full findings are in the review-findings note.
      - Measured first: the shortfall was the deferred sequence ending early, not guard's
        recovery. Three done units, later swh, same sink (note on the coarse wait curve).
      - pairs bench, every corner
-     - CI_R19
+     - Met: no partial coarse pair, worst held pair 0.034 to 0.048 of a step, wait 28.3 to
+       32.1 ns (clean-clone sign-off run, 2026-12-23).
    * - R20
      - 0.75 % of supply margin before the shaper is drawn.
      - serious
      - Request latch set slowed, timer chain reordered, charge per count printed.
      - power bench
-     - CI_R20
+     - Coarse range 3.88 uA at tt against the 3.85 uA target after three attempts, fine 3.74 uA
+       (note on the supply margin). Row met.
    * - R21
      - The model loses a coarse avalanche that the channel holds.
      - serious
      - The model holds one avalanche through the wait W from the pair sweep.
      - model bench, make highrate
-     - CI_R21
+     - Met: model_hold 0.015 to 0.080 %; make highrate coarse trains 99 and 84 counts on the
+       channel, 100 and 88 in the model.
    * - R22
      - The levels bench took Cp as one unit cell.
      - minor
@@ -437,27 +440,30 @@ range". The full findings are in the review-findings note.
      - Datasheet curve of the second step against spacing, both ranges, four corners, and the
        model's mean step at 1, 10 and 30 Mcounts/s.
      - pairs bench, make highrate
-     - CI_R23
+     - Done: datasheet curve from the clean-clone sign-off run's pairs bench and the model's
+       mean step table.
    * - R24
      - A held coarse avalanche does not follow n/(1 + n T_dead).
      - serious
      - The locked row on the fine train; the coarse train against n/(nW + exp(-n(W - T)))
        in the project row model_hold.
      - model bench, model tests on known trains
-     - CI_R24
+     - Met: model_dead_time 0.013 to 0.057 % on the fine train, model_hold as R21.
    * - R25
      - 3.8 uA cannot hold while the wait grows.
      - serious
      - A wire estimate on every shaper node, a slower request set, a static timer chain.
      - power bench
-     - CI_R25
+     - Timer 13.0 to 17.2 fC a count (0.13 to 0.17 uA at 10 Mcounts/s) against 0.1 uA, every
+       node carries an estimate; see R20.
    * - R26
      - A held coarse avalanche lands in the wrong range or frame.
      - serious
      - Clear empties the request latch and timer and stops sequences; range changes only while
        clear is high.
      - range bench (clear_held_lsb)
-     - CI_R26
+     - Met: clear_held 0.0003 to 0.0011 LSB, row clear_held with the fault
+       clear_run_gate_open (2.03 LSB at tt) caught.
    * - R27
      - The swing gaps rest on a wire estimate.
      - serious
@@ -471,4 +477,4 @@ range". The full findings are in the review-findings note.
      - Curve measured at fs_hot at the top of the sweep; benches from one longest wait of 40 ns
        (coarse spacing 45 ns, pair slots 90 ns).
      - pairs bench (coarse_wait_ns, coarse_worst_lsb)
-     - CI_R28
+     - Met: curve in the note on the coarse wait curve; longest wait 32.1 ns at ff_hot.

@@ -71,7 +71,8 @@ about 1 V, and the design review's T2).
 ## Results
 
 Figures of the whole channel from `signoff run signoff/bogtally.toml`, run on 2026-12-23 in a
-clean clone by the CI script, which ended SIGNOFF OPEN with every miss on the pending list. The
+clean clone by the CI script, which ended SIGNOFF OPEN with every miss on the pending list and
+all three planted faults caught. The
 counter cell and the OTA are simulated extracted from the drawn core (capacitance only), and the
 other blocks as schematics with wire-load estimates. signoff marks these figures "on the
 schematic", because in each bench some blocks have no layout. The model rows are figures of the
@@ -80,29 +81,37 @@ real-number model against those runs. Mismatch rows use 30 fixed seeds at tt. Th
 
 | row | limit | tt | ss_cold | ff_hot | fs_hot | state |
 |---|---|---|---|---|---|---|
-| fine step, mean of 512 | 0.595 to 0.805 mV | 0.691 | 0.706 | 0.675 | 0.697 | met |
-| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.668 | 0.684 | 0.651 | 0.665 | met |
-| staircase top after 512 counts | 0.56 V max | 0.503 | 0.511 | 0.495 | 0.506 | met |
-| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.032 | 0.026 | 0.039 | 0.040 | met |
+| fine step, mean of 512 | 0.595 to 0.805 mV | 0.690 | 0.705 | 0.673 | 0.696 | met |
+| last 64 fine steps, mean | 0.595 to 0.805 mV | 0.666 | 0.682 | 0.649 | 0.663 | met |
+| staircase top after 512 counts | 0.56 V max | 0.503 | 0.511 | 0.494 | 0.506 | met |
+| DNL, 128 counts at 20 ns | 0.5 LSB max | 0.033 | 0.027 | 0.038 | 0.040 | met |
 | miscounts at the column, 512 counts | 0 | 0 | 0 | 0 | 0 | met |
 | miscounts, 16 counts, 30 seeds | 0 | 0 |  |  |  | met |
-| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.48 % |  |  |  | met, stretch missed |
-| coarse ratio, groups at 30 ns | 3.6 to 4.4 | 3.85 | 3.77 | 3.86 | 3.72 | met |
-| count shift, 50 mV VDD ripple, six phases | 1 LSB max | 0.57 | 0.55 | 0.58 | 0.53 | met |
-| droop, 100 us hold | 1 LSB max at ff_hot | 0.0014 | 0.0012 | 0.0054 | 0.0078 | met |
-| pixel supply current, 10 Mcounts/s, worse range | 4 uA max at tt | 3.97 | 3.76 | 4.26 | 3.99 | met at tt, ff_hot over (stretch) |
+| step nonuniformity, 30 seeds | 4 % max (2 % stretch) | 3.28 % |  |  |  | met, stretch missed |
+| coarse ratio, groups at 45 ns | 3.6 to 4.4 | 3.90 | 3.81 | 3.92 | 3.70 | met |
+| count shift, 50 mV VDD ripple, six phases | 1 LSB max | 0.56 | 0.55 | 0.57 | 0.53 | met |
+| droop, 100 us hold | 1 LSB max at ff_hot | 0.0014 | 0.0012 | 0.0054 | 0.0079 | met |
+| pixel supply current, 10 Mcounts/s, worse range | 4 uA max at tt | 3.88 | 3.72 | 4.24 | 3.89 | met at tt, ff_hot over (stretch) |
+| pixel supply current, fine range | 3.85 uA at tt (budget) | 3.74 | 3.60 | 4.07 | 3.74 | budget met |
+| shaper charge a count, fine and coarse | | 136, 152 fC | 123, 137 fC | 167, 186 fC | 136, 153 fC | |
+| coarse timer and phase drivers, charge a count | 10 fC timer (budget) | 15.1, 64.2 fC | 13.0, 59.0 fC | 17.2, 69.7 fC | 15.7, 62.9 fC | timer budget missed |
 | follower phase margin | 60 deg min | 83.9 | 84.6 | 83.1 | 82.8 | met |
 | follower error, int 0.15 to 0.56 V | 1 mV max | 8.6 | 9.3 | 8.3 | 14.1 | missed, pending |
-| INL, 512 counts | 1 LSB max (stretch) | 5.23 | 4.89 | 5.40 | 8.14 | stretch missed |
-| shaped pulse width | 2 to 5 ns | 3.00 | 3.67 | 2.62 | 2.90 | met |
-| smallest phase gap | 0.3 ns min | 0.416 | 0.585 | 0.316 | 0.385 | met |
-| count shift, row deselected while counting | 0.5 LSB max | 0.030 | 0.026 | 0.045 | 0.040 | met |
+| INL, 512 counts | 1 LSB max (stretch) | 5.31 | 5.01 | 5.48 | 8.17 | stretch missed |
+| shaped pulse width | 2 to 5 ns | 3.31 | 4.25 | 3.47 | 3.10 | met |
+| smallest phase gap | 0.3 ns min | 0.535 | 0.781 | 0.395 | 0.516 | met |
+| count shift, row deselected while counting | 0.5 LSB max | 0.027 | 0.025 | 0.043 | 0.043 | met |
 | partial steps of fine pairs, bottom and top | 0 | 0 | 0 | 0 | 0 | met |
-| partial steps of coarse pairs | 0 | 0 | 0 | 0 | 4 | missed at fs_hot, pending |
-| coarse dead time | 25 ns max | 4.25 | 5.25 | 3.50 | no value | missed at fs_hot, pending |
-| model INL, 512 counts | 1.5 LSB max | 5.29 | 4.94 | 5.50 | 8.80 | missed, pending |
-| model mean step against the transistors, worst of three levels in both ranges | 5 % max | 0.94 % | 1.43 % | 0.65 % | 2.02 % | met |
-| model dead-time response at 30 MHz, both ranges | 2 % max | 0.017 % | 0.018 % | 0.024 % | 0.017 % | met |
+| partial steps of coarse pairs | 0 | 0 | 0 | 0 | 0 | met |
+| coarse dead time | 25 ns max | 4.50 | 5.75 | 4.50 | 4.50 | met |
+| coarse wait, first avalanche to a held second count | 40 ns (benches) | 28.8 | 28.3 | 32.1 | 30.7 | met |
+| worst held coarse pair, coarse steps | 0.05 (plan) | 0.039 | 0.048 | 0.037 | 0.034 | met |
+| highest coarse count rate, 1/wait | | 34.7 M/s | 35.4 M/s | 31.2 M/s | 32.5 M/s | |
+| new frame after a coarse avalanche held at the clear fall | 0.1 LSB max | 0.0003 | 0.0004 | 0.0010 | 0.0011 | met |
+| model INL, 512 counts | 1.5 LSB max | 5.38 | 5.06 | 5.58 | 8.85 | missed, pending |
+| model mean step against the transistors, worst of three levels in both ranges | 5 % max | 1.37 % | 1.99 % | 0.90 % | 3.36 % | met |
+| model dead-time response, fine train at 30 MHz | 2 % max | 0.013 % | 0.057 % | 0.013 % | 0.013 % | met |
+| model held response, coarse train at 30 MHz | 2 % max | 0.015 % | 0.024 % | 0.080 % | 0.068 % | met |
 
 The drawn core's own configuration, `signoff run signoff/bogtally_core.toml` in the same CI run,
 ended SIGNOFF PASS. Its step and stability benches hold the counter cell and the OTA alone, so
@@ -114,7 +123,7 @@ the fine step row:
 | area | 1635.5 um2 | 698.19 um2 |
 | DRC, KLayout deck and Magic full rules | clean | clean |
 | LVS | match | match |
-| fine step of the core's own step bench, extracted | 0.723, 0.734, 0.708, 0.764 mV at tt, ss_cold, ff_hot, fs_hot | |
+| fine step of the core's own step bench, extracted | 0.718, 0.729, 0.704, 0.763 mV at tt, ss_cold, ff_hot, fs_hot | |
 | follower phase margin of the core's own stability bench, extracted | | 84.0, 84.8, 83.2, 82.9 deg |
 
 Areas are the bounding boxes of the drawn cells in that run. The OTA is placed under the
@@ -140,28 +149,28 @@ timer's and the phase drivers' charge per count.
 
 ### Run time
 
-Wall time in minutes of each bench at each corner in a second clean-clone CI run on the final
-commit (2026-12-23, quiet machine, same figures to the last digit), on 8 cores with one ngspice
-thread a run and the benches of all corners side by side. The step bench runs its 30 seeds at
-tt only. The CI script took 1776 s (30 minutes), of which the channel's spec took 1644 s. The
-first run took 2028 s while it shared its first minutes with a `make highrate` run. The model
-bench now runs eleven decks two at a time (6 minutes a corner, 3.5 before), and the benches
-beside it wait longer for a core (ripple 9.5 minutes in the run before, 11.3 to 12.4 now).
+Wall time in minutes of each bench at each corner in the clean-clone CI run on the circuits of
+this release (2026-12-23, quiet machine), on 8 cores with one ngspice thread a run and the
+benches of all corners side by side, from the first and last file of each run folder. The step
+bench runs its 30 seeds at tt only. The CI script took 1847 s (31 minutes), of which the
+channel's spec took 1634 s and its three planted faults 108 s. The coarse bench now spaces its
+counts 45 ns apart and the pairs bench gives coarse pairs 90 ns slots.
 
 | configuration | bench | tt | ss_cold | ff_hot | fs_hot |
 |---|---|---|---|---|---|
-| bogtally | coarse | 2.8 | 3.0 | 3.0 | 2.9 |
-| bogtally | count | 11.3 | 12.1 | 11.6 | 11.8 |
-| bogtally | dnl | 3.0 | 3.3 | 3.1 | 3.2 |
-| bogtally | droop | 0.8 | 0.8 | 0.8 | 0.9 |
-| bogtally | frontend | 1.0 | 0.9 | 1.1 | 0.9 |
-| bogtally | model | 6.3 | 6.6 | 6.2 | 6.1 |
-| bogtally | pairs | 6.6 | 6.7 | 6.9 | 6.7 |
-| bogtally | power | 1.7 | 1.5 | 1.5 | 1.5 |
-| bogtally | ripple | 11.6 | 12.4 | 11.8 | 11.3 |
-| bogtally | select | 0.8 | 0.8 | 0.8 | 0.8 |
+| bogtally | coarse | 3.1 | 3.4 | 3.1 | 3.0 |
+| bogtally | count | 11.8 | 12.4 | 11.8 | 11.6 |
+| bogtally | dnl | 2.8 | 2.9 | 2.7 | 2.7 |
+| bogtally | droop | 0.7 | 0.7 | 0.8 | 0.7 |
+| bogtally | frontend | 1.1 | 0.9 | 0.9 | 1.0 |
+| bogtally | model | 6.5 | 6.9 | 7.0 | 6.2 |
+| bogtally | pairs | 6.1 | 6.1 | 6.2 | 6.2 |
+| bogtally | power | 1.9 | 1.3 | 1.3 | 1.3 |
+| bogtally | range | 0.1 | 0.1 | 0.1 | 0.1 |
+| bogtally | ripple | 12.0 | 12.0 | 12.2 | 11.8 |
+| bogtally | select | 0.6 | 0.7 | 0.6 | 0.6 |
 | bogtally | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
-| bogtally | step, 30 seeds | 0.5 at most each | | | |
+| bogtally | step, 30 seeds | 0.54 at most each | | | |
 | bogtally_core | stability | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
 | bogtally_core | step | 0.2 | 0.2 | 0.2 | 0.2 |
 
@@ -283,25 +292,26 @@ range. The model starts each run from the level at which the transistors start, 
 below vrst after the reset pair lets go. A run that starts more than 10 mV from its vrst, or that
 is not in its range at every count, stops the bench.
 
-Figures of the model bench at two corners (`signoff sim signoff/bogtally.toml model --corner X`,
-2026-12-23, drawn core extracted, the other blocks schematic):
+Figures of the model bench in the clean-clone sign-off run (2026-12-23, drawn core extracted,
+the other blocks schematic):
 
-| figure | tt | fs_hot |
-|---|---|---|
-| `coarse_wait_ns` (W), spread over the held pairs | 26.41, 0.59 | 26.61, 0.65 |
-| `held_pairs` | 20 | 20 |
-| `dead_time_coarse_ns`, `dead_time_coarse_difference_ns` | 4.25, 0 | 4.25, 0 |
-| `pair_difference_coarse` (coarse steps) | 0.0057 | 0.025 |
-| `held_wait_difference_ns` | 0.60 | 0.41 |
-| `hold_error_pct` (row `model_hold`) | 0.030 | 0.0080 |
-| `hold_error_paralyzable_pct` | 0.019 | 0.0038 |
-| `dead_time_error_pct` (row `model_dead_time`) | 0.0023 | 0.0023 |
-| `dead_time_error_paralyzable_pct` | 0.014 | 0.014 |
-| `step_error_pct` (row `model_agreement`) | 0.59 | 0.98 |
-| `inl_lsb` (row `model_inl`) | 5.29 | 8.80 |
+| figure | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|
+| `coarse_wait_ns` (W) | 27.48 | 26.33 | 31.00 | 28.86 |
+| `coarse_wait_spread_ns`, `held_pairs` | 0.64, 19 | 0.93, 14 | 0.54, 19 | 0.72, 19 |
+| `dead_time_coarse_ns`, `dead_time_coarse_difference_ns` | 4.5, 0 | 5.75, 0 | 4.5, 0 | 4.5, 0 |
+| `pair_difference_coarse` (coarse steps) | 0.010 | 0.019 | 0.019 | 0.035 |
+| `held_wait_difference_ns` | 0.41 | -0.69 | 0.42 | 0.45 |
+| `hold_error_pct` (row `model_hold`) | 0.015 | 0.024 | 0.080 | 0.068 |
+| `hold_error_paralyzable_pct` | 0.019 | 0.011 | 0.079 | 0.070 |
+| `dead_time_error_pct` (row `model_dead_time`) | 0.013 | 0.057 | 0.013 | 0.013 |
+| `dead_time_error_paralyzable_pct` | 0.0013 | 0.031 | 0.0013 | 0.0013 |
+| `step_error_pct` (row `model_agreement`) | 1.37 | 1.99 | 0.90 | 3.36 |
+| `inl_lsb` (row `model_inl`) | 5.38 | 5.06 | 5.58 | 8.85 |
 
-The fine train gives the same error at both corners because its T_dead is 4.5 ns at both and
-the train is seeded. The worst agreement run is the coarse run from 0.50 V at both corners.
+The fine train gives the same error at three corners because its T_dead is 4.75 ns at each and
+the train is seeded. The worst agreement run is the coarse run from 0.50 V at every corner
+(3.36 % at fs_hot, 2.02 % in the run before this change).
 
 `make highrate` (2026-12-23, tt) runs the model bench and Poisson trains through the whole
 channel in both ranges. In the coarse range the trains are short, so that they stop near 100
