@@ -74,7 +74,7 @@ figures_step := step_mv,miscounts
 figures_coarse := ratio,ratio_bottom,fine_step_mv,guard_fine_mean_mv,guard_residual_mv
 figures_vddstep := guard_error_mv,shift_up_1ns_mv,shift_up_2ns_mv,shift_up_5ns_mv,shift_up_10ns_mv,shift_up_20ns_mv,shift_up_40ns_mv,shift_down_1ns_mv,shift_down_2ns_mv,shift_down_5ns_mv,shift_down_10ns_mv,shift_down_20ns_mv,shift_down_40ns_mv,guard_shift_mv
 figures_junctions := dc_fine_int_mv,dc_fine_pkt_mv,dc_coarse_pktc_mv,ramp_pktc_mv,forward_bias_held_mv,forward_bias_mv,pktc_offset_mv,count_pkt_mv
-figures_levels := packet_ratio,cpp_ff,cp_ff,cint_ff,cpp_at150_ff,cpp_at250_ff,cpp_at350_ff,cpp_at450_ff,cpp_at550_ff,vos_at150_mv,vos_at250_mv,vos_at350_mv,vos_at450_mv,vos_at550_mv,zero_step_at150_uv,zero_step_at250_uv,zero_step_at350_uv,zero_step_at450_uv,zero_step_at550_uv,q_at150_fc,q_at250_fc,q_at350_fc,q_at450_fc,q_at550_fc,ci_at150_ff,ci_at250_ff,ci_at350_ff,ci_at450_ff,ci_at550_ff,q_least_fc,q_most_fc,q_span_fc,ci_least_ff,ci_most_ff,ci_span_ff
+figures_levels := packet_ratio,cpp_ff,cswing_ff,cp_ff,cint_ff,cswing_at150_ff,cswing_at250_ff,cswing_at350_ff,cswing_at450_ff,cswing_at550_ff,cpp_at150_ff,cpp_at250_ff,cpp_at350_ff,cpp_at450_ff,cpp_at550_ff,vos_at150_mv,vos_at250_mv,vos_at350_mv,vos_at450_mv,vos_at550_mv,zero_step_at150_uv,zero_step_at250_uv,zero_step_at350_uv,zero_step_at450_uv,zero_step_at550_uv,q_at150_fc,q_at250_fc,q_at350_fc,q_at450_fc,q_at550_fc,ci_at150_ff,ci_at250_ff,ci_at350_ff,ci_at450_ff,ci_at550_ff,q_least_fc,q_most_fc,q_span_fc,ci_least_ff,ci_most_ff,ci_span_ff
 
 requests = $(foreach bench,$(1),$(bench)$(if $(figures_$(bench)),:$(figures_$(bench))))
 

@@ -40,7 +40,7 @@ is still on `pkt` when `xfer` falls. Guard's recovery from the first return adds
   wire), make `swh` rise later, and the deferred sequence waits for it too.
 - The timer's reset chain was reordered so that only `slow` switches (note on the supply
   margin), which removed two inner nodes from the timing capacitance. The same 0.42/8 sink now
-  gives a wait of 26 to 31 ns.
+  gives a wait of 28 to 32 ns.
 
 With these, the curve at fs_hot (sense source 0.42/2, scratch runs as above) is:
 
@@ -64,7 +64,9 @@ worst at ss_cold and tt for the 24 ns pair (0.958 at 0.42/7).
 The pairs bench with the 90 ns coarse slots (`signoff sim signoff/bogtally.toml pairs`,
 2026-12-23) gives no partial coarse pair at fs_hot and ss_cold. The wait is 30.7 and 28.3 ns,
 and the worst held pair is 0.034 and 0.048 of a coarse step. The four corners of the clean-clone
-sign-off run are in the README. The benches assume a longest wait of 40 ns: coarse counts 45 ns
+sign-off run are in the README (wait 28.3 to 32.1 ns, worst held pair 0.034 to 0.048). The
+coarse ratio in that run is 3.70 at fs_hot (3.72 before this change), so whole held pairs did
+not lift it to 3.8 there. The benches assume a longest wait of 40 ns: coarse counts 45 ns
 apart in the coarse bench, coarse pair slots of 90 ns, and the model's coarse agreement runs and
 pair sweep on the same spacings.
 
