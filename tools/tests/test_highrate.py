@@ -186,14 +186,7 @@ def test_mean_step_falls_with_the_rate_when_guard_recovers(binary, tmp_path):
 
 
 def write_coarse_wave(path, falls_ns, stop_ns, range_from_ns=10.0):
-    time = np.arange(0.0, stop_ns, 0.25) * 1e-9
-    hold = np.full_like(time, 1.8)
-    for fall in falls_ns:
-        hold[(time >= fall * 1e-9) & (time < (fall + 5) * 1e-9)] = 0.0
-    select = np.where(time >= range_from_ns * 1e-9, 1.8, 0.0)
-    rows = ["time v(trig) v(xchan.xpix.int) v(xchan.xpix.hold) v(range)"]
-    rows += [f"{t:.6e} 0 0.2 {h:g} {r:g}" for t, h, r in zip(time, hold, select)]
-    path.write_text("\n".join(rows) + "\n")
+    write_wave(path, falls_ns, stop_ns, range_from_ns)
 
 
 def test_coarse_counts_need_the_coarse_range(tmp_path):
@@ -236,14 +229,24 @@ def write_train(path, photons_ns, duration_ns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_wave(path, falls_ns, stop_ns):
+def hold_wave(falls_ns, stop_ns):
+    """Time and a hold that falls for 5 ns at each of the given times."""
     time = np.arange(0.0, stop_ns, 0.25) * 1e-9
     hold = np.full_like(time, 1.8)
     for fall in falls_ns:
         hold[(time >= fall * 1e-9) & (time < (fall + 5) * 1e-9)] = 0.0
-    trig = np.zeros_like(time)
-    rows = ["time v(trig) v(xchan.xpix.int) v(xchan.xpix.hold)"]
-    rows += [f"{t:.6e} {g:g} 0.2 {h:g}" for t, g, h in zip(time, trig, hold)]
+    return time, hold
+
+
+def write_wave(path, falls_ns, stop_ns, range_from_ns=None):
+    """A waveform file with the hold falls, and the range column when range_from_ns is given."""
+    time, hold = hold_wave(falls_ns, stop_ns)
+    columns = [time, np.zeros_like(time), np.full_like(time, 0.2), hold]
+    names = "time v(trig) v(xchan.xpix.int) v(xchan.xpix.hold)"
+    if range_from_ns is not None:
+        columns.append(np.where(time >= range_from_ns * 1e-9, 1.8, 0.0))
+        names += " v(range)"
+    rows = [names] + [f"{row[0]:.6e} " + " ".join(f"{value:g}" for value in row[1:]) for row in zip(*columns)]
     path.write_text("\n".join(rows) + "\n")
 
 
