@@ -432,8 +432,9 @@ range". The full findings are in the review-findings note.
      - minor
      - The measured swing coupling of the cell at each level.
      - make review (levels)
-     - Done: coupling 10.9, 13.1 and 9.1 fF at tt, ss_cold and fs_hot. Ci 218 to 230 fF and q
-       -0.037 to -0.053 fC, both over their budgets (note on the integration capacitance).
+     - Done: coupling 9.1 to 13.1 fF. Ci 216 to 231 fF and q -0.033 to -0.049 fC at four
+       corners on the final shaper, both over their budgets (note on the integration
+       capacitance).
    * - R23
      - The step depends on the time since the last count.
      - serious for users

@@ -91,3 +91,19 @@ not bend the staircase. Ci and q are now measurements of the drawn cell, and bot
 budgets at every corner, as does the change of Ci at fs_hot. The Ci budget was written for the
 follower input and the switches, not for the array's own wiring, so it has to allow for that
 wiring, or the extraction's plate overlap has to be checked, before Ci can be judged.
+
+## After the shaper changes for the coarse wait and the clear
+The same bench on the shaper with the three done units, the slowed request latch and the clear
+gates (`make review` at tt, ss_cold and ff_hot, and `signoff sim signoff/bogtally.toml levels
+--corner fs_hot`, 2026-12-23):
+
+| figure | budget | tt | ss_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| Cs, every level | | 10.91 fF | 13.05 fF | 9.05 fF | 9.05 fF |
+| Ci, five levels | 50 fF max | 218.5 to 221.0 fF | 221.8 to 224.7 fF | 215.5 to 217.9 fF | 219.0 to 230.5 fF |
+| change of Ci | 10 fF max | 2.5 fF | 2.9 fF | 2.4 fF | 11.4 fF |
+| q, five levels | -0.03 to +0.05 fC | -0.042 to -0.038 | -0.049 to -0.041 | -0.041 to -0.033 | -0.041 to -0.035 |
+| change of q | 0.02 fC max | 0.004 | 0.008 | 0.007 | 0.006 |
+
+The figures moved by less than 1 fF and 0.005 fC from the runs above. Ci and q still miss their
+budgets at every corner, and the change of Ci at fs_hot still comes from the bottom level.
