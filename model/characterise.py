@@ -100,10 +100,6 @@ def pair_schedule():
     return arrivals, range_ns, first_coarse, start
 
 
-def trig_source(arrivals_ns):
-    return ["vtrig trig 0 pwl(", "+ 0 0", *[f"+ {pairs.pulse(time_ns)}" for time_ns in arrivals_ns], "+ )"]
-
-
 def pair_deck():
     arrivals, range_ns, _, end_ns = pair_schedule()
     stop_ns = end_ns + 20.0
@@ -113,7 +109,7 @@ def pair_deck():
         ".include spice/channel.sp",
         ".include spice/pixel.sp",
         ".include benches/spad.sp",
-        *trig_source(arrivals),
+        *pairs.trig_source(arrivals),
         "vsupply vsrc 0 {vdd}",
         ".include benches/fixture.sp",
         f".param trange={range_ns:.0f}n coarse=1",
@@ -143,7 +139,7 @@ def agreement_deck(name, range_name, reset_mv):
         raise CharacterisationError(f"reset level {reset_mv} mV lies outside 150 to 560 mV")
     vectors = "v(trig) v(xchan.xpix.int) v(range)"
     if range_name == "coarse":
-        trig = trig_source(agreement_arrivals("coarse"))
+        trig = pairs.trig_source(agreement_arrivals("coarse"))
         coarse = [f".param trange={COARSE_RANGE_NS}n coarse=1"]
     else:
         trig = [".include benches/pwl/step.inc"]
@@ -252,15 +248,6 @@ def counted_by_range(wave):
     return slots, {"fine": fine, "coarse": rough}
 
 
-def hold_falls(wave):
-    """Times (s) at which hold falls through its midpoint."""
-    hold = wave["hold"]
-    half = (hold.min() + hold.max()) / 2
-    index = np.flatnonzero((hold[:-1] >= half) & (hold[1:] < half))
-    fraction = (hold[index] - half) / (hold[index] - hold[index + 1])
-    return wave["time"][index] + fraction * (wave["time"][index + 1] - wave["time"][index])
-
-
 def coarse_waits(wave, slots, coarse):
     """The wait (s) of each held coarse pair, by spacing in ns.
 
@@ -269,7 +256,7 @@ def coarse_waits(wave, slots, coarse):
     wait is the time between the pair's two hold falls. A pair is held when its second fall comes
     later after the second avalanche than the first fall after the first.
     """
-    falls = hold_falls(wave)
+    falls = staircase.falls(wave["time"], wave["hold"])
     waits = {}
     for slot, flag in zip(slots, coarse):
         if not flag or len(slot) != 2:
@@ -281,13 +268,6 @@ def coarse_waits(wave, slots, coarse):
         if len(inside) == 2 and inside[1] - slot[1] > inside[0] - slot[0] + HELD_LATE_NS * 1e-9:
             waits[spacing] = inside[1] - inside[0]
     return waits
-
-
-def passing_time(wave, start, level):
-    """First time (s) after start, within a slot, at which int reaches level."""
-    window = (wave["time"] > start) & (wave["time"] < start + pairs.AFTER)
-    above = np.flatnonzero(wave["int"][window] >= level)
-    return wave["time"][window][above[0]] if len(above) else math.nan
 
 
 def held_step_gaps(wave, spacings_ns):
@@ -309,8 +289,8 @@ def held_step_gaps(wave, spacings_ns):
         spacing = round((slot[1] - slot[0]) * 1e9, 2) if len(slot) == 2 else None
         if spacing in spacings_ns:
             before = np.interp(slot[0] - staircase.SETTLE, wave["time"], wave["int"])
-            gaps[spacing] = (passing_time(wave, slot[0], before + 1.5 * local)
-                             - passing_time(wave, slot[0], before + 0.5 * local))
+            gaps[spacing] = (pairs.passing_time(wave, slot[0], before + 1.5 * local)
+                             - pairs.passing_time(wave, slot[0], before + 0.5 * local))
     missing = [spacing for spacing in spacings_ns if not math.isfinite(gaps.get(spacing, math.nan))]
     if missing:
         raise CharacterisationError(f"{wave['path']} has no second step in the held coarse pairs at {missing} ns")

@@ -156,8 +156,7 @@ def count_sequences(name, train, coarse=False):
     wave = staircase.read_wave(name, ("hold", "range") if coarse else ("hold",))
     photons, duration = read_train(train)
     hold = wave["hold"]
-    threshold = (hold.min() + hold.max()) / 2
-    falls = np.count_nonzero((hold[:-1] >= threshold) & (hold[1:] < threshold))
+    falls = len(staircase.falls(wave["time"], hold))
     # A held avalanche counts up to one wait after it.
     if wave["time"][-1] < photons[-1] + (LONGEST_WAIT_NS + 50.0) * 1e-9:
         raise WaveError(f"{wave['path']} ends before the last photon has been counted")

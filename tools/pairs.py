@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import staircase
-from staircase import LONGEST_WAIT_NS, SETTLE, WaveError, find_arrivals
+from staircase import LONGEST_WAIT_NS, SETTLE, WaveError, falls, find_arrivals
 
 # SCHEDULE
 FIRST_NS = 500.0
@@ -68,12 +68,14 @@ def write_pwl(path):
         f"* {len(slots)} slots a range, fine from {starts['fine']:g} ns in slots of {FINE_SLOT_NS:g} ns, "
         f"coarse from {starts['coarse']:g} ns in slots of {COARSE_SLOT_NS:g} ns",
         f"* last slot ends at {start - RANGE_PAUSE_NS:g} ns",
-        "vtrig trig 0 pwl(",
-        "+ 0 0",
+        *trig_source(times),
     ]
-    lines += [f"+ {pulse(time_ns)}" for time_ns in times]
-    lines.append("+ )")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def trig_source(times_ns):
+    """The trigger source's lines, one pulse at each time in ns."""
+    return ["vtrig trig 0 pwl(", "+ 0 0", *[f"+ {pulse(time_ns)}" for time_ns in times_ns], "+ )"]
 
 
 # READING
@@ -136,20 +138,18 @@ def slot_steps(wave, slots, after=AFTER):
     return later - before
 
 
-def second_step_time(wave, slot, before, lsb, after=AFTER):
-    """Time from a pair's first arrival to the middle of its second step."""
-    window = (wave["time"] > slot[0]) & (wave["time"] < slot[0] + after)
-    above = np.flatnonzero(wave["int"][window] >= before + SECOND_STEP * lsb)
+def passing_time(wave, start, level, after=AFTER):
+    """First time (s) after start and within after of it at which int reaches level, else nan."""
+    window = (wave["time"] > start) & (wave["time"] < start + after)
+    above = np.flatnonzero(wave["int"][window] >= level)
     if len(above) == 0:
         return np.nan
-    return wave["time"][window][above[0]] - slot[0]
+    return wave["time"][window][above[0]]
 
 
-def falls(time, signal):
-    threshold = (signal.min() + signal.max()) / 2
-    index = np.flatnonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))
-    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def second_step_time(wave, slot, before, lsb, after=AFTER):
+    """Time from a pair's first arrival to the middle of its second step."""
+    return passing_time(wave, slot[0], before + SECOND_STEP * lsb, after) - slot[0]
 
 
 def held_waits(wave, slots, after):

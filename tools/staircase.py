@@ -83,6 +83,14 @@ def read_wave(name, needed):
 
 # ARRIVALS AND LEVELS
 
+def falls(time, signal):
+    """Times at which signal falls through the midpoint of its range, interpolated."""
+    threshold = (signal.min() + signal.max()) / 2
+    index = np.flatnonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))
+    fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def find_arrivals(time, trig):
     threshold = (trig.min() + trig.max()) / 2
     rising = np.flatnonzero((trig[:-1] < threshold) & (trig[1:] >= threshold))
