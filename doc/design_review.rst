@@ -47,7 +47,8 @@ Plan review
    * - DR5
      - A VDD edge reaches guard through wells or the tail bias.
      - serious
-     - Wells on the quiet vnw, tail node capacitor, vbp decoupled to vdd.
+     - Wells on the quiet vnw, tail node capacitor, vbp decoupled to the bias block's supply,
+       which is the pixels' vdd.
      - ripple bench, vddstep run
      - Ripple met. The single-step residual (1.35 to 1.41 mV against 0.4 mV) stays open
        without a row (review runs note).
@@ -479,3 +480,24 @@ range". The full findings are in the review-findings note.
        (coarse spacing 45 ns, pair slots 90 ns).
      - pairs bench (coarse_wait_ns, coarse_worst_lsb)
      - Met: curve in the note on the coarse wait curve; longest wait 32.1 ns at ff_hot.
+
+Pin rules
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 24 18 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - P1
+     - vddc quiet while vdd ripples; vrefl 0.4 V at ss, 70 C; range changed outside clear; col
+       read 300 ns after sel rises.
+     - serious
+     - README and datasheet pin rows.
+     - select bench run to 4 us, 2026-12-24
+     - Documented; col settles in 0.83 us.

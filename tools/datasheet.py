@@ -386,11 +386,12 @@ seeds at tt.
 | anode | analog in | 0 to 1.5 V | SPAD anode, cathode at breakdown plus 1.5 V |
 | vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
 | vrst | reference | 0.15 V | reset level of Cint |
-| vrefl, vrefh | reference | vrefh - vrefl = 0.100 V | swing of the packet cells |
-| clear | digital in | 1 resets, at least 200 ns | sel must be high when clear falls |
-| range | digital in | 1 selects the coarse step | changed at least 100 ns before the next avalanche |
-| sel | digital in | 1 selects the row | may go low while counting |
+| vrefl, vrefh | reference | vrefl 0.2 V and vrefh 0.3 V, the levels at which the benches run | swing of the packet cells |
+| clear | digital in | 1 resets, at least 200 ns, and at least 3 us for the first clear after VDD and iref come up | sel must be high when clear falls; no count starts while clear is high, and a held coarse avalanche is dropped |
+| range | digital in | 1 selects the coarse step | changed only while clear is high |
+| sel | digital in | 1 selects the row | may go low while counting; col settles within 0.1 LSB 0.83 us after sel rises, to a level 0.01 to 0.15 LSB from a row selected throughout (0.68 to 0.83 us at tt, ss_cold, ff_hot and fs_hot after 950 ns low with 16 counts; select bench run to 2.65 us after sel rises, 2026-12-24) |
 | col | analog out | about int + 0.6 V | shared column line |
+| vddc | supply | the pixels' vdd net | supply of the column source and the bias block. It must be the pixels' vdd net, since vbp is decoupled to it. With vddc quiet while vdd ripples, the supply ripple row fails. |
 
 ## Operation
 

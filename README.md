@@ -32,7 +32,7 @@ readout's input device and the bias master (note on the core benches). A real-nu
 SystemVerilog model of the channel takes its parameters from block runs at each corner, and the
 datasheet (doc/datasheet.md) gives every row with its figure and source.
 
-## Pixel pins
+## Pixel and column pins
 
 | pin | kind | level | use |
 |---|---|---|---|
@@ -41,11 +41,12 @@ datasheet (doc/datasheet.md) gives every row with its figure and source.
 | anode | analog in | 0 to 1.5 V | SPAD anode, cathode at breakdown plus 1.5 V |
 | vq, vbp | bias | from the column's bias block | quench current, OTA tail and column source |
 | vrst | reference | 0.15 V | reset level of Cint |
-| vrefl, vrefh | reference | vrefh - vrefl = 0.100 V, both within 0.1 to 0.5 V | swing of the packet cells |
+| vrefl, vrefh | reference | vrefl 0.2 V and vrefh 0.3 V, the levels at which the benches run | swing of the packet cells |
 | clear | digital in | 1 resets, at least 200 ns, and at least 3 us for the first clear after VDD and iref come up | sel must be high when clear falls; no count starts while clear is high, and a held coarse avalanche is dropped |
 | range | digital in | 1 selects the coarse step | changed only while clear is high |
 | sel | digital in | 1 selects the row | may go low while counting |
 | col | analog out | about int + 0.6 V | shared column line, loaded by one column source |
+| vddc | supply | the pixels' vdd net | supply of the column source and the bias block. It must be the pixels' vdd net, since vbp is decoupled to it. With vddc quiet while vdd ripples, the supply ripple row fails. |
 
 The select rule matters: a row cleared while deselected starts from a different follower
 channel charge and reads 7.8 LSB away from a row selected throughout, at tt
