@@ -131,7 +131,8 @@ def test_second_step_garbled_table_fails(tmp_path):
 
 
 def test_second_step_plot(tmp_path):
-    matplotlib = pytest.importorskip("matplotlib")
+    import matplotlib
+
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
