@@ -155,7 +155,10 @@ this release (2026-12-23, quiet machine), on 8 cores with one ngspice thread a r
 benches of all corners side by side, from the first and last file of each run folder. The step
 bench runs its 30 seeds at tt only. The CI script took 1847 s (31 minutes), of which the
 channel's spec took 1634 s and its three planted faults 108 s. A later clean-clone CI run on the final code
-(tool refactors only) took 1793 s on the same quiet machine, with every figure identical. The coarse bench now spaces its
+(tool refactors only) took 1793 s on the same quiet machine, with every figure identical. The clean-clone CI run of 2026-12-24 (documents, the datasheet
+generator's pin text and a test import changed since) took 1900 s, with the channel's spec at 1658 s,
+its faults at 118 s, and the 105 row figures of the datasheet's tables, compared to their four digits,
+as before. The coarse bench now spaces its
 counts 45 ns apart and the pairs bench gives coarse pairs 90 ns slots.
 
 | configuration | bench | tt | ss_cold | ff_hot | fs_hot |
